@@ -1,0 +1,86 @@
+# Barzel build and test
+
+ROOT     := $(CURDIR)
+BUILD    := $(ROOT)/build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MODELS   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CELLS    := bias_ref mirror_bank delay_line edge_combiner driver launcher
+
+export PDK_ROOT
+
+.PHONY: all pattern netlists test unit signoff block clean
+.SECONDARY:
+
+all: pattern
+
+# Netlist the leaf cells
+# xschem comments out a top cell's .subckt lines, so a second copy with them restored
+# serves the project's own decks while the raw copy goes to signoff.
+netlists: $(foreach c,$(CELLS),$(BUILD)/subckt/$(c).spice)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(BUILD)/xschem $<
+	@test -s $@
+
+$(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(BUILD)/subckt
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# Typical corner for the project's own runs
+$(BUILD)/tt/header.spice:
+	@mkdir -p $(BUILD)/tt
+	printf '* typical\n.lib $(MODELS) tt\n.temp 27\n.param vdd=1.8\n' > $@
+
+$(BUILD)/tt/cells.spice: netlists
+	cat $(foreach c,$(CELLS),$(BUILD)/subckt/$(c).spice) > $@
+
+# Send the 100-bit pattern through the macro at typical and plot one burst
+pattern: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
+	rm -rf $(BUILD)/pattern
+	SIGNOFF_HEADER=$(BUILD)/tt/header.spice SIGNOFF_NETLIST=$(BUILD)/tt/cells.spice \
+	SIGNOFF_DIR=$(BUILD)/pattern tclsh benches/trimmed.tcl benches/pattern.sp bits=100
+	gnuplot -e "data='$(BUILD)/pattern/row/bits.dat'; output='$(BUILD)/burst_tt.png'" doc/burst.gp
+	@echo "burst plot: $(BUILD)/burst_tt.png"
+
+# Run one block bench at one corner
+# Block benches include models.spice and corner.spice from their run folder.
+CORNER ?= tt
+CONTINUOUS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+corner_lib_tt   := .lib $(MODELS) tt
+corner_lib_slow := .lib $(MODELS) ss\n.include $(CONTINUOUS)/parameters_res_high.spice\n.include $(CONTINUOUS)/parameters_cap_high.spice
+corner_lib_fast := .lib $(MODELS) ff\n.include $(CONTINUOUS)/parameters_res_low.spice\n.include $(CONTINUOUS)/parameters_cap_low.spice
+corner_op_tt    := .param vdd=1.8\n.temp 27
+corner_op_slow  := .param vdd=1.71\n.temp 0
+corner_op_fast  := .param vdd=1.89\n.temp 70
+RUN := $(BUILD)/blocks/$(BENCH)-$(CORNER)
+
+block: netlists
+	@test -n "$(corner_lib_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@mkdir -p $(RUN)
+	printf '$(corner_lib_$(CORNER))\n' > $(RUN)/models.spice
+	printf '$(corner_op_$(CORNER))\n' > $(RUN)/corner.spice
+	cd $(RUN) && ngspice -b $(ROOT)/benches/blocks/$(BENCH).sp > run.log 2>&1; status=$$?; cat run.log; exit $$status
+
+# Tests of the project's own measurements
+unit:
+	@mkdir -p $(BUILD)
+	tclsh tests/run.tcl > $(BUILD)/unit.log 2>&1; status=$$?; cat $(BUILD)/unit.log; exit $$status
+
+# Sign-off on every configuration
+signoff: netlists
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Everything that CI runs
+test:
+	@mkdir -p $(BUILD)
+	$(MAKE) unit
+	$(MAKE) signoff
+	@tail -n 1 $(BUILD)/unit.log
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,25 @@
+* Barzel mismatch bench
+.include spice/barzel_tx.spice
+.include benches/fixture.spice
+
+* Power-down released at 2 ns
+vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rpd pd_source pd 200
+
+* Ten ones in bits 4 to 13
+vdata data_source 0 pwl(0 0 40.3n 0 40.4n {vdd} 140.3n {vdd} 140.4n 0)
+rdata data_source data 200
+
+* Macro and antenna
+xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
+rantenna ant 0 50
+cpad ant 0 0.1p
+
+.tran 5p 161n 0 25p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(data) v(pd) v(ant)
+run
+wrdata bits.dat v(clk) v(data) v(pd) v(ant)
+.endc

@@ -1,0 +1,33 @@
+* Barzel pulses bench
+.include spice/barzel_tx.spice
+.include benches/fixture.spice
+
+* Power-down released at 2 ns
+vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rpd pd_source pd 200
+
+* Ones in bits 4 to 103
+vdata data_source 0 pwl(0 0 40.3n 0 40.4n {vdd} 1040.3n {vdd} 1040.4n 0)
+rdata data_source data 200
+
+* Macro and antenna
+xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
+rantenna ant 0 50
+cpad ant 0 0.1p
+
+.tran 5p 1061n 0 25p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(data) v(pd) v(ant) v(supply) i(vsupply)
+run
+wrdata bits.dat v(clk) v(data) v(pd) v(ant)
+
+* Average over the hundred launches, 50 ns to 1050 ns
+meas tran supply_current avg i(vsupply) from=50n to=1050n
+let idd_avg_ma = -supply_current * 1e3
+let source_volts = v(supply)
+let energy_pj = -supply_current * source_volts[0] * 10e-9 * 1e12
+print idd_avg_ma
+print energy_pj
+.endc

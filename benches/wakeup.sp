@@ -1,0 +1,45 @@
+* Barzel wakeup bench
+.include spice/barzel_tx.spice
+.include benches/fixture.spice
+
+* Ones from the start, released 1 ns before and 0.2 ns after the falling edge at 35 ns
+vdata_ones data_ones_source 0 {vdd}
+rdata_ones data_ones_source data_ones 200
+vpd_early pd_early_source 0 pwl(0 {vdd} 34n {vdd} 34.1n 0)
+rpd_early pd_early_source pd_early 200
+vpd_late pd_late_source 0 pwl(0 {vdd} 35.2n {vdd} 35.3n 0)
+rpd_late pd_late_source pd_late 200
+xearly vdd 0 clk data_ones pd_early trim2 trim1 trim0 ant_early barzel_tx
+xlate vdd 0 clk data_ones pd_late trim2 trim1 trim0 ant_late barzel_tx
+rantenna_early ant_early 0 50
+cpad_early ant_early 0 0.1p
+rantenna_late ant_late 0 50
+cpad_late ant_late 0 0.1p
+
+* DATA high before sleep, asleep from 51 ns, released around the falling edge at 85 ns,
+* zeros first after release and ones again from the bit sampled at 105 ns
+vdata_stale data_stale_source 0 pwl(0 0 30.3n 0 30.4n {vdd} 80.3n {vdd} 80.4n 0 100.3n 0 100.4n {vdd})
+rdata_stale data_stale_source data_stale 200
+vpd_stale_early pd_stale_early_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 51n 0 51.1n {vdd} 84n {vdd} 84.1n 0)
+rpd_stale_early pd_stale_early_source pd_stale_early 200
+vpd_stale_late pd_stale_late_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 51n 0 51.1n {vdd} 85.2n {vdd} 85.3n 0)
+rpd_stale_late pd_stale_late_source pd_stale_late 200
+xstale_early vdd 0 clk data_stale pd_stale_early trim2 trim1 trim0 ant_stale_early barzel_tx
+xstale_late vdd 0 clk data_stale pd_stale_late trim2 trim1 trim0 ant_stale_late barzel_tx
+rantenna_stale_early ant_stale_early 0 50
+cpad_stale_early ant_stale_early 0 0.1p
+rantenna_stale_late ant_stale_late 0 50
+cpad_stale_late ant_stale_late 0 0.1p
+
+.tran 5p 121n 0 25p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(data_ones) v(data_stale) v(pd_early) v(pd_late) v(pd_stale_early) v(pd_stale_late)
+save v(ant_early) v(ant_late) v(ant_stale_early) v(ant_stale_late)
+run
+wrdata wake_early.dat v(clk) v(data_ones) v(pd_early) v(ant_early)
+wrdata wake_late.dat v(clk) v(data_ones) v(pd_late) v(ant_late)
+wrdata stale_early.dat v(clk) v(data_stale) v(pd_stale_early) v(ant_stale_early)
+wrdata stale_late.dat v(clk) v(data_stale) v(pd_stale_late) v(ant_stale_late)
+.endc

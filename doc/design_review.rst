@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any block was designed, and again
+later by reading it against worked cases. Each finding below has a failing case, a fix in the
+design or the benches, and the test or run that covers it. A finding whose cover is not built
+yet is on the pending list, ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The carrier budget took 1/(2 stage delays) as the spectral peak. A unipolar
+       three-pulse burst peaks 2 to 5% lower, so at slow a -4% trim residual and -7% drift
+       put the peak at 3.42 to 3.50 GHz, below the band.
+     - Blocks carrier_peak
+     - Carrier means the spectral peak at ANT everywhere. The trim search picks the code
+       whose peak, read by the spectrum bench's own fft method, is nearest 4.0 GHz.
+     - carrier_peak at every corner; unit test ``spectrum-synthetic-burst`` (the search's
+       peak reading on a synthetic 4 GHz three-cycle burst); model_carrier (pending)
+   * - 2
+     - The coupling capacitor's corner was taken with 50 ohm alone. With the driver's
+       output resistance, 1 pF and 350 ohm put it at 0.4 GHz and the peak at 0.46 GHz.
+     - Blocks carrier_peak and bandwidth_10db
+     - About 0.25 pF, with the driver's output resistance at most 200 ohm at slow.
+     - spectrum bench at every corner (peak_ghz, bw10_mhz, below_960mhz_db); driver block
+       bench (output resistance)
+   * - 3
+     - Wake-up was budgeted in nanoseconds. Released just after a rising edge, a two-flop
+       synchroniser and a counter put the first burst at 40.5 ns.
+     - Blocks wakeup
+     - Wake-up is counted in clock edges: EN at the synchroniser's second falling edge, the
+       first launch after the third.
+     - wakeup bench at both release phases at every corner (with the controller's netlist
+       once it exists, pending)
+   * - 4
+     - A synchroniser clocked in power-down costs about 2.4 uA a flip-flop at fast, which
+       alone breaks the 2 uA sleep row.
+     - Blocks sleep_current
+     - A static gate on the raw PD pin stops CLK ahead of every flip-flop, and every
+       flip-flop is held in reset by PD.
+     - sleep bench at fast with clock and data running (with the controller once it exists,
+       pending)
+   * - 5
+     - The start-up row measured settling against the final value, so a reference stuck at
+       zero settled at once and passed.
+     - Blocks reference_startup
+     - settle_ns is the whole 200 ns window when the final current is below half its
+       typical design value.
+     - startup bench; the planted start-up-leg fault (pending)
+   * - 6
+     - With EN straight from PD, the launcher kept its pre-sleep bit, and a release during
+       CLK high launched a stale one into an unbiased line.
+     - Degrades margin
+     - The launcher's flip-flop is cleared by PD, so the first launch comes from a bit
+       sampled after release.
+     - wakeup bench, stale_bit_errors: DATA high before sleep and a zero as the first bit
+       after release, at both release phases
+   * - 7
+     - The energy allocations summed to 15.3 pJ a pulse against the 8 pJ goal.
+     - Minor (stretch)
+     - Allocations restated for the smaller coupling capacitor: 0.39 mA, 7.0 pJ.
+     - pulses bench, energy_pj at typical
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Carrier drift is only checked where supply and temperature effects partly cancel
+       (slow is cold at low supply, fast is hot at high supply). A die trimmed high can pass
+       at fast and leave the band at 70 C and 1.71 V.
+     - Blocks carrier_peak
+     - The trimmed spectrum bench runs at every process with all four supply and
+       temperature extremes before the corners are closed.
+     - crossing runs (pending)
+   * - 9
+     - A trim register loaded in power-down never sees a clock edge, because the clock is
+       gated by PD and every flip-flop is in reset.
+     - Blocks trim in the controller
+     - TRIM is held in latches transparent while PD is high and without reset. PD must be
+       high at power-up and for any change of TRIM.
+     - the controller's bench (pending)
+   * - 10
+     - A base leg with binary legs 1-2-4 gives equal current steps. Over a 1.7 to 1 carrier
+       span the first step is at least 10% of current, and a partly starved stage moves
+       less than its current.
+     - Blocks carrier_peak
+     - TRIM is decoded into seven thermometer legs, each sized for a geometric current
+       step.
+     - mirror bank block bench (all eight codes at each process); every trimmed bench
+       prints the peak of all eight codes at its corner

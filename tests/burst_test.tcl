@@ -1,0 +1,228 @@
+# Tests of the burst measurements and the trim search's peak reading
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches burst.tcl]
+source [file join $root benches trimmed.tcl]
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+# Write a table in wrdata's layout
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format %.8e $value}] {  }]"
+    }
+    close $channel
+    return $path
+}
+
+# Synthetic bit waveform: 100 MHz clock rising at 0, DATA changing 0.3 ns after each rising
+# edge, and for each burst a sine of the given cycles 0.5 ns after its launching edge.
+# launches is a list of {bit_period cycles frequency amplitude ?delay?}, the delay from the
+# launching edge 0.5 ns unless given.
+proc bit_waveform {path bits launches {pd_release 0}} {
+    set period 10e-9
+    set step 5e-12
+    set stop [expr {([llength $bits] + 1) * $period + 2e-9}]
+    set rows {}
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        set t [expr {$i * $step}]
+        set phase [expr {fmod($t, $period)}]
+        set clock [expr {$phase < 5e-9 ? 1.8 : 0.0}]
+        set index [expr {int(floor(($t - 0.3e-9) / $period))}]
+        set data [expr {$index >= 0 && $index < [llength $bits] && [lindex $bits $index] ? 1.8 : 0.0}]
+        set sleep [expr {$t < $pd_release ? 1.8 : 0.0}]
+        set antenna 0.0
+        foreach launch $launches {
+            lassign [concat $launch 0.5e-9] bit cycles frequency amplitude delay
+            set start [expr {($bit + 1) * $period + $delay}]
+            set age [expr {$t - $start}]
+            if {$age >= 0 && $age < $cycles / $frequency} {
+                set antenna [expr {$antenna + $amplitude * sin(2 * acos(-1) * $frequency * $age)}]
+            }
+        }
+        lappend rows [list $t $clock $data $sleep $antenna]
+    }
+    write_table $path {time v(clk) v(data) v(pd) v(ant)} $rows
+}
+
+# Bursts for every one of a pattern, launched from the bit sampled at its falling edge
+proc good_launches {bits {frequency 4e9} {amplitude 0.2}} {
+    set launches {}
+    set index 0
+    foreach bit $bits {
+        if {$bit} {
+            lappend launches [list $index 3 $frequency $amplitude]
+        }
+        incr index
+    }
+    return $launches
+}
+
+set pattern {0 1 1 0 1 0 0 1 1 1 0}
+
+test bits-good {three 4 GHz cycles for each one and none for a zero} -body {
+    set path [bit_waveform $scratch/good.dat $pattern [good_launches $pattern]]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    list [dict get $figures bits] [dict get $figures bit_errors] \
+        [format %.2f [dict get $figures cycle_ghz]] [expr {abs([dict get $figures vpp_min_mv] - 400) < 5}]
+} -result {11 0 4.00 1}
+
+test bits-half-rate {2 GHz cycles break the half-period test} -body {
+    set path [bit_waveform $scratch/half.dat $pattern [good_launches $pattern 2e9]]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    expr {[dict get $figures bit_errors] == 6}
+} -result 1
+
+test bits-double-rate {8.5 GHz cycles break the half-period test} -body {
+    set path [bit_waveform $scratch/double.dat $pattern [good_launches $pattern 8.5e9]]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    expr {[dict get $figures bit_errors] == 6}
+} -result 1
+
+test bits-swapped-edge {bursts of the bit sampled at the rising edge are caught} -body {
+    # A rising-edge sampler sees each bit one period late
+    set late [linsert [lrange $pattern 0 end-1] 0 0]
+    set path [bit_waveform $scratch/swapped.dat $pattern [good_launches $late]]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    expr {[dict get $figures bit_errors] > 0}
+} -result 1
+
+test bits-falling-edge {bursts that answer the falling clock edge are caught} -body {
+    set launches [lmap launch [good_launches $pattern] {concat $launch 5.5e-9}]
+    set path [bit_waveform $scratch/falling.dat $pattern $launches]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    list [dict get $figures bit_errors] [dict get $figures bad_cycles]
+} -result {6 36}
+
+test bits-missing-cycle {a two-cycle burst is one bad cycle} -body {
+    set launches [good_launches $pattern]
+    lset launches 1 1 2
+    set path [bit_waveform $scratch/missing.dat $pattern $launches]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    list [dict get $figures bit_errors] [dict get $figures bad_cycles]
+} -result {1 1}
+
+test bits-merged-cycle {a burst whose middle pulses merge is caught} -body {
+    # Two cycles of half the rate span the time of three and a bit
+    set launches [good_launches $pattern]
+    lset launches 2 [list [lindex $launches 2 0] 2 2.6e9 0.2]
+    set path [bit_waveform $scratch/merged.dat $pattern $launches]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    expr {[dict get $figures bit_errors] == 1 && [dict get $figures bad_cycles] >= 1}
+} -result 1
+
+test vpp-least-either-order {the smallest swing is found first or last} -body {
+    set bits {1 1}
+    set first [bit_waveform $scratch/small_first.dat $bits {{0 3 4e9 0.1} {1 3 4e9 0.2}}]
+    set last [bit_waveform $scratch/small_last.dat $bits {{0 3 4e9 0.2} {1 3 4e9 0.1}}]
+    lmap path [list $first $last] {
+        set vpp [dict get [burst::summary [burst::judge_bits [burst::read_table $path]]] vpp_min_mv]
+        expr {abs($vpp - 200) < 5}
+    }
+} -result {1 1}
+
+test first-pulse-later-phase {the later release phase is reported in either order} -body {
+    set bits {1 1 1 1 1}
+    set early [bit_waveform $scratch/early.dat $bits [good_launches {0 0 1 1 1}] 21e-9]
+    set late [bit_waveform $scratch/late.dat $bits [good_launches {0 0 0 1 1}] 25.5e-9]
+    set results {}
+    foreach {a b} [list $early $late $late $early] {
+        set folder [file join $scratch wake_[llength $results]]
+        file mkdir $folder
+        file copy -force $a [file join $folder wake_early.dat]
+        file copy -force $b [file join $folder wake_late.dat]
+        file copy -force $a [file join $folder stale_early.dat]
+        file copy -force $b [file join $folder stale_late.dat]
+        set figures [trimmed::analyse $folder wakeup]
+        lappend results [format %.1f [dict get $figures first_pulse_ns]]
+    }
+    set results
+} -result {15.0 15.0}
+
+test first-pulse-none {no good burst gives the whole span, a failing figure} -body {
+    set path [bit_waveform $scratch/none.dat {1 1 1} {{2 2 4e9 0.2}} 5e-9]
+    set result [burst::first_pulse [burst::read_table $path] 0.15]
+    list [dict get $result found] [expr {[dict get $result first_pulse_ns] > 30}]
+} -result {0 1}
+
+test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft reads right} -body {
+    # Use the spectrum bench's own analysis lines on a synthetic source
+    set channel [open [file join $root benches spectrum.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set tail [lrange $lines [lsearch -regexp $lines {^\.tran}] end]
+    set results {}
+    foreach frequency {4e9 2e9} {
+        set folder [file join $scratch spectrum_$frequency]
+        file mkdir $folder
+        set channel [open [file join $folder burst.sp] w]
+        puts $channel "* synthetic burst"
+        puts $channel "bant ant 0 v = (time >= 40n && time < 40n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-40n)) : 0"
+        puts $channel "rload ant 0 50"
+        puts $channel [join $tail \n]
+        puts $channel ".end"
+        close $channel
+        exec sh -c "cd '$folder' && ngspice -b burst.sp > run.log 2>&1"
+        burst::check_window [burst::read_table [file join $folder window.dat]]
+        set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
+        lappend results [format %.2f [dict get $figures peak_ghz]]
+    }
+    set results
+} -result {3.93 1.97}
+
+test spectrum-bandwidth {the -10 dB band of a three-cycle burst} -body {
+    set figures [burst::spectrum [burst::read_table [file join $scratch spectrum_4e9 spectrum.dat]]]
+    expr {abs([dict get $figures bw10_mhz] - 1968) < 20}
+} -result 1
+
+test spectrum-cut-window {a window that cuts the burst is refused} -body {
+    set rows {}
+    for {set i 0} {$i < 1000} {incr i} {
+        set t [expr {$i * 1e-11}]
+        lappend rows [list $t [expr {$i > 990 ? 0.2 * sin(2 * acos(-1) * 4e9 * $t) : 0.0}]]
+    }
+    burst::check_window [burst::read_table [write_table $scratch/cut.dat {time v(ant)} $rows]]
+} -returnCodes error -match glob -result {*not quiet*}
+
+test truncated-waveform {fewer whole bits than the bench asks for are refused} -body {
+    set folder [file join $scratch truncated]
+    file mkdir $folder
+    bit_waveform [file join $folder bits.dat] $pattern [good_launches $pattern]
+    trimmed::analyse $folder bits=100
+} -returnCodes error -match glob -result {*truncated*}
+
+test missing-file {a missing waveform fails} -body {
+    burst::read_table [file join $scratch nothing.dat]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test garbled-row {a garbled row fails} -body {
+    burst::read_table [file join $root tests cases garbled.dat]
+} -returnCodes error -match glob -result {*is not a number}
+
+test short-row {a row with a field missing fails} -body {
+    burst::read_table [file join $root tests cases short_row.dat]
+} -returnCodes error -match glob -result {*fields, not 5}
+
+test no-header {a table without vector names fails} -body {
+    burst::read_table [file join $root tests cases no_header.dat]
+} -returnCodes error -match glob -result {*no header*}
+
+test swapped-columns {columns out of order are refused} -body {
+    burst::judge_bits [burst::read_table [file join $root tests cases swapped_columns.dat]]
+} -returnCodes error -match glob -result {*stands where*}
+
+test coarse-spectrum {a spectrum coarser than 10 MHz fails} -body {
+    set rows {}
+    for {set i 0} {$i < 200} {incr i} {
+        lappend rows [list [expr {$i * 100e6}] 1.0]
+    }
+    burst::spectrum [burst::read_table [write_table $scratch/coarse.dat {frequency mag(v(ant))} $rows]]
+} -returnCodes error -match glob -result {*coarser*}
+
+cleanupTests
