@@ -5,8 +5,11 @@
 # with a missing, garbled or truncated waveform never yields a figure.
 
 namespace eval burst {
-    # Lobe hysteresis at ANT, a third of the amplitude at the swing limit (150 mV peak to peak)
+    # Lobe hysteresis at ANT: a third of the amplitude at the swing limit (150 mV peak to peak),
+    # or a quarter of the window's own peak where that is larger, so that the driver's small
+    # feedthrough step ahead of a strong burst is not taken for a cycle
     variable threshold 0.025
+    variable threshold_share 0.25
     # Half period of the 4.0 GHz carrier
     variable half_nominal 125e-12
     variable cycles_per_one 3
@@ -120,6 +123,12 @@ proc burst::first_index {times time} {
 # the zero crossings between lobes of opposite sign, peak to peak
 proc burst::lobes {times values} {
     variable threshold
+    variable threshold_share
+    set peak 0.0
+    foreach v $values {
+        set peak [expr {max($peak, abs($v))}]
+    }
+    set level [expr {max($threshold, $threshold_share * $peak)}]
     set state 0
     set positive 0
     set negative 0
@@ -142,12 +151,12 @@ proc burst::lobes {times values} {
         }
 
         # Enter a lobe past the threshold of the other sign
-        if {$v > $threshold && $state != 1} {
+        if {$v > $level && $state != 1} {
             if {$state == -1 && $last_zero ne ""} { lappend zeros $last_zero }
             set state 1
             incr positive
             if {$first == 0} { set first 1 }
-        } elseif {$v < -$threshold && $state != -1} {
+        } elseif {$v < -$level && $state != -1} {
             if {$state == 1 && $last_zero ne ""} { lappend zeros $last_zero }
             set state -1
             incr negative

@@ -15,7 +15,7 @@ namespace eval trimmed {
     variable target_ghz 4.0
     variable codes {0 1 2 3 4 5 6 7}
     # Conditions of the search: the corner's process, 27 C, 1.8 V, mismatch off
-    variable search_lines {.temp 27 {.param vdd=1.8} {.param mc_mm_switch=0}}
+    variable search_lines {{.temp 27} {.param vdd=1.8} {.param mc_mm_switch=0}}
     variable vpp_least 0.150
 }
 

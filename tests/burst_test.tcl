@@ -100,6 +100,17 @@ test bits-falling-edge {bursts that answer the falling clock edge are caught} -b
     list [dict get $figures bit_errors] [dict get $figures bad_cycles]
 } -result {6 36}
 
+test bits-feedthrough-step {a small step of the other sign ahead of a strong burst is no cycle} -body {
+    # A 30 mV blip 50 ps long just before each burst
+    set launches {}
+    foreach launch [good_launches $pattern] {
+        lappend launches [list [lindex $launch 0] 0.5 10e9 -0.03 0.45e-9] $launch
+    }
+    set path [bit_waveform $scratch/blip.dat $pattern $launches]
+    set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+    dict get $figures bit_errors
+} -result 0
+
 test bits-missing-cycle {a two-cycle burst is one bad cycle} -body {
     set launches [good_launches $pattern]
     lset launches 1 1 2
