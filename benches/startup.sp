@@ -21,10 +21,18 @@ xmirror vdd 0 pd vbn vbp trim2 trim1 trim0 vsn vsp mirror_bank
 xline vdd 0 vsn vsp launch t0 t1 t2 t3 t4 t5 t6 delay_line
 vlaunch launch 0 0
 
-* Copy of the reference unit, its drain held near the diode's own voltage
-xprobe probe_drain vbn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-vprobe probe_drain 0 0.7
+* Copy of the VBN diode's five fingers, drains held near the diode's own voltage
+xprobe1 probe_drain vbn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.8 nf=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 m=1
+xprobe2 probe_drain vbn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.8 nf=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 m=1
+xprobe3 probe_drain vbn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.8 nf=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 m=1
+xprobe4 probe_drain vbn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.8 nf=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 m=1
+xprobe5 probe_drain vbn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.8 nf=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 m=1
+vprobe probe_drain 0 0.65
 
 .tran 20p 10.7u 10.4u 0.5n
 .control
@@ -44,7 +52,7 @@ if settle_ns < 0
 end
 
 * Report the whole window when the current ends below half its typical design value
-let half_design = 0.5 * 10e-6
+let half_design = 0.5 * 12.9e-6
 if final < half_design
   let settle_ns = 200
 end

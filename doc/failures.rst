@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and fix. Block-level notes come
+from the block benches in ``benches/blocks``, run with ``make block BENCH=NAME CORNER=CORNER``.
+Macro-level notes come from the signoff benches.
+
+Delay line and edge combiner
+----------------------------
+
+Runt pulses at PULSE (0.82 V peak)
+   Cause: a starved node's edge lasts about two stage delays, so NAND pairs of raw stage
+   nodes overlapped only partly. Fix: each tap is the starved node through two unstarved
+   inverters.
+
+First pulse wider than the other two
+   Cause: stage 1 was driven by a sharp buffer edge while every later stage saw a starved
+   edge. Fix: the input buffer's second inverter is a starved stage identical to the six,
+   stage 0.
+
+Carrier span fell to 1.3 to 1
+   Cause: always-on devices of L = 4 to 8 um beside the starving devices put about 15 fF of
+   channel on the virtual rail. Fix: small keepers gated by the opposite bias, fully on in
+   power-down and weak in operation.
+
+Span fell to 1.49 with an always-on path gated from VDD
+   Cause: the path cut the temperature drift but added the same amount of supply drift.
+   Fix: path dropped in favour of the cross-gated keepers.
+
+Bottom NAND3 input gave a pulse 15 to 30 ps narrower
+   Cause: PULSE also charges the stack above the bottom device. Fix: pull-ups widened by
+   stack position. A rotated triple stack was worse.
+
+Stage about five times slower with the starving devices at the output
+   Cause: the L = 0.5 um gate area loaded the tap. Fix: starving devices back at the rails.
+
+Power-down leakage of 0.81 uA at fast in the delay line
+   Cause: L = 0.15 um pfet_01v8 in series with keepers that are on in power-down. Fix:
+   pfet_01v8_hvt pull-ups, 0.58 nA at fast.
+
+Driver and launcher
+-------------------
+
+Pulses merged at slow with a fan-out-4 chain (peak at 1.14 GHz)
+   Cause: stage 2 reached only 0.73 V within a 122 ps pulse. Fix: five stages with a taper
+   of 2.
+
+Gaps between pulses closed at slow (peak at 0.76 GHz)
+   Cause: with every stage at a p/n ratio of 2, the slow pull-ups could not reopen the gaps.
+   Fix: stages 1, 3 and 5 skewed toward pull-up and stages 2 and 4 toward pull-down.
+
+Burst lost at ss and 70 C with 108 ps pulses (32 mV at ANT)
+   Cause: the skewed plain nfets were too slow hot. Fix: nfet_01v8_lvt pull-downs, which
+   add almost no leakage, and resized stages.
+
+Output pfet leaked 0.85 uA at fast
+   Cause: with an even stage count the large device that is off at rest is the output pfet.
+   Fix: an odd count, so that it is an lvt nfet.
+
+Driver gave 39 mV at slow from an early NAND3 draft
+   Cause: pfets of 1 um and series nfets of 1.5 um gave 67 to 83 ps edges and 89 ps pulses.
+   Fix: NAND3 pull-ups of 3 to 3.4 um.
+
+Bench measurements read stale values
+   Cause: a failed ``meas`` keeps its old value, and ``.meas`` results are not visible to
+   ``let``. Fix: every figure starts at a failing value and is measured inside ``.control``.
