@@ -435,7 +435,7 @@ proc burst::spectrum {table} {
         below_960mhz_db [expr {$peak_level - $low_level}]]
 }
 
-# Refuse a spectrum window that does not hold one whole burst
+# Refuse a spectrum window that cuts a burst; return 1 when it holds a burst, 0 when quiet
 proc burst::check_window {table} {
     variable threshold
     variable quiet_share
@@ -458,9 +458,7 @@ proc burst::check_window {table} {
             set loud 1
         }
     }
-    if {!$loud} {
-        error "the spectrum window holds no burst"
-    }
+    return $loud
 }
 
 # Print a dict of figures as name = number

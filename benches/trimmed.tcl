@@ -89,11 +89,35 @@ proc trimmed::peak {work code} {
     set folder [file join $work search_$code]
     trimmed::simulate $folder "trim search, code $code" \
         [concat $search_lines [list ".param trim=$code"]] [trimmed::body $search_deck]
-    burst::check_window [burst::read_table [file join $folder window.dat]]
+    # Count a code that sends no burst as no carrier at all
+    if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
+        puts [format "trim search: code %d sends no burst" $code]
+        return 0.0
+    }
     set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
     set peak [dict get $figures peak_ghz]
     puts [format "trim search: code %d peaks at %.3f GHz" $code $peak]
     return $peak
+}
+
+# Span and steps of a sweep of every code. A step out of a code with no burst has no ratio
+# and is left out; a step into one reads -100%, and a dead end code makes the span 0.
+proc trimmed::sweep_figures {peaks} {
+    set codes [lsort -integer [dict keys $peaks]]
+    set steps {}
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        if {[dict get $peaks $low] > 0} {
+            lappend steps [expr {100.0 * ([dict get $peaks $high] / [dict get $peaks $low] - 1.0)}]
+        }
+    }
+    if {[llength $steps] == 0} {
+        error "no code of the sweep sends a burst"
+    }
+    set first [dict get $peaks [lindex $codes 0]]
+    set last [dict get $peaks [lindex $codes end]]
+    return [dict create trim_span [expr {$first > 0 ? $last / $first : 0.0}] \
+        trim_step_max_pct [tcl::mathfunc::max {*}$steps] \
+        trim_step_min_pct [tcl::mathfunc::min {*}$steps]]
 }
 
 # Pick the code whose spectral peak is nearest the target. The carrier rises with the code,
@@ -131,13 +155,7 @@ proc trimmed::search {work sweep} {
     }
     set figures [dict create trim_code $best trim_peak_ghz [dict get $peaks $best]]
     if {$sweep} {
-        set steps {}
-        foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
-            lappend steps [expr {100.0 * ([dict get $peaks $high] / [dict get $peaks $low] - 1.0)}]
-        }
-        dict set figures trim_span [expr {[dict get $peaks [lindex $codes end]] / [dict get $peaks [lindex $codes 0]]}]
-        dict set figures trim_step_max_pct [tcl::mathfunc::max {*}$steps]
-        dict set figures trim_step_min_pct [tcl::mathfunc::min {*}$steps]
+        set figures [dict merge $figures [trimmed::sweep_figures $peaks]]
     }
     return $figures
 }
@@ -168,7 +186,9 @@ proc trimmed::analyse {folder analysis} {
             dict unset figures ones
         }
         {^spectrum$} {
-            burst::check_window [burst::read_table [file join $folder window.dat]]
+            if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
+                error "the spectrum window holds no burst"
+            }
             set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
         }
         {^wakeup$} {

@@ -64,3 +64,52 @@ Driver gave 39 mV at slow from an early NAND3 draft
 Bench measurements read stale values
    Cause: a failed ``meas`` keeps its old value, and ``.meas`` results are not visible to
    ``let``. Fix: every figure starts at a failing value and is measured inside ``.control``.
+
+Bias reference and mirror bank
+------------------------------
+
+A pfet pass device could not pass VBP
+   Cause: VBP sits near 0.5 V and the pfet threshold is about 1 V. Fix: nfet pass devices on
+   the trim legs' gates.
+
+Trim steps spread from 1.12 to 1.22
+   Cause: narrow legs drifted against the wide reference (nfet current per um 15% lower,
+   pfet 60% higher, and corner dependent). Fix: every current-setting nfet is built from
+   fingers of about 0.8 um, the VBN diode included.
+
+Fatal BSIM4 error "Dsub negative"
+   Cause: a 4 um device drawn with nf=5. Fix: separate instances.
+
+Pfet trim legs would have needed widths under 0.42 um
+   Cause: the reference current density. Fix: legs are nfets only, and VSN is copied from
+   the VSP diode.
+
+VSP took about 30 ns to slew from VDD with the line load
+   Cause: the legs alone discharge the line's gate load. Fix: self-timed boosters on VSP and
+   VSN that stop when the sensed current passes a reference.
+
+Start-up kick delayed by 3.5 ns
+   Cause: the weak start-up pull-up had to charge the start-up node after release. Fix: the
+   node is precharged in power-down and switches open the kick paths.
+
+I_U overshot three times with a 5 ns tail
+   Cause: a strong VBP pull-down kick. Fix: a follower on VBN with a weak VBP pull-down.
+
+Reference sagged again after release
+   Cause: kicking VBN alone left VBP coupled above VDD. Fix: both nodes are kicked together.
+
+Whole macro
+-----------
+
+Trim sweep stopped at a code with no burst
+   Cause: at tt, codes 6 and 7 drive the delay line so fast that the pulses collapse, and
+   the search treated the quiet window as an error. Fix in the search: a code with no burst
+   is reported and counted as no carrier, so the nearest good code is still chosen. The
+   collapse itself is a delay line failure, listed below.
+
+Pattern fails at slow, and 8 of 20 mismatch samples fail at tt
+   Cause: in the first-cut delay line the pulse width is the odd stages' fall delay less a
+   fixed skew of the tap buffers, whose threshold sits above mid-rail, so a short fall delay
+   or a mismatch draw leaves no overlap. At slow the code nearest 4.0 GHz (code 4) gives
+   broken bursts and code 3 merges cycles (46 of 100 bits). Open: the delay line is being
+   reworked for balanced taps.

@@ -180,7 +180,9 @@ test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft
         puts $channel ".end"
         close $channel
         exec sh -c "cd '$folder' && ngspice -b burst.sp > run.log 2>&1"
-        burst::check_window [burst::read_table [file join $folder window.dat]]
+        if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
+            error "no burst in the window"
+        }
         set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
         lappend results [format %.2f [dict get $figures peak_ghz]]
     }
@@ -200,6 +202,30 @@ test spectrum-cut-window {a window that cuts the burst is refused} -body {
     }
     burst::check_window [burst::read_table [write_table $scratch/cut.dat {time v(ant)} $rows]]
 } -returnCodes error -match glob -result {*not quiet*}
+
+test spectrum-quiet-window {a quiet window is told apart from a burst, and the bench refuses it} -body {
+    set rows {}
+    for {set i 0} {$i < 1000} {incr i} {
+        lappend rows [list [expr {$i * 1e-11}] 0.0]
+    }
+    set folder [file join $scratch quiet]
+    file mkdir $folder
+    write_table [file join $folder window.dat] {time v(ant)} $rows
+    list [burst::check_window [burst::read_table [file join $folder window.dat]]] \
+        [catch {trimmed::analyse $folder spectrum} message] $message
+} -result {0 1 {the spectrum window holds no burst}}
+
+test sweep-largest-step {the largest trim step is found wherever it lies} -body {
+    set early [trimmed::sweep_figures {0 3.0 1 3.6 2 3.8 3 4.0}]
+    set late [trimmed::sweep_figures {0 3.0 1 3.2 2 3.4 3 4.08}]
+    list [format %.1f [dict get $early trim_step_max_pct]] [format %.1f [dict get $late trim_step_max_pct]] \
+        [format %.2f [dict get $early trim_span]]
+} -result {20.0 20.0 1.33}
+
+test sweep-dead-code {a code with no burst shows as a -100% step and a zero span} -body {
+    set figures [trimmed::sweep_figures {0 3.0 1 3.3 2 0.0 3 0.0}]
+    list [format %.0f [dict get $figures trim_step_min_pct]] [dict get $figures trim_span]
+} -result {-100 0.0}
 
 test truncated-waveform {fewer whole bits than the bench asks for are refused} -body {
     set folder [file join $scratch truncated]

@@ -129,3 +129,19 @@ C {devices/lab_pin.sym} 1300 520 0 0 {name=l77 lab=PDB}
 C {devices/lab_pin.sym} 1340 490 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 1340 520 0 1 {name=l79 lab=VDD}
 T {clamps VBP to VDD asleep} 1380 560 0 0 0.15 0.15 {}
+C {devices/capa.sym} -400 700 0 0 {name=CW1 m=1 value=3f}
+C {devices/lab_pin.sym} -400 670 0 1 {name=lw1a lab=VBN}
+C {devices/lab_pin.sym} -400 730 0 1 {name=lw1b lab=VSS}
+T {estimated wire load, route to the mirror bank} -380 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} -100 700 0 0 {name=CW2 m=1 value=3f}
+C {devices/lab_pin.sym} -100 670 0 1 {name=lw2a lab=VBP}
+C {devices/lab_pin.sym} -100 730 0 1 {name=lw2b lab=VSS}
+T {estimated wire load, route to the mirror bank} -80 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 700 0 0 {name=CW3 m=1 value=1f}
+C {devices/lab_pin.sym} 200 670 0 1 {name=lw3a lab=NR}
+C {devices/lab_pin.sym} 200 730 0 1 {name=lw3b lab=VSS}
+T {estimated wire load, resistor head} 220 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 700 0 0 {name=CW4 m=1 value=1f}
+C {devices/lab_pin.sym} 500 670 0 1 {name=lw4a lab=KICK}
+C {devices/lab_pin.sym} 500 730 0 1 {name=lw4b lab=VSS}
+T {estimated wire load, start-up node} 520 740 0 0 0.2 0.2 {}

@@ -694,3 +694,19 @@ C {devices/code_shown.sym} -1400 0 0 0 {name=s1 only_toplevel=false value="* tri
 .param width_6 = \{width_5*trim_ratio\}
 .param width_7 = \{width_6*trim_ratio\}
 "}
+C {devices/capa.sym} -400 -700 0 0 {name=CW1 m=1 value=12f}
+C {devices/lab_pin.sym} -400 -730 0 1 {name=lw1a lab=VSN}
+C {devices/lab_pin.sym} -400 -670 0 1 {name=lw1b lab=VSS}
+T {estimated wire load, bias line along six stages} -380 -660 0 0 0.2 0.2 {}
+C {devices/capa.sym} -100 -700 0 0 {name=CW2 m=1 value=12f}
+C {devices/lab_pin.sym} -100 -730 0 1 {name=lw2a lab=VSP}
+C {devices/lab_pin.sym} -100 -670 0 1 {name=lw2b lab=VSS}
+T {estimated wire load, bias line along six stages} -80 -660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 -700 0 0 {name=CW3 m=1 value=2f}
+C {devices/lab_pin.sym} 200 -730 0 1 {name=lw3a lab=VBN}
+C {devices/lab_pin.sym} 200 -670 0 1 {name=lw3b lab=VSS}
+T {estimated wire load, local} 220 -660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 -700 0 0 {name=CW4 m=1 value=2f}
+C {devices/lab_pin.sym} 500 -730 0 1 {name=lw4a lab=PDB}
+C {devices/lab_pin.sym} 500 -670 0 1 {name=lw4b lab=VSS}
+T {estimated wire load, decoder enable} 520 -660 0 0 0.2 0.2 {}
