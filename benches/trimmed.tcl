@@ -202,8 +202,12 @@ proc trimmed::analyse {folder analysis} {
                     $phase [dict get $result first_pulse_ns]]
                 set latest [expr {max($latest, [dict get $result first_pulse_ns])}]
                 incr wake_errors [dict get $result bit_errors]
-                set bits [burst::judge_bits [burst::read_table [file join $folder stale_$phase.dat]]]
-                incr stale_errors [dict get [burst::summary $bits] bit_errors]
+                # Count only zeros that sent something: a stale bit launched after release
+                foreach bit [burst::judge_bits [burst::read_table [file join $folder stale_$phase.dat]]] {
+                    if {![dict get $bit expected] && ![dict get $bit ok]} {
+                        incr stale_errors
+                    }
+                }
             }
             set figures [dict create first_pulse_ns $latest wake_bit_errors $wake_errors \
                 stale_bit_errors $stale_errors]

@@ -156,6 +156,20 @@ test first-pulse-later-phase {the later release phase is reported in either orde
     set results
 } -result {15.0 15.0}
 
+test stale-launch {a burst for a zero after release counts as stale, a bad one does not} -body {
+    set bits {1 0 1 1}
+    set folder [file join $scratch stale]
+    file mkdir $folder
+    set good [bit_waveform $scratch/stale_good.dat $bits [good_launches $bits] 5e-9]
+    foreach phase {early late} {
+        file copy -force $good [file join $folder wake_$phase.dat]
+    }
+    # A burst for the zero in bit 1, and a two-cycle burst for the one in bit 2
+    bit_waveform [file join $folder stale_early.dat] $bits {{0 3 4e9 0.2} {1 3 4e9 0.2} {2 2 4e9 0.2} {3 3 4e9 0.2}} 5e-9
+    file copy -force $good [file join $folder stale_late.dat]
+    dict get [trimmed::analyse $folder wakeup] stale_bit_errors
+} -result 1
+
 test first-pulse-none {no good burst gives the whole span, a failing figure} -body {
     set path [bit_waveform $scratch/none.dat {1 1 1} {{2 2 4e9 0.2}} 5e-9]
     set result [burst::first_pulse [burst::read_table $path] 0.15]
