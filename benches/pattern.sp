@@ -27,8 +27,7 @@ xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-* Cap the step at 50 ps: the cycle test has 50% margins, and the 1 us run stays short
-.tran 5p 1061n 0 50p
+.tran 5p 1061n 0 25p
 .control
 set wr_singlescale
 set wr_vecnames

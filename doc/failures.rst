@@ -108,8 +108,33 @@ Trim sweep stopped at a code with no burst
    collapse itself is a delay line failure, listed below.
 
 Pattern fails at slow, and 8 of 20 mismatch samples fail at tt
-   Cause: in the first-cut delay line the pulse width is the odd stages' fall delay less a
-   fixed skew of the tap buffers, whose threshold sits above mid-rail, so a short fall delay
-   or a mismatch draw leaves no overlap. At slow the code nearest 4.0 GHz (code 4) gives
-   broken bursts and code 3 merges cycles (46 of 100 bits). Open: the delay line is being
-   reworked for balanced taps.
+   Cause: the first-cut starving was 3 nfet units against 6 pfet units, behind tap buffers
+   whose threshold sat above mid-rail. Over the codes the pulse width (odd stages' fall)
+   shrank about 2.5 times while the gap (even stages' rise) moved 1.3 times, so the top codes
+   sent one pulse or none, and a mismatch draw could leave no overlap. Fix: four units on
+   each side and a mid-rail tap buffer, so rise and fall track over every code (170 and 160 ps
+   at code 0, 100 and 97 ps at code 7, tt).
+
+Pulses 12 to 38 ps wider once the line was balanced
+   Cause: the pair node rose through one hvt pfet into a heavy NAND3 input, and the NAND3's
+   stack charge made the width depend on pulse position. Fix: a lighter NAND3 with pull-ups
+   graded by stack position. Cancelling the widening with slow tap-buffer rises made pulses
+   vanish at high codes and was not adopted, and hvt NAND3 pull-ups narrowed slow pulses to
+   71% of the stage, so standard-vt pull-ups stay at 0.11 uA of leakage.
+
+One lobe a burst at slow with the pattern bench's step capped at 50 ps
+   Cause: a 50 ps cap on the transient step to save CI time was too coarse for the stretched
+   first lobe at slow, although PULSE itself had three clean pulses. Fix: the cap is back at
+   25 ps in the pattern and pulses benches.
+
+One mismatch sample of 20 still fails at tt
+   Cause: its first gap at ANT is 61 ps against the 62.5 ps limit, from starving-current
+   mismatch of about 20 ps a stage (3 sigma) and a first lobe stretched to 146 ps even at
+   nominal. Open: larger starving devices with the mirror bank, or less first-lobe stretch in
+   the driver.
+
+Trim span and step both missed
+   Cause: with current steps of 14% a code, a stage delay made of a fixed part and a part
+   inverse to current cannot give a span of 1.7 with steps of 9% at most (a simple model caps
+   the span near 1.65). Turning the keepers into a fixed parallel current evened the steps but
+   cut the span to 1.5. Open: the mirror bank's code law must change.

@@ -131,42 +131,42 @@ C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
 T {NAND3 merge} 3960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -200 0 0 {name=MPM0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 -200 0 0 {name=l73 lab=pair0}
 C {devices/lab_pin.sym} 4020 -230 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 4020 -170 0 1 {name=l75 lab=PULSE}
 C {devices/lab_pin.sym} 4020 -200 0 1 {name=l76 lab=VDD}
-T {pull-up, wider for inputs lower in the stack, hvt for sleep leakage} 4060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4300 -200 0 0 {name=MPM1 W=3.1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {pull-up, wider for inputs lower in the stack because those also charge the stack nodes, standard vt keeps the pair node load light} 4060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4280 -200 0 0 {name=l77 lab=pair1}
 C {devices/lab_pin.sym} 4320 -230 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 4320 -170 0 1 {name=l79 lab=PULSE}
 C {devices/lab_pin.sym} 4320 -200 0 1 {name=l80 lab=VDD}
-T {pull-up, wider for inputs lower in the stack, hvt for sleep leakage} 4360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4600 -200 0 0 {name=MPM2 W=3.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {pull-up, wider for inputs lower in the stack because those also charge the stack nodes, standard vt keeps the pair node load light} 4360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4580 -200 0 0 {name=l81 lab=pair2}
 C {devices/lab_pin.sym} 4620 -230 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 4620 -170 0 1 {name=l83 lab=PULSE}
 C {devices/lab_pin.sym} 4620 -200 0 1 {name=l84 lab=VDD}
-T {pull-up, wider for inputs lower in the stack, hvt for sleep leakage} 4660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MNM0 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pull-up, wider for inputs lower in the stack because those also charge the stack nodes, standard vt keeps the pair node load light} 4660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MNM0 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 100 0 0 {name=l85 lab=pair0}
 C {devices/lab_pin.sym} 4020 70 0 1 {name=l86 lab=PULSE}
 C {devices/lab_pin.sym} 4020 130 0 1 {name=l87 lab=merge_a}
 C {devices/lab_pin.sym} 4020 100 0 1 {name=l88 lab=VSS}
-T {three in series, sized to match the rise} 4060 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=MNM1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {three in series, kept narrow because wider stack nodes store charge that stretches the last pulse} 4060 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=MNM1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 300 0 0 {name=l89 lab=pair1}
 C {devices/lab_pin.sym} 4020 270 0 1 {name=l90 lab=merge_a}
 C {devices/lab_pin.sym} 4020 330 0 1 {name=l91 lab=merge_b}
 C {devices/lab_pin.sym} 4020 300 0 1 {name=l92 lab=VSS}
-T {three in series, sized to match the rise} 4060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=MNM2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {three in series, kept narrow because wider stack nodes store charge that stretches the last pulse} 4060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=MNM2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 500 0 0 {name=l93 lab=pair2}
 C {devices/lab_pin.sym} 4020 470 0 1 {name=l94 lab=merge_b}
 C {devices/lab_pin.sym} 4020 530 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 4020 500 0 1 {name=l96 lab=VSS}
-T {three in series, sized to match the rise} 4060 480 0 0 0.2 0.2 {}
+T {three in series, kept narrow because wider stack nodes store charge that stretches the last pulse} 4060 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4600 500 0 0 {name=CP m=1 value=2f}
 C {devices/lab_pin.sym} 4600 470 0 1 {name=l97 lab=PULSE}
 C {devices/lab_pin.sym} 4600 530 0 1 {name=l98 lab=VSS}

@@ -25,7 +25,31 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, no
+layout), with the trim applied: each bench searches the code whose spectral peak is nearest
+4.0 GHz at the corner's process, 27 C and 1.8 V, and then runs at typical. The run is the CI run
+of `signoff run signoff/barzel.toml` on 2026-12-20 (RUN_LABEL), bench named in the last column.
+Typical is tt, 1.8 V, 27 C, except where the row names another corner.
+
+| Row of the specification | Limit | Figure | Bench |
+|---|---|---|---|
+| Bit errors in the 100-bit pattern | 0 | 0 | pattern |
+| Spectral peak at ANT | 3.5 to 4.5 GHz | PEAK GHz (code CODE) | spectrum |
+| -10 dB bandwidth | at least 500 MHz | BW MHz | spectrum |
+| Least peak-to-peak swing of 100 pulses | at least 150 mV | SWING mV | pulses |
+| Missing or merged cycles in 100 pulses | 0 | CYCLES | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | MISMATCH | mismatch |
+| Power-down release to the first good burst | at most 40 ns | WAKE ns | wakeup |
+| Reference settling after a supply ramp and release | at most 40 ns | START ns | startup |
+| Power-down current, fast, 1.89 V, 70 C | at most 2 uA | SLEEP uA at fast | sleep |
+| Average supply current, all ones | at most 1.6 mA | IDD mA | pulses |
+| Energy per pulse (stretch) | at most 8 pJ | ENERGY pJ | pulses |
+| Output below 960 MHz under the peak (stretch) | at least 25 dB | LOWBAND dB | spectrum |
+| Model carrier against the transistors | within 3% | not built | model |
+| Controller bench, reset test and flow | 0 failures, no negative slack | not built | logic, flow |
+
+The slow and fast corners and the mismatch row are not met yet; `signoff/pending` lists each
+open row with its figure, and the verdict is SIGNOFF OPEN.
 
 ## Getting started
 
