@@ -56,15 +56,16 @@ Findings of the first review
      - Blocks reference_startup
      - settle_ns is the whole 200 ns window when the final current is below half its
        typical design value.
-     - startup bench; the planted start-up-leg fault (pending)
+     - startup bench; the planted fault ``tests/faults/startup_leg_dead.patch``, which
+       the startup row must catch
    * - 6
      - With EN straight from PD, the launcher kept its pre-sleep bit, and a release during
        CLK high launched a stale one into an unbiased line.
      - Degrades margin
      - The launcher's flip-flop is cleared by PD, so the first launch comes from a bit
        sampled after release.
-     - wakeup bench, stale_bit_errors: DATA high before sleep and a zero as the first bit
-       after release, at both release phases
+     - wakeup bench, own row stale_launch: DATA high before sleep and a zero as the first
+       bit after release, at both release phases and every corner
    * - 7
      - The energy allocations summed to 15.3 pJ a pulse against the 8 pJ goal.
      - Minor (stretch)
@@ -86,24 +87,27 @@ Cases of the second review
    * - 8
      - Carrier drift is only checked where supply and temperature effects partly cancel
        (slow is cold at low supply, fast is hot at high supply). A die trimmed high can pass
-       at fast and leave the band at 70 C and 1.71 V.
+       at fast and leave the band at 70 C and 1.71 V. A trimmed spectrum run of the first-cut
+       line at tt, 70 C and 1.71 V showed it: code 4 gave a broken burst peaking at 4.68 GHz.
      - Blocks carrier_peak
      - The trimmed spectrum bench runs at every process with all four supply and
-       temperature extremes before the corners are closed.
-     - crossing runs (pending)
+       temperature extremes, and with resistors and capacitors against the transistor
+       corner, before the corners are closed.
+     - crossing runs (pending, ``crossings``)
    * - 9
      - A trim register loaded in power-down never sees a clock edge, because the clock is
        gated by PD and every flip-flop is in reset.
      - Blocks trim in the controller
      - TRIM is held in latches transparent while PD is high and without reset. PD must be
-       high at power-up and for any change of TRIM.
-     - the controller's bench (pending)
+       high at power-up and for any change of TRIM (pin table in the README).
+     - the controller's bench (pending, ``ctrl``)
    * - 10
      - A base leg with binary legs 1-2-4 gives equal current steps. Over a 1.7 to 1 carrier
        span the first step is at least 10% of current, and a partly starved stage moves
        less than its current.
      - Blocks carrier_peak
-     - TRIM is decoded into seven thermometer legs, each sized for a geometric current
-       step.
-     - mirror bank block bench (all eight codes at each process); every trimmed bench
-       prints the peak of all eight codes at its corner
+     - TRIM is decoded into seven thermometer legs, each sized for a current step of 1.14.
+       The carrier still steps up to 10.4% at fast, because even geometric current steps
+       cannot meet both the span and the step on a partly starved stage (pending).
+     - mirror bank block bench (all eight codes at each process); the spectrum bench sweeps
+       every code at every corner for the rows trim_span and trim_step

@@ -28,28 +28,50 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 Every figure below comes from the schematic (xschem netlists with estimated wire loads, no
 layout), with the trim applied: each bench searches the code whose spectral peak is nearest
 4.0 GHz at the corner's process, 27 C and 1.8 V, and then runs at typical. The run is the CI run
-of `signoff run signoff/barzel.toml` on 2026-12-20 (RUN_LABEL), bench named in the last column.
-Typical is tt, 1.8 V, 27 C, except where the row names another corner.
+of `signoff run signoff/barzel.toml` on 2026-12-20 at commit 95d4d6b (28 minutes on 8 cores),
+with the bench named in the last column. Typical is tt, 1.8 V, 27 C, except where the row names
+another corner.
+
+![Burst at ANT](doc/burst_tt.png)
+
+The plot shows the first one bit of the pattern at ANT, from the same run (pattern bench at tt,
+code 4), drawn by `doc/burst.gp`.
 
 | Row of the specification | Limit | Figure | Bench |
 |---|---|---|---|
 | Bit errors in the 100-bit pattern | 0 | 0 | pattern |
-| Spectral peak at ANT | 3.5 to 4.5 GHz | PEAK GHz (code CODE) | spectrum |
-| -10 dB bandwidth | at least 500 MHz | BW MHz | spectrum |
-| Least peak-to-peak swing of 100 pulses | at least 150 mV | SWING mV | pulses |
-| Missing or merged cycles in 100 pulses | 0 | CYCLES | pulses |
-| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | MISMATCH | mismatch |
-| Power-down release to the first good burst | at most 40 ns | WAKE ns | wakeup |
-| Reference settling after a supply ramp and release | at most 40 ns | START ns | startup |
-| Power-down current, fast, 1.89 V, 70 C | at most 2 uA | SLEEP uA at fast | sleep |
-| Average supply current, all ones | at most 1.6 mA | IDD mA | pulses |
-| Energy per pulse (stretch) | at most 8 pJ | ENERGY pJ | pulses |
-| Output below 960 MHz under the peak (stretch) | at least 25 dB | LOWBAND dB | spectrum |
+| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.00 GHz (code 4) | spectrum |
+| -10 dB bandwidth | at least 500 MHz | 2050 MHz | spectrum |
+| Least peak-to-peak swing of 100 pulses | at least 150 mV | 451 mV | pulses |
+| Missing or merged cycles in 100 pulses | 0 | 0 | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 1 bad cycle in sample 7, 0 in the other 19 (cycle rate 3.52 to 4.20 GHz) | mismatch |
+| Power-down release to the first good burst | at most 40 ns | 15.6 ns | wakeup |
+| Reference settling after a supply ramp and release | at most 40 ns | 11.8 ns | startup |
+| Power-down current, fast, 1.89 V, 70 C | at most 2 uA | 0.66 uA at fast | sleep |
+| Average supply current, all ones | at most 1.6 mA | 0.316 mA | pulses |
+| Energy per pulse (stretch) | at most 8 pJ | 5.69 pJ | pulses |
+| Output below 960 MHz under the peak (stretch) | at least 25 dB | 12.4 dB | spectrum |
 | Model carrier against the transistors | within 3% | not built | model |
 | Controller bench, reset test and flow | 0 failures, no negative slack | not built | logic, flow |
 
-The slow and fast corners and the mismatch row are not met yet; `signoff/pending` lists each
-open row with its figure, and the verdict is SIGNOFF OPEN.
+The same run meets the function, carrier, bandwidth, swing, cycle, wake-up and start-up rows at
+slow and fast too:
+
+| Row | Slow (ss, 1.71 V, 0 C) | Fast (ff, 1.89 V, 70 C) |
+|---|---|---|
+| Bit errors in the 100-bit pattern | 0 (code 6) | 0 (code 3) |
+| Spectral peak | 3.70 GHz | 4.34 GHz |
+| -10 dB bandwidth | 2469 MHz | 2203 MHz |
+| Least swing | 353 mV | 527 mV |
+| Wake-up | 16.9 ns | 15.4 ns |
+| Reference settling | 11.5 ns | 7.6 ns |
+
+The configuration adds three rows of its own. trim_span (the peak of code 7 over code 0, at
+least 1.7) reads 1.69, 1.62 and 1.68 at tt, slow and fast, and trim_step (the largest step
+between codes, at most 9%) reads 9.8%, 8.7% and 10.4%, so both are open. stale_launch (no burst
+for a zero sent after release with DATA high before sleep) is 0 at every corner. The mismatch
+row, the trim rows and the parts not built yet stand in `signoff/pending`, so the verdict is
+SIGNOFF OPEN.
 
 ## Getting started
 
