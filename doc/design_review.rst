@@ -89,11 +89,14 @@ Cases of the second review
        (slow is cold at low supply, fast is hot at high supply). A die trimmed high can pass
        at fast and leave the band at 70 C and 1.71 V. A trimmed spectrum run of the first-cut
        line at tt, 70 C and 1.71 V showed it: code 4 gave a broken burst peaking at 4.68 GHz.
+       With the balanced line (commit 95d4d6b) the same run gives 3.86 GHz, tt at 0 C and
+       1.89 V 4.13 GHz, ff at 70 C and 1.71 V 3.98 GHz, and ss at 0 C and 1.89 V 4.32 GHz.
      - Blocks carrier_peak
      - The trimmed spectrum bench runs at every process with all four supply and
        temperature extremes, and with resistors and capacitors against the transistor
        corner, before the corners are closed.
-     - crossing runs (pending, ``crossings``)
+     - crossing runs; the four above were run once outside CI, the rest are pending
+       (``crossings``)
    * - 9
      - A trim register loaded in power-down never sees a clock edge, because the clock is
        gated by PD and every flip-flop is in reset.

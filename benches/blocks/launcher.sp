@@ -80,7 +80,7 @@ if points < 1000
   let errors = 999
 end
 
-* Check the lead-in before the first period
+* Check the time before the first period
 let window = times lt 12.5e-9
 let count = mean(rising*window)*length(window)
 if count > 0
