@@ -1,8 +1,4 @@
 # Burst measurements at ANT
-#
-# Reads the tables that ngspice's wrdata writes (set wr_singlescale, set wr_vecnames) and
-# prints figures as "name = number". Any input it cannot read in full is an error, so a run
-# with a missing, garbled or truncated waveform never yields a figure.
 
 namespace eval burst {
     # Lobe hysteresis at ANT: a third of the amplitude at the swing limit (150 mV peak to peak),
@@ -17,7 +13,9 @@ namespace eval burst {
     variable quiet_share 0.02
 }
 
-# Read a wrdata table into a dict of column name to list of numbers
+# Read a wrdata table (wr_singlescale, wr_vecnames) into a dict of column name to numbers.
+# Anything it cannot read in full is an error, so a missing, garbled or truncated waveform
+# never yields a figure.
 proc burst::read_table {path} {
     if {![file readable $path]} {
         error "no waveform file $path"

@@ -1,11 +1,8 @@
 #!/usr/bin/env tclsh
 # DATA source for the pattern bench
-#
-# tclsh benches/pattern_pwl.tcl ?FIRST_BIT? ?COUNT?
-# Prints the PWL source of benches/pattern.sp: COUNT bits of PRBS7 (x^7 + x^6 + 1, seed all
-# ones) from bit period FIRST_BIT on, changing 0.3 ns after each rising clock edge with 100 ps
-# edges, and zeros elsewhere.
 
+# Take the first bit period and the count, then PRBS7 (x^7 + x^6 + 1, seed all ones)
+# changing 0.3 ns after each rising clock edge with 100 ps edges
 lassign [concat $argv {4 100}] first count
 set period 10e-9
 set offset 0.3e-9

@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Trimmed bench runner
-#
-# tclsh benches/trimmed.tcl DECK ?--sweep? ?ANALYSIS ...?
-#   --sweep simulates every code in the search, not only those the walk needs. ANALYSIS is bits=N (judge bits.dat, at least N whole bits), spectrum (window.dat and
-#   spectrum.dat) or wakeup (wake_early.dat, wake_late.dat, stale_early.dat, stale_late.dat).
-# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name the corner's header, the cells and the
-# work folder, as signoff sets them; the Makefile sets them the same way for its own runs.
 
 source [file join [file dirname [file normalize [info script]]] burst.tcl]
 
@@ -220,6 +214,8 @@ proc trimmed::analyse {folder analysis} {
     return $figures
 }
 
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR come from signoff, or from the Makefile
+# for the project's own runs. --sweep simulates every code, not only those the walk needs.
 proc trimmed::main {arguments} {
     if {[llength $arguments] < 1} {
         error "usage: tclsh benches/trimmed.tcl DECK ?--sweep? ?bits=N|spectrum|wakeup ...?"
