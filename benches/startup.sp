@@ -7,13 +7,8 @@ rsupply supply vdd 1
 vpd pd_source 0 pwl(0 0 10u {vdd} 10.5u {vdd} 10.5001u 0)
 rpd pd_source pd 200
 
-* Trim pins held at the parameter trim
-vtrim2 trim2_source 0 {vdd*floor(trim/4)}
-vtrim1 trim1_source 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trim0_source 0 {vdd*(trim-2*floor(trim/2))}
-rtrim2 trim2_source trim2 200
-rtrim1 trim1_source trim1 200
-rtrim0 trim0_source trim0 200
+* Trim pins
+.include benches/trim_pins.spice
 
 * Reference, mirror bank and the delay line that loads it
 xbias vdd 0 pd vbn vbp bias_ref

@@ -98,8 +98,27 @@ I_U overshot three times with a 5 ns tail
 Reference sagged again after release
    Cause: kicking VBN alone left VBP coupled above VDD. Fix: both nodes are kicked together.
 
+Kick-back spikes crossed the 5% settling band
+   Cause: the line copy in the mirror bank bench switches and kicks VSN and VSP by 13 to 19%
+   of I_U. Fix: the block bench measures settling before the line starts clocking (the
+   first launch comes at least 5 ns after release) and reports the kick-back on its own.
+
+Settling read from the last band crossing passed a current that left the band for good
+   Cause: a current that ends outside the band has no last crossing into it. Fix: the
+   benches also check the value at the end of the window.
+
+A failed operating point reused a stale plot in the temperature bench
+   Cause: ngspice keeps the previous plot when ``op`` fails. Fix: the bench selects the
+   constant plot before each ``op`` and prints a failing value when it fails.
+
 Whole macro
 -----------
+
+Spectral peak moved 0.8% with the step capped at 50 ps
+   Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (3.79
+   against 3.76 GHz at 6, 12 and 25 ps). Fix: the spectrum bench keeps the step at the fft
+   sample spacing, and the unit test on a synthetic burst reads 3.93 GHz, the value an exact
+   transform gives.
 
 Trim sweep stopped at a code with no burst
    Cause: at tt, codes 6 and 7 drive the delay line so fast that the pulses collapse, and

@@ -66,6 +66,10 @@ slow and fast too:
 | Wake-up | 16.9 ns | 15.4 ns |
 | Reference settling | 11.5 ns | 7.6 ns |
 
+At slow the first cycle of each burst is the weakest and longest: its first half period is
+185.5 ps against the 187.5 ps limit of the cycle test (pattern bench at slow, CI run at commit
+ee7503b), so that margin is about 1%.
+
 The configuration adds three rows of its own. trim_span (the peak of code 7 over code 0, at
 least 1.7) reads 1.69, 1.62 and 1.68 at tt, slow and fast, and trim_step (the largest step
 between codes, at most 9%) reads 9.8%, 8.7% and 10.4%, so both are open. stale_launch (no burst
