@@ -115,7 +115,8 @@ Whole macro
 -----------
 
 Spectral peak moved 0.8% with the step capped at 50 ps
-   Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (3.79
+   Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (spectrum
+   deck at code 3 and tt on the first-cut netlists: 3.79
    against 3.76 GHz at 6, 12 and 25 ps). Fix: the spectrum bench keeps the step at the fft
    sample spacing, and the unit test on a synthetic burst reads 3.93 GHz, the value an exact
    transform gives.
