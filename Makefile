@@ -9,7 +9,7 @@ CELLS    := bias_ref mirror_bank delay_line edge_combiner driver launcher
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists test unit signoff block clean
+.PHONY: all pattern netlists layout layout-png test unit signoff block clean
 .SECONDARY:
 
 all: pattern
@@ -27,6 +27,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 $(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
 	@mkdir -p $(BUILD)/subckt
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# Draw the blocks with Magic's device generators
+DRAWN    := delay_line edge_combiner driver
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(foreach c,$(DRAWN),$(BUILD)/layout/$(c).gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p $(BUILD)/layout
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
+	@grep -E "Magic DRC errors|wrote" $(BUILD)/layout/$*.log
+	@test -s $@
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py $(BUILD)/layout doc/layout.png
 
 # Typical corner for the project's own runs
 $(BUILD)/tt/header.spice:
@@ -69,7 +84,7 @@ unit:
 	tclsh tests/run.tcl > $(BUILD)/unit.log 2>&1; status=$$?; cat $(BUILD)/unit.log; exit $$status
 
 # Sign-off on every configuration
-signoff: netlists
+signoff: netlists layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

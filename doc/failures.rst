@@ -158,3 +158,45 @@ Trim span and step both missed
    inverse to current cannot give a span of 1.7 with steps of 9% at most (a simple model caps
    the span near 1.65). Turning the keepers into a fixed parallel current evened the steps but
    cut the span to 1.5. Open: the mirror bank's code law must change.
+
+Layout
+------
+
+The delay line, edge combiner and driver are drawn by ``layout/*.tcl`` with Magic's sky130
+device generators, and ``make layout`` writes ``build/layout/CELL.gds``.
+
+Gate bars spaced 0.165 um from the contact strips (li.3)
+   Cause: the generator's gate pads sit exactly 0.17 um from the source and drain strips,
+   and a bar drawn across all fingers on a rounded pad position came 5 nm closer. Fix: the
+   pad positions are measured on a scratch copy of each device, and the bars are drawn
+   10 nm outward of the pads.
+
+Spine met the previous stage's drain (li.c2)
+   Cause: the next gate spine was placed from the last source, which on a two-finger
+   device is not the last contact. Fix: spacing taken from the last contact of either kind.
+
+Device n-wells closer than 1.27 um (nwell.2a)
+   Cause: the generator's n-well reaches 0.5 um below the p-diffusion to cover the gate
+   contacts, past the row's own n-well. Fix: the row n-well starts 0.6 um below the pfets.
+
+ANT shorted to the output stage drain (LVS)
+   Cause: the MIM generator joins the bottom plate to a metal4 strip on one side, which the
+   ANT wire crossed. Fix: the coupling capacitor is mirrored so the strip faces the driver.
+
+Notches between a spine pad and a gate bar (li.3)
+   Cause: the contact pad of a gate spine came less than 0.17 um from the bar of the same
+   spine. Fix: the gap tracks were moved clear of the bars, and a column whose pfet and nfet
+   have different lengths gets one wide joining block in place of two close spines.
+
+Delay line 80% slower than the schematic at the middle code
+   Cause: each stage node carries 6.6 fF of extracted wiring against the 0.5 fF estimate
+   (the m2 track of 8.4 um to the next stage, the drain strap across the gap and the
+   local-interconnect gate spines over the full device heights). The tap intervals are
+   190 ps at tt against about 116 ps on the schematic. Not fixed yet: the gate spines
+   and the stage pitch must shrink.
+
+Six-interval spread dominated by the last stage
+   Cause: stage 6 drives only its tap buffer, so the interval from T5 to T6 is about half
+   of the others on the schematic as well (51 ps against 116 ps at tt), and single-stage
+   intervals differ by 10 to 25 ps between rising and falling edges. Fix: the delay line's
+   row takes the spread of the two-stage intervals T0 to T5, which cancels both.

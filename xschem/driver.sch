@@ -20,7 +20,6 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l8 lab=VSS}
 T {lvt keeps slow-hot edges fast, leaks 0.2 nA/um} 280 -70 0 0 0.20 0.20 {}
-C {devices/capa.sym} 200 100 0 0 {name=C1W m=1 value=1f}
 C {devices/lab_pin.sym} 200 70 0 1 {name=l9 lab=stage1}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l10 lab=VSS}
 T {estimated wire load} 230 90 0 0 0.20 0.20 {}
@@ -36,7 +35,6 @@ C {devices/lab_pin.sym} 820 -90 0 1 {name=l16 lab=stage2}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l18 lab=VSS}
 T {strong lvt pull-down ends the pulse early} 880 -70 0 0 0.20 0.20 {}
-C {devices/capa.sym} 800 100 0 0 {name=C2W m=1 value=1.5f}
 C {devices/lab_pin.sym} 800 70 0 1 {name=l19 lab=stage2}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l20 lab=VSS}
 T {estimated wire load} 830 90 0 0 0.20 0.20 {}
@@ -52,7 +50,6 @@ C {devices/lab_pin.sym} 1420 -90 0 1 {name=l26 lab=stage3}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1420 -60 0 1 {name=l28 lab=VSS}
 T {weak lvt pull-down delays the leading edge} 1480 -70 0 0 0.20 0.20 {}
-C {devices/capa.sym} 1400 100 0 0 {name=C3W m=1 value=2f}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l29 lab=stage3}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l30 lab=VSS}
 T {estimated wire load} 1430 90 0 0 0.20 0.20 {}
@@ -68,7 +65,6 @@ C {devices/lab_pin.sym} 2020 -90 0 1 {name=l36 lab=stage4}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 2020 -60 0 1 {name=l38 lab=VSS}
 T {strong lvt pull-down ends the pulse early} 2080 -70 0 0 0.20 0.20 {}
-C {devices/capa.sym} 2000 100 0 0 {name=C4W m=1 value=4f}
 C {devices/lab_pin.sym} 2000 70 0 1 {name=l39 lab=stage4}
 C {devices/lab_pin.sym} 2000 130 0 1 {name=l40 lab=VSS}
 T {estimated wire load} 2030 90 0 0 0.20 0.20 {}
@@ -84,7 +80,6 @@ C {devices/lab_pin.sym} 2620 -90 0 1 {name=l46 lab=drive}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 2620 -60 0 1 {name=l48 lab=VSS}
 T {lvt pull-down Rdrv 80 ohm at slow, skewed weak} 2680 -70 0 0 0.20 0.20 {}
-C {devices/capa.sym} 2600 100 0 0 {name=C5W m=1 value=8f}
 C {devices/lab_pin.sym} 2600 70 0 1 {name=l49 lab=drive}
 C {devices/lab_pin.sym} 2600 130 0 1 {name=l50 lab=VSS}
 T {estimated wire load} 2630 90 0 0 0.20 0.20 {}
@@ -92,7 +87,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=CC model=cap_mim_m3_1 W=11
 C {devices/lab_pin.sym} 3200 -230 0 1 {name=l51 lab=ANT}
 C {devices/lab_pin.sym} 3200 -170 0 1 {name=l52 lab=drive}
 T {0.25 pF, corner above 2.5 GHz with Rdrv} 3280 -210 0 0 0.20 0.20 {}
-C {devices/capa.sym} 3200 100 0 0 {name=CAW m=1 value=3f}
 C {devices/lab_pin.sym} 3200 70 0 1 {name=l53 lab=ANT}
 C {devices/lab_pin.sym} 3200 130 0 1 {name=l54 lab=VSS}
 T {estimated wire load} 3230 90 0 0 0.20 0.20 {}

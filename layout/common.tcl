@@ -1,0 +1,210 @@
+# Drawing helpers for the Barzel layouts
+
+random seed 1
+drc off
+snap internal
+set ::grid 0.005
+
+proc snapum {v} {
+    return [expr {round($v / $::grid) * $::grid}]
+}
+
+proc um {v} {
+    return [format %.3fum [snapum $v]]
+}
+
+# Paint one rectangle given in microns
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Paint a wire of the given width along a horizontal or vertical segment
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Drop contacts and vias with metal pads on both sides
+proc mcon {x y} {
+    square li $x $y 0.33
+    square m1 $x $y 0.29
+    square mcon $x $y 0.17
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.38
+    square m3 $x $y 0.38
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.50
+    square m4 $x $y 0.40
+    square via3 $x $y 0.32
+}
+
+# Stack from metal1 up to the named metal
+proc stack {x y top} {
+    via1 $x $y
+    if {$top in {m3 m4}} { via2 $x $y }
+    if {$top eq "m4"} { via3 $x $y }
+}
+
+# Measure a device drawn in a scratch cell, in microns about its origin
+proc measure {type params layer} {
+    set top [cellname list self]
+    load measure_scratch
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $params]
+    select top cell
+    set cell [box values]
+    set result {}
+    foreach what [list pc $layer] {
+        box values -100000 -100000 100000 100000
+        select area $what
+        lappend result [select bbox]
+        select clear
+    }
+    load $top
+    cellname delete measure_scratch
+    set scaled {}
+    foreach b [list $cell {*}$result] {
+        set row {}
+        foreach v $b {lappend row [expr {$v * $::grid}]}
+        lappend scaled $row
+    }
+    return $scaled
+}
+
+# Place one generated MOS with its origin at (x, y) and record its terminals
+# The generator alternates the gate contacts of a multi-finger L = 0.15 device
+# between top and bottom, so every device gets a gate bar on both sides and a
+# local-interconnect spine on its left that joins them.
+proc mos {name type w l nf x y} {
+    set params [list w $w l $l nf $nf m 1 guard 0 viagate 0 topc 1 botc 1]
+    if {[string match pfet* $type]} {set diffc pdc} else {set diffc ndc}
+    lassign [measure $type $params $diffc] cell poly diff
+    box values [um [expr {$x + [lindex $cell 0]}]] [um [expr {$y + [lindex $cell 1]}]] \
+        [um [expr {$x + [lindex $cell 0]}]] [um [expr {$y + [lindex $cell 1]}]]
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
+
+    set first [expr {$x + [lindex $diff 0] + 0.085}]
+    set pitch [expr {([lindex $diff 2] - [lindex $diff 0] - 0.17) / $nf}]
+    set contacts {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend contacts [snapum [expr {$first + $j * $pitch}]]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [snapum [expr {$first + ($k + 0.5) * $pitch}]]
+    }
+    set top [snapum [expr {$y + [lindex $poly 3] - 0.085}]]
+    set bottom [snapum [expr {$y + [lindex $poly 1] + 0.085}]]
+    set spine [snapum [expr {[lindex $contacts 0] - 0.5}]]
+
+    # Join the gate contacts
+    set right [expr {[lindex $gates end] + 0.165}]
+    # Bars sit 10 nm outward of the pads to keep 0.17 um from the contact strips.
+    rect li [expr {$spine - 0.085}] [expr {$top - 0.075}] $right [expr {$top + 0.095}]
+    rect li [expr {$spine - 0.085}] [expr {$bottom - 0.095}] $right [expr {$bottom + 0.075}]
+    rect li [expr {$spine - 0.085}] [expr {$bottom - 0.095}] [expr {$spine + 0.085}] [expr {$top + 0.095}]
+
+    set drains {}
+    set sources {}
+    set j 0
+    foreach c $contacts {
+        if {$j % 2 == 0} {lappend drains $c} else {lappend sources $c}
+        incr j
+    }
+    set ::dev($name) [dict create x $x y $y w $w top $top bottom $bottom spine $spine \
+        drains $drains sources $sources gates $gates \
+        ylo [expr {$y + [lindex $diff 1]}] yhi [expr {$y + [lindex $diff 3]}]]
+    return $::dev($name)
+}
+
+proc dev {name key} {
+    return [dict get $::dev($name) $key]
+}
+
+# Run the chosen connections of source or drain contacts to a level
+proc contacts_to {name which yto} {
+    set y [dev $name y]
+    foreach c [dev $name $which] {
+        wire m1 0.23 $c $y $c $yto
+    }
+}
+
+# Tap strips under the supply rails
+proc ntap_rail {x1 x2 y} {
+    rect nsd [expr {$x1 - 0.125}] [expr {$y - 0.21}] [expr {$x2 + 0.125}] [expr {$y + 0.21}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect nsc [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+}
+
+proc ptap_rail {x1 x2 y} {
+    rect psd [expr {$x1 - 0.125}] [expr {$y - 0.21}] [expr {$x2 + 0.125}] [expr {$y + 0.21}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect psc [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+}
+
+# Label a port on a metal rectangle
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make [incr ::portindex]
+}
+set ::portindex 0
+
+# Flatten, check and write the cell
+proc finish {cell out} {
+    select top cell
+    expand
+    select clear
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "$cell: $count Magic DRC errors"
+    if {$count > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+        }
+    }
+    file mkdir $out
+    gds write $out/$cell.gds
+    puts "$cell: wrote $out/$cell.gds"
+}
+
+# One pfet over one nfet with a common gate; the spines are joined across the gap
+proc column {name ptype pw ntype nw x ntop pbot {pl 0.15} {nl 0.15}} {
+    mos ${name}P $ptype $pw $pl 1 $x [expr {$pbot + $pw / 2.0}]
+    mos ${name}N $ntype $nw $nl 1 $x [expr {$ntop - $nw / 2.0}]
+    set spine [expr {max([dev ${name}N spine], [dev ${name}P spine])}]
+    set leftmost [expr {min([dev ${name}N spine], [dev ${name}P spine])}]
+    rect li [expr {$leftmost - 0.085}] [dev ${name}N top] [expr {$spine + 0.085}] [dev ${name}P bottom]
+    return $spine
+}
+
+# Left and right contacts of a single-finger device
+proc left {name} {return [lindex [dev $name drains] 0]}
+proc right {name} {return [lindex [dev $name sources] 0]}
