@@ -192,8 +192,10 @@ Delay line 80% slower than the schematic at the middle code
    Cause: each stage node carries 6.6 fF of extracted wiring against the 0.5 fF estimate
    (the m2 track of 8.4 um to the next stage, the drain strap across the gap and the
    local-interconnect gate spines over the full device heights). The tap intervals are
-   190 ps at tt against about 116 ps on the schematic. Not fixed yet: the gate spines
-   and the stage pitch must shrink.
+   190 ps at tt against about 116 ps on the schematic. With the three extracted blocks the
+   spectrum bench at tt runs out of trim (code 7) and peaks at 2.96 GHz, against 3.92 GHz
+   (code 3) on the schematic without wire loads. Not fixed yet: the gate spines and the
+   stage pitch must shrink.
 
 Six-interval spread dominated by the last stage
    Cause: stage 6 drives only its tap buffer, so the interval from T5 to T6 is about half
