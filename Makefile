@@ -9,7 +9,7 @@ CELLS    := bias_ref mirror_bank delay_line edge_combiner driver launcher
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists test unit signoff block clean
+.PHONY: all pattern netlists test unit signoff block crossings clean
 .SECONDARY:
 
 all: pattern
@@ -62,6 +62,11 @@ block: netlists
 	printf '$(corner_lib_$(CORNER))\n' > $(RUN)/models.spice
 	printf '$(corner_op_$(CORNER))\n' > $(RUN)/corner.spice
 	cd $(RUN) && ngspice -b $(ROOT)/benches/blocks/$(BENCH).sp > run.log 2>&1; status=$$?; cat run.log; exit $$status
+
+# Run every block bench and the trimmed spectrum and pulses benches at the crossings of
+# process, passives, supply and temperature, outside CI, and write doc/crossings.rst
+crossings: $(BUILD)/tt/cells.spice
+	tclsh benches/crossings.tcl "The runs were made by make crossings on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
 
 # Tests of the project's own measurements
 unit:

@@ -293,6 +293,7 @@ proc burst::next_after {times time} {
 
 # Sum the verdicts of many bits into figures
 proc burst::summary {bits} {
+    variable half_nominal
     set errors 0
     set bad 0
     set ones 0
@@ -314,6 +315,13 @@ proc burst::summary {bits} {
     if {[llength $halves] > 0} {
         set mean [expr {[tcl::mathop::+ {*}$halves] / double([llength $halves])}]
         dict set result cycle_ghz [expr {1e-9 / (2.0 * $mean)}]
+
+        # Largest distance of a half period from nominal, the margin of the cycle test
+        set worst 0.0
+        foreach half $halves {
+            set worst [expr {max($worst, abs($half / $half_nominal - 1.0))}]
+        }
+        dict set result half_error_max_pct [expr {100.0 * $worst}]
     }
     return $result
 }
@@ -359,7 +367,63 @@ proc burst::first_pulse {table vpp_least} {
         bit_errors $errors found 0]
 }
 
-# Spectral figures from an fft table (frequency and magnitude) of one burst
+# Magnitude spectrum of a window sampled on an even grid, padded with zeros to span seconds,
+# from 0 Hz to top. A burst window of about 10 ns then gives the 10 MHz bins of a 100 ns fft
+# without simulating the quiet 90 ns after it.
+proc burst::transform {table {span 100e-9} {top 12e9}} {
+    set names [dict get $table names]
+    if {[llength $names] != 2} {
+        error "window table has columns '$names', not time and one signal"
+    }
+    set times [dict get $table [lindex $names 0]]
+    set values [dict get $table [lindex $names 1]]
+    set count [llength $times]
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    if {$step <= 0} {
+        error "window has no time span"
+    }
+
+    # Refuse an uneven grid and a window longer than the padded span
+    set index 0
+    foreach t $times {
+        set expected [expr {[lindex $times 0] + $index * $step}]
+        if {abs($t - $expected) > 1e-3 * $step} {
+            error "window is not evenly sampled at [format %.4e $t] s"
+        }
+        incr index
+    }
+    set padded [expr {round($span / $step)}]
+    if {$padded < $count} {
+        error "window of $count points is longer than the [format %.3g $span] s span"
+    }
+
+    # Sum each bin with a rotating phasor
+    set resolution [expr {1.0 / ($padded * $step)}]
+    set bins [expr {int(floor($top / $resolution)) + 1}]
+    set frequencies {}
+    set magnitudes {}
+    for {set k 0} {$k < $bins} {incr k} {
+        set angle [expr {-2.0 * acos(-1) * $k / $padded}]
+        set turn_re [expr {cos($angle)}]
+        set turn_im [expr {sin($angle)}]
+        set phasor_re 1.0
+        set phasor_im 0.0
+        set sum_re 0.0
+        set sum_im 0.0
+        foreach value $values {
+            set sum_re [expr {$sum_re + $value * $phasor_re}]
+            set sum_im [expr {$sum_im + $value * $phasor_im}]
+            set next [expr {$phasor_re * $turn_re - $phasor_im * $turn_im}]
+            set phasor_im [expr {$phasor_re * $turn_im + $phasor_im * $turn_re}]
+            set phasor_re $next
+        }
+        lappend frequencies [expr {$k * $resolution}]
+        lappend magnitudes [expr {hypot($sum_re, $sum_im) / $padded}]
+    }
+    return [dict create names {frequency magnitude} frequency $frequencies magnitude $magnitudes]
+}
+
+# Spectral figures from a spectrum table (frequency and magnitude) of one burst
 proc burst::spectrum {table} {
     set names [dict get $table names]
     if {[llength $names] != 2 || [lindex $names 0] ne "frequency"} {

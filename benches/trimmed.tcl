@@ -76,22 +76,66 @@ proc trimmed::simulate {folder title extra body} {
     return $text
 }
 
-# Peak of one code at the search conditions
+# Peak of one code at the search conditions, or 0 for a code that sends no burst
 proc trimmed::peak {work code} {
+    set window [trimmed::probe $work $code]
+    if {$window eq ""} {
+        puts [format "trim search: code %d sends no burst" $code]
+        return 0.0
+    }
+    set peak [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+    puts [format "trim search: code %d peaks at %.3f GHz" $code $peak]
+    return $peak
+}
+
+# Simulate one code at the search conditions and return its window, empty when quiet
+proc trimmed::probe {work code} {
     variable search_deck
     variable search_lines
     set folder [file join $work search_$code]
     trimmed::simulate $folder "trim search, code $code" \
         [concat $search_lines [list ".param trim=$code"]] [trimmed::body $search_deck]
-    # Count a code that sends no burst as no carrier at all
-    if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
-        puts [format "trim search: code %d sends no burst" $code]
-        return 0.0
+    set window [burst::read_table [file join $folder window.dat]]
+    if {![burst::check_window $window]} {
+        return ""
     }
-    set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
-    set peak [dict get $figures peak_ghz]
-    puts [format "trim search: code %d peaks at %.3f GHz" $code $peak]
-    return $peak
+    return $window
+}
+
+# Pick the code whose spectral peak is nearest the target. The peak rises with the code, so
+# a binary search for the first code at or above the target takes at most four simulations
+# of eight codes, and it has simulated both codes beside the target when it ends.
+proc trimmed::search {work} {
+    variable codes
+    variable target_ghz
+    set peaks [dict create]
+    set low 0
+    set high [llength $codes]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        set code [lindex $codes $middle]
+        dict set peaks $code [trimmed::peak $work $code]
+        if {[dict get $peaks $code] >= $target_ghz} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return [trimmed::nearest $peaks]
+}
+
+# Nearest code of those simulated
+proc trimmed::nearest {peaks} {
+    variable target_ghz
+    set best ""
+    foreach code [lsort -integer [dict keys $peaks]] {
+        set distance [expr {abs([dict get $peaks $code] - $target_ghz)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return [dict create trim_code $best trim_peak_ghz [dict get $peaks $best]]
 }
 
 # Span and steps of a sweep of every code. A step out of a code with no burst has no ratio
@@ -114,43 +158,63 @@ proc trimmed::sweep_figures {peaks} {
         trim_step_min_pct [tcl::mathfunc::min {*}$steps]]
 }
 
-# Pick the code whose spectral peak is nearest the target. The carrier rises with the code,
-# so the search walks from the middle code until it passes the target; with sweep it takes
-# every code and also reports the span and the largest step.
-proc trimmed::search {work sweep} {
-    variable codes
-    variable target_ghz
-    set peaks [dict create]
-    if {$sweep} {
-        foreach code $codes {
-            dict set peaks $code [trimmed::peak $work $code]
-        }
-    } else {
-        set code 3
-        dict set peaks $code [trimmed::peak $work $code]
-        set direction [expr {[dict get $peaks $code] < $target_ghz ? 1 : -1}]
-        while {[lsearch $codes [expr {$code + $direction}]] >= 0} {
-            incr code $direction
-            dict set peaks $code [trimmed::peak $work $code]
-            if {($direction > 0) == ([dict get $peaks $code] >= $target_ghz)} {
-                break
-            }
-        }
-    }
-
-    # Take the nearest of the codes simulated
-    set best ""
+# Codes that fail the sweep: no clean three-cycle burst, or a peak no higher than the code
+# below. verdicts holds 1 for a clean burst of each code.
+proc trimmed::broken_codes {peaks verdicts} {
+    set broken 0
+    set previous ""
     foreach code [lsort -integer [dict keys $peaks]] {
-        set distance [expr {abs([dict get $peaks $code] - $target_ghz)}]
-        if {$best eq "" || $distance < $best_distance} {
-            set best $code
-            set best_distance $distance
+        set peak [dict get $peaks $code]
+        if {![dict get $verdicts $code] || ($previous ne "" && $peak <= $previous)} {
+            incr broken
+        }
+        set previous $peak
+    }
+    return $broken
+}
+
+# A clean burst has exactly three cycles, each half period within 50% to 150% of their mean.
+# The mean stands in for the nominal half period because the codes span the whole trim range.
+proc trimmed::clean {verdict} {
+    set halves [dict get $verdict halves]
+    if {[dict get $verdict cycles] != $burst::cycles_per_one || [llength $halves] == 0} {
+        return 0
+    }
+    set mean [expr {[tcl::mathop::+ {*}$halves] / double([llength $halves])}]
+    foreach half $halves {
+        if {$half < 0.5 * $mean || $half > 1.5 * $mean} {
+            return 0
         }
     }
-    set figures [dict create trim_code $best trim_peak_ghz [dict get $peaks $best]]
-    if {$sweep} {
-        set figures [dict merge $figures [trimmed::sweep_figures $peaks]]
+    return 1
+}
+
+# Simulate every code at the search conditions and judge each burst
+proc trimmed::sweep {work} {
+    variable codes
+    set peaks [dict create]
+    set verdicts [dict create]
+    foreach code $codes {
+        set window [trimmed::probe $work $code]
+        if {$window eq ""} {
+            puts [format "trim sweep: code %d sends no burst" $code]
+            dict set peaks $code 0.0
+            dict set verdicts $code 0
+            continue
+        }
+        set peak [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+        set names [dict get $window names]
+        set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
+            [dict get $window [lindex $names 1]] 1]
+        set clean [trimmed::clean $verdict]
+        dict set peaks $code $peak
+        dict set verdicts $code $clean
+        puts [format "trim sweep: code %d peaks at %.3f GHz, %d cycles, %s" $code $peak \
+            [dict get $verdict cycles] [expr {$clean ? "clean" : "broken"}]]
     }
+    set figures [trimmed::nearest $peaks]
+    set figures [dict merge $figures [trimmed::sweep_figures $peaks]]
+    dict set figures broken_codes [trimmed::broken_codes $peaks $verdicts]
     return $figures
 }
 
@@ -165,7 +229,8 @@ proc trimmed::forward {log} {
     }
 }
 
-proc trimmed::analyse {folder analysis} {
+# Judge the row deck's output. trim holds the search's figures, for the drift of the peak.
+proc trimmed::analyse {folder analysis {trim {}}} {
     variable vpp_least
     switch -regexp -matchvar match -- $analysis {
         {^bits=([0-9]+)$} {
@@ -183,7 +248,16 @@ proc trimmed::analyse {folder analysis} {
             if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
                 error "the spectrum window holds no burst"
             }
-            set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
+            set figures [burst::spectrum [burst::transform [burst::read_table [file join $folder window.dat]]]]
+
+            # Drift of the peak from its value at the search conditions
+            if {[dict exists $trim trim_peak_ghz]} {
+                set reference [dict get $trim trim_peak_ghz]
+                if {$reference <= 0} {
+                    error "the chosen code sent no burst at the search conditions"
+                }
+                dict set figures drift_pct [expr {100.0 * abs([dict get $figures peak_ghz] / $reference - 1.0)}]
+            }
         }
         {^wakeup$} {
             set latest -Inf
@@ -215,19 +289,24 @@ proc trimmed::analyse {folder analysis} {
 }
 
 # SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR come from signoff, or from the Makefile
-# for the project's own runs. --sweep simulates every code, not only those the walk needs.
+# for the project's own runs. --sweep simulates every code at the search conditions and runs
+# no row deck.
 proc trimmed::main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: tclsh benches/trimmed.tcl DECK ?--sweep? ?bits=N|spectrum|wakeup ...?"
+        error "usage: tclsh benches/trimmed.tcl DECK ?bits=N|spectrum|wakeup ...? | --sweep"
+    }
+    set work [file normalize [trimmed::need_env SIGNOFF_DIR]]
+    if {$arguments eq "--sweep"} {
+        set figures [trimmed::sweep $work]
+        puts [format "trim sweep: code %d nearest the target" [dict get $figures trim_code]]
+        burst::report $figures
+        return
     }
     set analyses [lassign $arguments deck]
-    set sweep [expr {[lsearch -exact $analyses --sweep] >= 0}]
-    set analyses [lsearch -all -inline -not -exact $analyses --sweep]
-    set work [file normalize [trimmed::need_env SIGNOFF_DIR]]
     set body [trimmed::body $deck]
 
     # Search the code at the corner's process
-    set trim [trimmed::search $work $sweep]
+    set trim [trimmed::search $work]
     set code [dict get $trim trim_code]
     puts [format "trim search: code %d chosen" $code]
 
@@ -236,7 +315,7 @@ proc trimmed::main {arguments} {
     set log [trimmed::simulate $folder "$deck with trim code $code" [list ".param trim=$code"] $body]
     trimmed::forward $log
     foreach analysis $analyses {
-        trimmed::analyse $folder $analysis
+        trimmed::analyse $folder $analysis $trim
     }
     burst::report $trim
 }

@@ -188,25 +188,50 @@ test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft
         file mkdir $folder
         set channel [open [file join $folder burst.sp] w]
         puts $channel "* synthetic burst"
-        puts $channel "bant ant 0 v = (time >= 40n && time < 40n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-40n)) : 0"
+        puts $channel "bant ant 0 v = (time >= 30n && time < 30n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-30n)) : 0"
         puts $channel "rload ant 0 50"
         puts $channel [join $tail \n]
         puts $channel ".end"
         close $channel
         exec sh -c "cd '$folder' && ngspice -b burst.sp > run.log 2>&1"
-        if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
+        set window [burst::read_table [file join $folder window.dat]]
+        if {![burst::check_window $window]} {
             error "no burst in the window"
         }
-        set figures [burst::spectrum [burst::read_table [file join $folder spectrum.dat]]]
+        set figures [burst::spectrum [burst::transform $window]]
         lappend results [format %.2f [dict get $figures peak_ghz]]
     }
     set results
 } -result {3.93 1.97}
 
 test spectrum-bandwidth {the -10 dB band of a three-cycle burst} -body {
-    set figures [burst::spectrum [burst::read_table [file join $scratch spectrum_4e9 spectrum.dat]]]
+    set window [burst::read_table [file join $scratch spectrum_4e9 window.dat]]
+    set figures [burst::spectrum [burst::transform $window]]
     expr {abs([dict get $figures bw10_mhz] - 1968) < 20}
 } -result 1
+
+test spectrum-bins {the padded transform has 10 MHz bins and reaches 12 GHz} -body {
+    set table [burst::transform [burst::read_table [file join $scratch spectrum_4e9 window.dat]]]
+    set frequencies [dict get $table frequency]
+    list [format %.4g [expr {[lindex $frequencies 1] - [lindex $frequencies 0]}]] \
+        [format %.4g [lindex $frequencies end]]
+} -result {1e+07 1.2e+10}
+
+test spectrum-uneven-window {a window off an even time grid is refused} -body {
+    set rows {}
+    foreach t {0 1e-11 2e-11 3.5e-11 4e-11} {
+        lappend rows [list $t 0.0]
+    }
+    burst::transform [burst::read_table [write_table $scratch/uneven.dat {time v(ant)} $rows]]
+} -returnCodes error -match glob -result {*not evenly sampled*}
+
+test spectrum-long-window {a window longer than the padded span is refused} -body {
+    set rows {}
+    for {set i 0} {$i < 2000} {incr i} {
+        lappend rows [list [expr {$i * 1e-10}] 0.0]
+    }
+    burst::transform [burst::read_table [write_table $scratch/long.dat {time v(ant)} $rows]]
+} -returnCodes error -match glob -result {*longer than*}
 
 test spectrum-cut-window {a window that cuts the burst is refused} -body {
     set rows {}
@@ -235,6 +260,81 @@ test sweep-largest-step {the largest trim step is found wherever it lies} -body 
     list [format %.1f [dict get $early trim_step_max_pct]] [format %.1f [dict get $late trim_step_max_pct]] \
         [format %.2f [dict get $early trim_span]]
 } -result {20.0 20.0 1.33}
+
+# Stand-in for the simulated peak of each code, recording the codes asked for
+proc fake_search {peaks} {
+    set ::asked {}
+    set ::fake_peaks $peaks
+    proc ::trimmed::peak {work code} {
+        lappend ::asked $code
+        return [dict get $::fake_peaks $code]
+    }
+    set result [trimmed::search unused]
+    rename ::trimmed::peak {}
+    return $result
+}
+
+test search-nearest-code {the search finds the nearest code in four simulations or fewer} -body {
+    # Rising peaks with uneven steps, and targets below, between and above them
+    set peaks {0 3.00 1 3.25 2 3.40 3 3.70 4 3.95 5 4.30 6 4.50 7 4.90}
+    set misses {}
+    foreach target {2.5 3.1 3.3 3.6 3.8 4.0 4.1 4.2 4.45 4.6 5.5} {
+        set trimmed::target_ghz $target
+        set result [fake_search $peaks]
+        set best ""
+        dict for {code peak} $peaks {
+            if {$best eq "" || abs($peak - $target) < abs([dict get $peaks $best] - $target)} {
+                set best $code
+            }
+        }
+        if {[dict get $result trim_code] != $best || [llength $::asked] > 4} {
+            lappend misses "$target: code [dict get $result trim_code] after $::asked"
+        }
+    }
+    set trimmed::target_ghz 4.0
+    set misses
+} -result {}
+
+test broken-codes {a code with a broken burst or a peak that does not rise is counted} -body {
+    list [trimmed::broken_codes {0 3.0 1 3.3 2 3.6} {0 1 1 1 2 1}] \
+        [trimmed::broken_codes {0 3.0 1 3.3 2 3.6} {0 1 1 0 2 1}] \
+        [trimmed::broken_codes {0 3.0 1 3.3 2 3.2} {0 1 1 1 2 1}] \
+        [trimmed::broken_codes {0 3.3 1 3.0 2 3.6} {0 1 1 1 2 1}]
+} -result {0 1 1 1}
+
+test clean-burst {three cycles with even half periods are clean at any rate} -body {
+    list [trimmed::clean {cycles 3 halves {200e-12 200e-12 200e-12 200e-12}}] \
+        [trimmed::clean {cycles 2 halves {125e-12 125e-12}}] \
+        [trimmed::clean {cycles 3 halves {250e-12 100e-12 100e-12 100e-12}}] \
+        [trimmed::clean {cycles 3 halves {100e-12 100e-12 100e-12 250e-12}}] \
+        [trimmed::clean {cycles 3 halves {}}]
+} -result {1 0 0 0 0}
+
+test drift-either-way {the drift of the peak from the search conditions reads in both directions} -body {
+    set results {}
+    foreach reference {3.85 4.15} {
+        set folder [file join $scratch drift_$reference]
+        file mkdir $folder
+        file copy -force [file join $scratch spectrum_4e9 window.dat] [file join $folder window.dat]
+        set figures [trimmed::analyse $folder spectrum [dict create trim_peak_ghz $reference]]
+        lappend results [format %.2f [dict get $figures drift_pct]]
+    }
+    set results
+} -result {2.08 5.30}
+
+test half-error-worst {the largest half-period error is found first or last} -body {
+    set bits {1 1 1}
+    set results {}
+    foreach launches [list {{0 3 4e9 0.2} {1 3 3.5e9 0.2} {2 3 4e9 0.2}} \
+                           {{0 3 3.5e9 0.2} {1 3 4e9 0.2} {2 3 4e9 0.2}} \
+                           {{0 3 4e9 0.2} {1 3 4e9 0.2} {2 3 3.5e9 0.2}}] {
+        set path [bit_waveform $scratch/half_error.dat $bits $launches]
+        set figures [burst::summary [burst::judge_bits [burst::read_table $path]]]
+        lappend results [format %.1f [dict get $figures half_error_max_pct]]
+    }
+    set path [bit_waveform $scratch/half_good.dat $bits [good_launches $bits]]
+    lappend results [format %.1f [dict get [burst::summary [burst::judge_bits [burst::read_table $path]]] half_error_max_pct]]
+} -result {14.3 14.3 14.3 0.0}
 
 test sweep-dead-code {a code with no burst shows as a -100% step and a zero span} -body {
     set figures [trimmed::sweep_figures {0 3.0 1 3.3 2 0.0 3 0.0}]
