@@ -248,7 +248,14 @@ proc trimmed::analyse {folder analysis {trim {}}} {
             if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
                 error "the spectrum window holds no burst"
             }
-            set figures [burst::spectrum [burst::transform [burst::read_table [file join $folder window.dat]]]]
+            set window [burst::read_table [file join $folder window.dat]]
+            set figures [burst::spectrum [burst::transform $window]]
+
+            # Judge the burst's cycles as the bit benches do
+            set names [dict get $window names]
+            set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
+                [dict get $window [lindex $names 1]] 1]
+            dict set figures burst_bad_cycles [dict get $verdict bad]
 
             # Drift of the peak from its value at the search conditions
             if {[dict exists $trim trim_peak_ghz]} {

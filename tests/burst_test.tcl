@@ -302,6 +302,15 @@ test broken-codes {a code with a broken burst or a peak that does not rise is co
         [trimmed::broken_codes {0 3.3 1 3.0 2 3.6} {0 1 1 1 2 1}]
 } -result {0 1 1 1}
 
+test spectrum-burst-cycles {the spectrum bench judges its burst's cycles} -body {
+    lmap frequency {4e9 2e9} {
+        set folder [file join $scratch cycles_$frequency]
+        file mkdir $folder
+        file copy -force [file join $scratch spectrum_$frequency window.dat] [file join $folder window.dat]
+        dict get [trimmed::analyse $folder spectrum] burst_bad_cycles
+    }
+} -result {0 4}
+
 test clean-burst {three cycles with even half periods are clean at any rate} -body {
     list [trimmed::clean {cycles 3 halves {200e-12 200e-12 200e-12 200e-12}}] \
         [trimmed::clean {cycles 2 halves {125e-12 125e-12}}] \
