@@ -9,7 +9,7 @@ CELLS    := bias_ref mirror_bank delay_line edge_combiner driver launcher
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists test unit signoff block crossings clean
+.PHONY: all pattern netlists test unit signoff block crossings samples clean
 .SECONDARY:
 
 all: pattern
@@ -67,6 +67,11 @@ block: netlists
 # process, passives, supply and temperature, outside CI, and write doc/crossings.rst
 crossings: $(BUILD)/tt/cells.spice
 	tclsh benches/crossings.tcl "The runs were made by make crossings on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
+
+# Run 200 mismatch samples of the ten-pulse bench at typical, outside CI, and write
+# doc/mismatch.rst
+samples: $(BUILD)/tt/cells.spice
+	tclsh benches/samples.tcl 200 "The runs were made by make samples on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
 
 # Tests of the project's own measurements
 unit:

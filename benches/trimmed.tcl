@@ -297,10 +297,11 @@ proc trimmed::analyse {folder analysis {trim {}}} {
 
 # SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR come from signoff, or from the Makefile
 # for the project's own runs. --sweep simulates every code at the search conditions and runs
-# no row deck.
+# no row deck. --code N runs the row deck with a code searched once for many runs, which only
+# the project's own sample runs use.
 proc trimmed::main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: tclsh benches/trimmed.tcl DECK ?bits=N|spectrum|wakeup ...? | --sweep"
+        error "usage: tclsh benches/trimmed.tcl DECK ?--code N? ?bits=N|spectrum|wakeup ...? | --sweep"
     }
     set work [file normalize [trimmed::need_env SIGNOFF_DIR]]
     if {$arguments eq "--sweep"} {
@@ -312,10 +313,21 @@ proc trimmed::main {arguments} {
     set analyses [lassign $arguments deck]
     set body [trimmed::body $deck]
 
-    # Search the code at the corner's process
-    set trim [trimmed::search $work]
-    set code [dict get $trim trim_code]
-    puts [format "trim search: code %d chosen" $code]
+    # Search the code at the corner's process, unless it is given
+    set given [lsearch -exact $analyses --code]
+    if {$given >= 0} {
+        set code [lindex $analyses [expr {$given + 1}]]
+        if {![string is integer -strict $code]} {
+            error "--code needs a trim code"
+        }
+        set analyses [lreplace $analyses $given [expr {$given + 1}]]
+        set trim [dict create trim_code $code]
+        puts [format "trim code %d given" $code]
+    } else {
+        set trim [trimmed::search $work]
+        set code [dict get $trim trim_code]
+        puts [format "trim search: code %d chosen" $code]
+    }
 
     # Run the row's deck at the corner's own supply and temperature
     set folder [file join $work row]
