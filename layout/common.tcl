@@ -69,6 +69,7 @@ proc stack {x y top} {
 
 # Measure a device drawn in a scratch cell, in microns about its origin
 proc measure {type params layer} {
+    select clear
     set top [cellname list self]
     load measure_scratch
     box values 0 0 0 0
@@ -208,3 +209,72 @@ proc column {name ptype pw ntype nw x ntop pbot {pl 0.15} {nl 0.15}} {
 # Left and right contacts of a single-finger device
 proc left {name} {return [lindex [dev $name drains] 0]}
 proc right {name} {return [lindex [dev $name sources] 0]}
+
+# Place one single-finger MOS against a gap edge and record its terminals
+# A device facing up sits below the edge with its gate pad above its diffusion,
+# one facing down sits above the edge with its pad below. The drain is the left
+# contact. Drain vias of signal devices stop at the gap end to keep the metal short.
+proc facing {name type w l x edge side {drainvia 100} {sourcevia 100}} {
+    if {$side eq "up"} {
+        set params [list topc 1 botc 0]
+        if {$drainvia != 100} {set drainvia -$drainvia}
+    } else {
+        set params [list topc 0 botc 1]
+        if {$drainvia != 100} {set drainvia +$drainvia}
+    }
+    lappend params w $w l $l nf 1 m 1 guard 0 viagate 0 viadrn $drainvia viasrc $sourcevia
+    if {[string match pfet* $type]} {set diffc pdc} else {set diffc ndc}
+    lassign [measure $type $params $diffc] cell poly diff
+    set half [expr {([lindex $diff 2] - [lindex $diff 0]) / 2.0}]
+    if {$side eq "up"} {
+        set y [expr {$edge - [lindex $diff 3] - 0.06}]
+    } else {
+        set y [expr {$edge - [lindex $diff 1] + 0.06}]
+    }
+    set y [snapum $y]
+    box values [um [expr {$x + [lindex $cell 0]}]] [um [expr {$y + [lindex $cell 1]}]] \
+        [um [expr {$x + [lindex $cell 0]}]] [um [expr {$y + [lindex $cell 1]}]]
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
+    set offset [expr {$half - 0.085}]
+    set ::dev($name) [dict create x $x y $y w $w side $side \
+        drain [snapum [expr {$x - $offset}]] source [snapum [expr {$x + $offset}]] \
+        padlo [expr {$y + [lindex $poly 1]}] padhi [expr {$y + [lindex $poly 3]}] \
+        ylo [expr {$y + [lindex $diff 1] - 0.06}] yhi [expr {$y + [lindex $diff 3] + 0.06}] \
+        half [expr {$half + 0.06}] top [expr {$y + [lindex $cell 3]}]]
+    return $::dev($name)
+}
+
+# Gate stub: local interconnect from the pad to a contact right of the gate
+proc stub {name y} {
+    set x [dev $name x]
+    if {[dev $name side] eq "up"} {set pad [dev $name padlo]} else {set pad [dev $name padhi]}
+    rect li [expr {$x - 0.085}] $pad [expr {$x + 0.085}] $y
+    # A block as tall as the contact pad leaves no notch under the pad, and
+    # it reaches the gate pad when the two would be closer than li.3 allows.
+    set low [expr {$y - 0.165}]
+    set high [expr {$y + 0.165}]
+    if {[dev $name side] eq "up" && $low > [dev $name padhi] && $low < [dev $name padhi] + 0.17} {
+        set low [dev $name padhi]
+    }
+    if {[dev $name side] eq "down" && $high < [dev $name padlo] && $high > [dev $name padlo] - 0.17} {
+        set high [dev $name padlo]
+    }
+    rect li [expr {$x - 0.085}] $low [expr {$x + 0.515}] $high
+    mcon [expr {$x + 0.35}] $y
+}
+
+# Join the gate pads of a pfet below the gap and an nfet above it
+# The join stops at the pad edges: the pads sit exactly 0.17 um from the
+# contact strips, and li overhanging them by a rounding step breaks li.3.
+proc join_gates {p n} {
+    set x [dev $p x]
+    rect li [expr {$x - 0.085}] [dev $p padlo] [expr {$x + 0.085}] [dev $n padhi]
+}
+
+# Drain contact at the gap end of a device
+proc drain_end {name} {
+    if {[dev $name side] eq "up"} {
+        return [expr {[dev $name yhi] - 0.2}]
+    }
+    return [expr {[dev $name ylo] + 0.2}]
+}

@@ -14,148 +14,170 @@ set tap_n {nfet_01v8 1.0 0.15}
 set out_p {pfet_01v8_hvt 3.0 0.15}
 set out_n {nfet_01v8 1.5 0.15}
 set stages 7
-set space 0.6
 
 source [file join [file dirname [info script]] common.tcl]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 load delay_line
 
 # Rows and gap tracks, bottom up
-set yvss 0.5
-set ntop [snapum [expr {$yvss + 0.96 + [lindex $starve_n 1]}]]
-set ytap [expr {$ntop + 0.75}]
-set ystage [expr {$ntop + 1.3}]
-set yvsn [expr {$ntop + 1.85}]
-set yvsp [expr {$ntop + 2.55}]
-set pbot [expr {$ntop + 3.45}]
-set yvdd [snapum [expr {$pbot + [lindex $starve_p 1] + 0.9}]]
-set ytop [expr {$yvdd + 1.0}]
+# The pfets hang below the gap and the nfets stand above it, so every gate pad
+# and every signal drain contact faces the gap. The tap wires leave through the
+# shorter nfet row to the combiner side at the top.
+set tallest_p [expr {max([lindex $starve_p 1], [lindex $out_p 1])}]
+set tallest_n [expr {max([lindex $starve_n 1], [lindex $out_n 1])}]
+set yvdd 0.5
+set pgap [snapum [expr {$yvdd + 0.96 + $tallest_p}]]
+set ngap [expr {$pgap + 1.5}]
+set ybias [expr {$pgap + 0.4}]
+set yhop $ybias
+set ystage [expr {$pgap + 0.85}]
+set ytrackp [expr {$pgap - 1.2}]
+set ytrackn [expr {$ngap + 1.2}]
+set yrailp [expr {$pgap - 0.21}]
+set yrailn [expr {$ngap + 0.21}]
+set yvss [snapum [expr {$ngap + $tallest_n + 0.96}]]
+set ytop [expr {$yvss + 0.6}]
 
-# Column helpers: left extent to the spine, right extent to the last contact
-proc extent {l} {return [list [expr {$l / 2.0 + 0.645}] [expr {$l / 2.0 + 0.145}]]}
-set reach 0.0
-proc next {pl nl} {
-    global x reach space
-    set left [expr {max([lindex [extent $pl] 0], [lindex [extent $nl] 0])}]
-    set x [snapum [expr {$x + $reach + $space + $left}]]
-    set reach [expr {max([lindex [extent $pl] 1], [lindex [extent $nl] 1])}]
+# Column pitch from the diffusion widths, at least what the gap contacts need
+proc halfwidth {type w l} {
+    if {[string match pfet* $type]} {set c pdc} else {set c ndc}
+    set d [lindex [measure $type [list w $w l $l nf 1 m 1 guard 0 viagate 0] $c] 2]
+    return [expr {([lindex $d 2] - [lindex $d 0]) / 2.0 + 0.06}]
+}
+set x 0.0
+set previous 0.0
+proc next {p n} {
+    global x previous
+    set h [expr {max([halfwidth {*}$p], [halfwidth {*}$n])}]
+    if {$previous > 0} {
+        set x [snapum [expr {$x + max($previous + $h + 0.3, 1.05)}]]
+    } else {
+        set x [snapum [expr {$x + $h + 0.5}]]
+    }
+    set previous $h
     return $x
 }
-proc place {name p n} {
-    global ntop pbot
+
+# One column: pfet below the gap, nfet above, optional shared gate
+proc place {name p n {via 100} {shared 1}} {
+    global pgap ngap
+    set xc [next $p $n]
     lassign $p ptype pw pl
     lassign $n ntype nw nl
-    return [column $name $ptype $pw $ntype $nw [next $pl $nl] $ntop $pbot $pl $nl]
+    facing ${name}P $ptype $pw $pl $xc $pgap up $via
+    facing ${name}N $ntype $nw $nl $xc $ngap down $via
+    if {$shared} {join_gates ${name}P ${name}N}
+    return $xc
 }
 
-# Dummy pair tied off to its rails
+# Sources to the rails
+proc rails {name} {
+    global yvdd yvss
+    wire m1 0.23 [dev ${name}P source] [dev ${name}P ylo] [dev ${name}P source] $yvdd
+    wire m1 0.23 [dev ${name}N source] [dev ${name}N yhi] [dev ${name}N source] $yvss
+}
+
+# Drain strap across the gap
+proc strap {name} {
+    set xd [dev ${name}P drain]
+    wire m1 0.23 $xd [drain_end ${name}P] $xd [drain_end ${name}N]
+}
+
+# Dummy pair with every terminal on its rail
 proc dummy {name p n} {
-    global ntop pbot yvdd yvss
-    lassign $p ptype pw pl
-    lassign $n ntype nw nl
-    set xc [next $pl $nl]
-    mos ${name}P $ptype $pw $pl 1 $xc [expr {$pbot + $pw / 2.0}]
-    mos ${name}N $ntype $nw $nl 1 $xc [expr {$ntop - $nw / 2.0}]
-    wire li 0.17 [dev ${name}P spine] [dev ${name}P top] [dev ${name}P spine] $yvdd
-    wire li 0.17 [dev ${name}N spine] [dev ${name}N bottom] [dev ${name}N spine] $yvss
-    foreach c [concat [dev ${name}P drains] [dev ${name}P sources]] {
-        wire m1 0.23 $c [dev ${name}P y] $c $yvdd
-    }
-    foreach c [concat [dev ${name}N drains] [dev ${name}N sources]] {
-        wire m1 0.23 $c [dev ${name}N y] $c $yvss
+    global pgap ngap yvdd yvss
+    set xc [place $name $p $n 100 0]
+    stub ${name}P [expr {$pgap + 0.4}]
+    stub ${name}N [expr {$ngap - 0.4}]
+    wire m1 0.23 [expr {$xc + 0.3}] [expr {$pgap + 0.4}] [expr {$xc + 0.3}] [expr {$pgap - 0.3}]
+    wire m1 0.23 [expr {$xc + 0.3}] [expr {$ngap - 0.4}] [expr {$xc + 0.3}] [expr {$ngap + 0.3}]
+    foreach device [list ${name}P ${name}N] rail [list $yvdd $yvss] {
+        foreach c [list [dev $device drain] [dev $device source]] {
+            wire m1 0.23 $c [dev $device ylo] $c $rail
+            wire m1 0.23 $c [dev $device yhi] $c $rail
+        }
     }
 }
 
-# Gate pad on a spine at one gap track
-proc gate {spine y {top m2}} {
-    mcon $spine $y
-    via1 $spine $y
-    if {$top eq "m3"} {via2 $spine $y}
-}
-
-# Dummy at the left end, then the input buffer
-set x 0.6
+# Stage k from the left is stage 6 - k: the signal runs right to left.
 dummy DL $inverter_p $inverter_n
-set g [place XB $buffer_p $buffer_n]
-gate $g $ystage
-pin IN m2 0 [expr {$ystage - 0.16}] 0.4 [expr {$ystage + 0.16}]
-wire m2 0.32 0.2 $ystage $g $ystage
-contacts_to XBP sources $yvdd
-contacts_to XBN sources $yvss
-wire m1 0.23 [left XBP] [dev XBN y] [left XBP] [dev XBP y]
-via1 [left XBP] $ystage
-set driving [left XBP]
+set xleft [expr {$x - 1.0}]
+for {set k [expr {$stages - 1}]} {$k >= 0} {incr k -1} {
+    place S${k}U $out_p $out_n 1
+    place S${k}T $tap_p $tap_n 1
+    place S${k}I $inverter_p $inverter_n 1
+    place S${k}K $keeper_p $starve_n
+    place S${k}S $starve_p $keeper_n
+}
+set xb [place XB $buffer_p $buffer_n 1]
+dummy DR $inverter_p $inverter_n
+set xright [snapum [expr {$x + 1.2}]]
 
-# Stages 0 to 6, one pitch and one orientation
+# Input buffer, IN from the right edge
+stub XBN $ystage
+via1 [expr {$xb + 0.35}] $ystage
+wire m2 0.2 [expr {$xb + 0.35}] $ystage $xright $ystage
+pin IN m2 [expr {$xright - 0.4}] [expr {$ystage - 0.16}] $xright [expr {$ystage + 0.16}]
+rails XB
+strap XB
+set driving [dev XBP drain]
+via1 $driving $ystage
+
 for {set k 0} {$k < $stages} {incr k} {
-    set gp [place S${k}SP $starve_p $keeper_n]
-    set gn [place S${k}SN $keeper_p $starve_n]
-    set gi [place S${k}I $inverter_p $inverter_n]
-    set gt [place S${k}T $tap_p $tap_n]
-    set go [place S${k}U $out_p $out_n]
-    if {$k == 0} {set xfirst $gp}
+    # Bias gates up to the m4 tracks over the rows
+    set xs [expr {[dev S${k}SP x] + 0.35}]
+    stub S${k}SP $ybias
+    stack $xs $ybias m4
+    wire m4 0.3 $xs $ybias $xs $ytrackp
+    set xs [expr {[dev S${k}KP x] + 0.35}]
+    stub S${k}KP $ybias
+    stack $xs $ybias m4
+    wire m4 0.3 $xs $ybias $xs $ytrackn
 
-    # Bias gates on the m3 tracks
-    gate $gp $yvsp m3
-    gate $gn $yvsn m3
-
-    # Stage input from the previous stage or the buffer
-    gate $gi $ystage
-    wire m2 0.32 $driving $ystage $gi $ystage
-
-    # Virtual rails on m2 across the starving devices and the inverter
-    set yp [expr {$pbot + [lindex $keeper_p 1] / 2.0}]
-    set yn [expr {$ntop - [lindex $keeper_n 1] / 2.0}]
-    foreach c [list [left S${k}SPP] [left S${k}SNP] [right S${k}IP]] {
-        wire m1 0.23 $c $yp $c [expr {$yp + 0.1}]
-        via1 $c $yp
+    # Virtual rails on m2 from the inverter sources to the starving and keeper drains
+    foreach row {P N} y [list $yrailp $yrailn] {
+        set x1 [dev S${k}I$row source]
+        set x2 [dev S${k}S$row drain]
+        foreach c [list $x1 [dev S${k}K$row drain] $x2] {via1 $c $y}
+        wire m2 0.32 $x1 $y $x2 $y
     }
-    wire m2 0.32 [left S${k}SPP] $yp [right S${k}IP] $yp
-    foreach c [list [left S${k}SPN] [left S${k}SNN] [right S${k}IN]] {
-        wire m1 0.23 $c $yn $c [expr {$yn - 0.1}]
-        via1 $c $yn
-    }
-    wire m2 0.32 [left S${k}SPN] $yn [right S${k}IN] $yn
+    foreach column [list S${k}S S${k}K S${k}T S${k}U] {rails $column}
 
-    # Stage node, tap node and tap output across the gap
-    foreach column [list S${k}I S${k}T S${k}U] {
-        wire m1 0.23 [left ${column}P] [dev ${column}N y] [left ${column}P] [dev ${column}P y]
-    }
-    via1 [left S${k}IP] $ystage
-    gate $gt $ystage
-    set driving [left S${k}IP]
-    via1 [left S${k}TP] $ytap
-    gate $go $ytap
-    wire m2 0.32 [left S${k}TP] $ytap $go $ytap
+    # Stage input on the m2 track from the previous drain
+    set xi [expr {[dev S${k}IP x] + 0.35}]
+    stub S${k}IN $ystage
+    via1 $xi $ystage
+    wire m2 0.2 $driving $ystage $xi $ystage
 
-    # Supplies
-    foreach column [list S${k}SP S${k}SN S${k}T S${k}U] {
-        contacts_to ${column}P sources $yvdd
-        contacts_to ${column}N sources $yvss
-    }
+    # Stage node to the tap buffer, tap node to the output buffer
+    strap S${k}I
+    stub S${k}TP $yhop
+    wire m1 0.23 [dev S${k}IP drain] $yhop [expr {[dev S${k}TP x] + 0.35}] $yhop
+    strap S${k}T
+    stub S${k}UP $yhop
+    wire m1 0.23 [dev S${k}TP drain] $yhop [expr {[dev S${k}UP x] + 0.35}] $yhop
+    set driving [dev S${k}IP drain]
+    if {$k < $stages - 1} {via1 $driving $ystage}
 
-    # Tap wire straight up to the combiner side
-    set xt [left S${k}UP]
-    via1 $xt [dev S${k}UP y]
-    wire m2 0.32 $xt [dev S${k}UP y] $xt [expr {$ytop - 0.2}]
+    # Tap wire straight up through the nfet row to the combiner side
+    strap S${k}U
+    set xt [dev S${k}UN drain]
+    set yt [drain_end S${k}UN]
+    via1 $xt $yt
+    wire m2 0.2 $xt $yt $xt [expr {$ytop - 0.2}]
     pin T$k m2 [expr {$xt - 0.16}] [expr {$ytop - 0.4}] [expr {$xt + 0.16}] $ytop
 }
 
-# The last stage node drives the tap buffer alone
-wire m2 0.32 $driving $ystage $gt $ystage
-
-# Dummy at the right end
-dummy DR $inverter_p $inverter_n
-set xright [snapum [expr {$x + $reach + 0.8}]]
-
-# Bias tracks from the left edge
-wire m3 0.3 0.2 $yvsp $x $yvsp
-wire m3 0.3 0.2 $yvsn $x $yvsn
-pin VSP m3 0 [expr {$yvsp - 0.2}] 0.5 [expr {$yvsp + 0.2}]
-pin VSN m3 0 [expr {$yvsn - 0.2}] 0.5 [expr {$yvsn + 0.2}]
+# Bias tracks from the right edge
+# They run on m4 over the rows, clear of the stage and tap wiring in the gap.
+wire m4 0.3 [expr {[dev S6SP x] + 0.35}] $ytrackp $xright $ytrackp
+wire m4 0.3 [expr {[dev S6KP x] + 0.35}] $ytrackn $xright $ytrackn
+pin VSP m4 [expr {$xright - 0.5}] [expr {$ytrackp - 0.2}] $xright [expr {$ytrackp + 0.2}]
+pin VSN m4 [expr {$xright - 0.5}] [expr {$ytrackn - 0.2}] $xright [expr {$ytrackn + 0.2}]
 
 # Supply rails with their taps
-rect nwell 0 [expr {$pbot - 0.6}] $xright [expr {$yvdd + 0.6}]
+set nwelltop [expr {max([dev DLP top], [dev S0SP top], [dev S0KP top]) + 0.1}]
+rect nwell 0 [expr {$yvdd - 0.6}] $xright $nwelltop
 ntap_rail 0.4 [expr {$xright - 0.4}] $yvdd
 ptap_rail 0.4 [expr {$xright - 0.4}] $yvss
 pin VDD m1 0 [expr {$yvdd - 0.3}] $xright [expr {$yvdd + 0.3}]
