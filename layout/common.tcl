@@ -196,25 +196,11 @@ proc finish {cell out} {
     puts "$cell: wrote $out/$cell.gds"
 }
 
-# One pfet over one nfet with a common gate; the spines are joined across the gap
-proc column {name ptype pw ntype nw x ntop pbot {pl 0.15} {nl 0.15}} {
-    mos ${name}P $ptype $pw $pl 1 $x [expr {$pbot + $pw / 2.0}]
-    mos ${name}N $ntype $nw $nl 1 $x [expr {$ntop - $nw / 2.0}]
-    set spine [expr {max([dev ${name}N spine], [dev ${name}P spine])}]
-    set leftmost [expr {min([dev ${name}N spine], [dev ${name}P spine])}]
-    rect li [expr {$leftmost - 0.085}] [dev ${name}N top] [expr {$spine + 0.085}] [dev ${name}P bottom]
-    return $spine
-}
-
-# Left and right contacts of a single-finger device
-proc left {name} {return [lindex [dev $name drains] 0]}
-proc right {name} {return [lindex [dev $name sources] 0]}
-
 # Place one single-finger MOS against a gap edge and record its terminals
 # A device facing up sits below the edge with its gate pad above its diffusion,
 # one facing down sits above the edge with its pad below. The drain is the left
 # contact. Drain vias of signal devices stop at the gap end to keep the metal short.
-proc facing {name type w l x edge side {drainvia 100} {sourcevia 100}} {
+proc facing {name type w l x edge side {drainvia 100} {sourcevia 100} {mirror 0}} {
     if {$side eq "up"} {
         set params [list topc 1 botc 0]
         if {$drainvia != 100} {set drainvia -$drainvia}
@@ -236,6 +222,14 @@ proc facing {name type w l x edge side {drainvia 100} {sourcevia 100}} {
         [um [expr {$x + [lindex $cell 0]}]] [um [expr {$y + [lindex $cell 1]}]]
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
     set offset [expr {$half - 0.085}]
+
+    # Mirror to put the drain on the right
+    if {$mirror} {
+        select cell $name
+        sideways
+        select clear
+        set offset [expr {-$offset}]
+    }
     set ::dev($name) [dict create x $x y $y w $w side $side \
         drain [snapum [expr {$x - $offset}]] source [snapum [expr {$x + $offset}]] \
         padlo [expr {$y + [lindex $poly 1]}] padhi [expr {$y + [lindex $poly 3]}] \
@@ -244,8 +238,9 @@ proc facing {name type w l x edge side {drainvia 100} {sourcevia 100}} {
     return $::dev($name)
 }
 
-# Gate stub: local interconnect from the pad to a contact right of the gate
-proc stub {name y} {
+# Gate stub: local interconnect from the pad to a contact beside the gate,
+# on the right or, with a direction of -1, on the left
+proc stub {name y {direction 1}} {
     set x [dev $name x]
     if {[dev $name side] eq "up"} {set pad [dev $name padlo]} else {set pad [dev $name padhi]}
     rect li [expr {$x - 0.085}] $pad [expr {$x + 0.085}] $y
@@ -259,16 +254,16 @@ proc stub {name y} {
     if {[dev $name side] eq "down" && $high < [dev $name padlo] && $high > [dev $name padlo] - 0.17} {
         set high [dev $name padlo]
     }
-    rect li [expr {$x - 0.085}] $low [expr {$x + 0.515}] $high
-    mcon [expr {$x + 0.35}] $y
+    rect li [expr {$x - $direction * 0.085}] $low [expr {$x + $direction * 0.515}] $high
+    mcon [expr {$x + $direction * 0.35}] $y
 }
 
-# Join the gate pads of a pfet below the gap and an nfet above it
+# Join the gate pads of the devices below and above the gap
 # The join stops at the pad edges: the pads sit exactly 0.17 um from the
 # contact strips, and li overhanging them by a rounding step breaks li.3.
-proc join_gates {p n} {
-    set x [dev $p x]
-    rect li [expr {$x - 0.085}] [dev $p padlo] [expr {$x + 0.085}] [dev $n padhi]
+proc join_gates {lower upper} {
+    set x [dev $lower x]
+    rect li [expr {$x - 0.085}] [dev $lower padlo] [expr {$x + 0.085}] [dev $upper padhi]
 }
 
 # Drain contact at the gap end of a device

@@ -39,6 +39,33 @@ foreach s $stages {
     lassign $s wp wn nf
     set fp [snapum [expr {$wp / $nf}]]
     set fn [snapum [expr {$wn / $nf}]]
+
+    # Single-finger stage: gate pads face the gap, drain strap on the right
+    if {$nf == 1} {
+        set xc [snapum [expr {$spine + 0.5}]]
+        facing M${index}N nfet_01v8_lvt $fn 0.15 $xc $ntop up 1 100 1
+        facing M${index}P pfet_01v8 $fp 0.15 $xc $pbot down 1 100 1
+        join_gates M${index}N M${index}P
+        stub M${index}N $ymid -1
+        set xs [expr {$xc - 0.35}]
+        via1 $xs $ymid
+        if {$input eq ""} {
+            pin PULSE m2 0 [expr {$ymid - 0.16}] 0.5 [expr {$ymid + 0.16}]
+            wire m2 0.2 0.25 $ymid $xs $ymid
+        } else {
+            wire m2 0.2 $input $ymid $xs $ymid
+        }
+        set xd [dev M${index}N drain]
+        wire m1 0.23 $xd [drain_end M${index}N] $xd [drain_end M${index}P]
+        via1 $xd $ymid
+        wire m1 0.23 [dev M${index}N source] [dev M${index}N ylo] [dev M${index}N source] $yvss
+        wire m1 0.23 [dev M${index}P source] [dev M${index}P yhi] [dev M${index}P source] $yvdd
+        set input $xd
+        set last $xd
+        set spine [snapum [expr {$xd + 0.7}]]
+        incr index
+        continue
+    }
     if {$nf == 1} {set pitch 0.44} else {set pitch 0.475}
     set xc [snapum [expr {$spine + 0.5 + $nf * $pitch / 2.0}]]
     mos M${index}P pfet_01v8 $fp 0.15 $nf $xc [expr {$pbot + $fp / 2.0}]
