@@ -188,14 +188,54 @@ Notches between a spine pad and a gate bar (li.3)
    spine. Fix: the gap tracks were moved clear of the bars, and a column whose pfet and nfet
    have different lengths gets one wide joining block in place of two close spines.
 
-Delay line 80% slower than the schematic at the middle code
-   Cause: each stage node carries 6.6 fF of extracted wiring against the 0.5 fF estimate
-   (the m2 track of 8.4 um to the next stage, the drain strap across the gap and the
-   local-interconnect gate spines over the full device heights). The tap intervals are
-   190 ps at tt against about 116 ps on the schematic. With the three extracted blocks the
-   spectrum bench at tt runs out of trim (code 7) and peaks at 2.96 GHz, against 3.92 GHz
-   (code 3) on the schematic without wire loads. Not fixed yet: the gate spines and the
-   stage pitch must shrink.
+Delay line slower than the schematic at the middle code
+   Cause: in the first drawing each stage node carried 6.6 fF of extracted wiring against
+   the 0.5 fF estimate (the m2 track of 8.4 um to the next stage, the drain strap across the
+   gap and the local-interconnect gate spines over the full device heights). The tap
+   intervals were 190 ps at tt against about 116 ps on the schematic. With the three
+   extracted blocks the spectrum bench at tt ran out of trim (code 7) and peaked at
+   2.96 GHz, against 3.92 GHz (code 3) on the schematic without wire loads.
+   Fix, in part: the row was redrawn with the pfets below a 1.5 um gap and the nfets above
+   it. Every gate is contacted once, at its end in the gap, and the pfet and nfet pads of a
+   column are joined straight across. Signal drains have one contact at the gap end and a
+   metal1 strap across. The stage runs right to left so that each inverter's drain sits next
+   to its tap buffer's gate, the stage columns are 1.05 um to 1.38 um apart (5.9 um a
+   stage), and the bias lines run on metal4 over the rows. The stage nodes now carry
+   3.05 fF, the tap nodes 1.55 fF and the tap outputs 1.81 fF, and two-stage intervals are
+   308 ps at tt (154 ps a stage, against 116 ps on the schematic without wiring). The
+   spectrum bench at tt still needs code 7 and peaks at 3.91 GHz. Open: stage 6, which
+   drives no next stage, carries 1.52 fF from the contact strips, pads and tap-buffer gate
+   alone, and the hop of one stage pitch adds about 1.5 fF. The 122 ps budget needs either
+   a shorter stage pitch than five single-finger columns allow or stage sizes that allow for
+   about 3 fF of wiring.
+
+Stray devices in the top cell of a drawing
+   Cause: after ``magic::gencell`` the new device stays selected, so the next scratch
+   measurement read the device as the current cell, loaded it back as the top and drew into
+   it (Magic reported circular structures). Fix: the selection is cleared before the
+   measurement reads the current cell.
+
+Gate stub overhanging its pad by 5 nm (li.3)
+   Cause: the first stubs were drawn as wires, which extend half their width past their end
+   points, so local interconnect stuck out of the generator's gate pad next to the contact
+   strips. Fix: stubs and gate joins are rectangles that stop at the pad edges.
+
+Notch between a gate stub and its contact pad (li.3)
+   Cause: a 0.17 um stub met a 0.33 um contact pad and left a notch under the gate pad.
+   Fix: the stub is a block as tall as the contact pad.
+
+Stage-input stub 25 nm below the nfet gate pad (li.3)
+   Cause: when the gap was cut to 1.5 um the input block of each inverter, drawn from the
+   pfet's pad, came closer to the nfet's pad than 0.17 um. Fix: the input stub is taken
+   from the nfet's pad, and a block that would come within 0.17 um of its own pad is
+   stretched to meet it.
+
+Driver gate spines on the multi-finger stages
+   The generator alternates the gate contacts of a multi-finger device of 0.15 um length
+   between both ends, so the stages with two, three and seven fingers keep a gate bar at
+   each end and a spine that joins them over the device height. Their input nodes carry
+   6.9 fF (stage3) and 11.5 fF (stage4). Only the single-finger first two stages have their
+   pads facing the gap.
 
 Six-interval spread dominated by the last stage
    Cause: stage 6 drives only its tap buffer, so the interval from T5 to T6 is about half
