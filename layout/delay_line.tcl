@@ -99,9 +99,8 @@ proc dummy {name p n} {
     }
 }
 
-# Stage k from the left is stage 6 - k: the signal runs right to left.
+# Place stage 6 at the left end, so the signal runs right to left
 dummy DL $inverter_p $inverter_n
-set xleft [expr {$x - 1.0}]
 for {set k [expr {$stages - 1}]} {$k >= 0} {incr k -1} {
     place S${k}U $out_p $out_n 1
     place S${k}T $tap_p $tap_n 1

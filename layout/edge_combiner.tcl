@@ -59,8 +59,9 @@ proc to_vdd {name} {
 }
 
 # Four NAND2 gates drawn alike, each followed by the merge input it drives
+# The dummy gate on T6 comes first so that PULSE ends at the last merge input.
 set taps {{T0 T1} {T2 T3} {T4 T5} {T6 VDD}}
-for {set k 0} {$k < 4} {incr k} {
+foreach k {3 0 1 2} {
     column A$k $pair_p $pair_n 1
     column B$k $pair_p $pair_n 100
     lassign [lindex $taps $k] ta tb
