@@ -38,6 +38,32 @@ Power-down leakage of 0.81 uA at fast in the delay line
    Cause: L = 0.15 um pfet_01v8 in series with keepers that are on in power-down. Fix:
    pfet_01v8_hvt pull-ups, 0.58 nA at fast.
 
+Drift bench ran every case at the corner's own temperature
+   Cause: ``set temp`` in the control block never reached the circuit, and ``reset``
+   reloads the deck's ``.temp`` card, so the 0 C and 70 C rows of ``delay_line_drift`` were
+   both simulated at the corner temperature. Fix: the bench sets ``option temp`` after each
+   ``reset`` and biases the line from the real bias_ref and mirror_bank instead of ideal
+   sources.
+
+Carrier rose 15% from 1.71 to 1.89 V at a held code
+   Cause: the hvt switch pfets had only about 0.6 V of overdrive at ss and 0 C, so their
+   resistance, not the starving current, set much of each edge. ``delay_line_drift`` at slow
+   (code 5 held, first-cut bias) gave -9.6, -5.4, +5.1 and +8.6% at 1.71 V 0 C, 1.71 V 70 C,
+   1.89 V 0 C and 1.89 V 70 C. Attempts at slow with the same bench: hvt switches twice as
+   wide gave -8.7 to +7.9% at 174 ps a stage; starving devices and bias diodes twice as wide
+   gave -10.0 to +9.4%; standard-vt switches twice as wide gave -6.9 to +4.8%; switches three
+   times as wide with eight-unit starving devices gave -6.7 to +4.4%. Fix: standard-vt switches
+   three times the first width (7.2 and 3.6 um) and eight-unit starving devices. The adopted
+   line gives -5.8, -1.4, +1.0 and +3.3% at tt (code 2) and -7.2, -2.9, +2.4 and +5.5% at slow
+   (code 3). Open at slow and 0 C, 1.71 V: the rest is the bias current, listed under the
+   mirror bank.
+
+Switch pfets at L = 0.18 um slowed the line at slow
+   Cause: a longer switch cut the sleep current of ``delay_line_sleep`` at fast from 0.65 to
+   0.11 uA, but at slow the stage at code 0 went from 147 to 178 ps and the drift grew to
+   -7.9 and +6.1%. Not adopted. The line and combiner now leak 0.65 uA at fast against an
+   allocation of 0.2 uA.
+
 Driver and launcher
 -------------------
 
@@ -110,6 +136,21 @@ Settling read from the last band crossing passed a current that left the band fo
 A failed operating point reused a stale plot in the temperature bench
    Cause: ngspice keeps the previous plot when ``op`` fails. Fix: the bench selects the
    constant plot before each ``op`` and prints a failing value when it fails.
+
+Bias current rose 7 to 9% from 1.71 to 1.89 V
+   Cause: the reference itself rises 2.7% (bias_ref alone at ss and 0 C), and the trim legs'
+   output conductance adds the rest, because their drains sit at VSP (0.31 to 0.47 V at code
+   5). Attempts at ss and 0 C, code 5, by operating point: legs at L = 2 um still rose 7.4%;
+   diodes and starving devices at L = 0.25 um lifted VSP to 0.49 V and still rose 8.6%; a
+   cascode gated by VSN left the legs in triode at 0.11 V and rose 8.5%. Open: a cascoded
+   reference and legs with their own cascode bias.
+
+Carrier steps shrank from 10% to 3.4% over the codes
+   Cause: every leg added the same 14% of current while the line's carrier follows the
+   current less at high codes. Fix: the base leg was swept from 1 to 4.6 times the reference
+   at tt (stage delay from 193 to 74 ps) and each leg sized for an even step of about 8.5%.
+   ``delay_line_drift`` now gives steps of 8.0 to 8.9% and a span of 1.75 at tt, and 7.5 to
+   8.2% and 1.69 at slow.
 
 Whole macro
 -----------

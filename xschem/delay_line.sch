@@ -30,58 +30,58 @@ C {devices/lab_pin.sym} 320 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
 T {input inverter, squares up IN} 360 80 0 0 0.2 0.2 {}
 T {stage 0 gives stage 1 the same slow edge as the rest} 760 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MSP0 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MSP0 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l9 lab=VSP}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l11 lab=rail_p0}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MAP0 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MAP0 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l13 lab=VSN}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l15 lab=rail_p0}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l16 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 1160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -200 0 0 {name=MP0 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 1160 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP0 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l17 lab=in_bar}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l18 lab=rail_p0}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l19 lab=stage0}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l20 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 860 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MN0 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 860 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MN0 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l21 lab=in_bar}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l22 lab=stage0}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l23 lab=rail_n0}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l24 lab=VSS}
-T {switch, node cap kept large against the rail} 860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MSN0 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MSN0 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l25 lab=VSN}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l26 lab=rail_n0}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=VSS}
-T {4 bias units, sets the falling delay} 860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MAN0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MAN0 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l29 lab=VSP}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l30 lab=rail_n0}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l32 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 1160 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 1160 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1000 550 0 0 {name=CS0 m=1 value=0.5f}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l33 lab=stage0}
 C {devices/lab_pin.sym} 1000 580 0 1 {name=l34 lab=VSS}
 T {estimated wire load} 1030 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 800 0 0 {name=MTP0 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 800 0 0 {name=MTP0 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l35 lab=stage0}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l37 lab=tap0}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l38 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 860 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MTN0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MTN0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l39 lab=stage0}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l40 lab=tap0}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l42 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 860 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 860 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 800 0 0 {name=MUP0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l43 lab=tap0}
 C {devices/lab_pin.sym} 1120 770 0 1 {name=l44 lab=VDD}
@@ -99,58 +99,58 @@ C {devices/lab_pin.sym} 1300 1270 0 1 {name=l51 lab=T0}
 C {devices/lab_pin.sym} 1300 1330 0 1 {name=l52 lab=VSS}
 T {estimated wire load} 1330 1290 0 0 0.2 0.2 {}
 T {stage 1} 1660 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MSP1 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MSP1 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l53 lab=VSP}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l55 lab=rail_p1}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l56 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 1760 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MAP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 1760 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MAP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l57 lab=VSN}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l58 lab=VDD}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l59 lab=rail_p1}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l60 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 2060 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -200 0 0 {name=MP1 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 2060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MP1 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l61 lab=stage0}
 C {devices/lab_pin.sym} 1720 -230 0 1 {name=l62 lab=rail_p1}
 C {devices/lab_pin.sym} 1720 -170 0 1 {name=l63 lab=stage1}
 C {devices/lab_pin.sym} 1720 -200 0 1 {name=l64 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 1760 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MN1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 1760 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MN1 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l65 lab=stage0}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l66 lab=stage1}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l67 lab=rail_n1}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l68 lab=VSS}
-T {switch, node cap kept large against the rail} 1760 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MSN1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 1760 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MSN1 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l69 lab=VSN}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l70 lab=rail_n1}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l72 lab=VSS}
-T {4 bias units, sets the falling delay} 1760 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MAN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 1760 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MAN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l73 lab=VSP}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l74 lab=rail_n1}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l76 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 2060 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 2060 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1900 550 0 0 {name=CS1 m=1 value=0.5f}
 C {devices/lab_pin.sym} 1900 520 0 1 {name=l77 lab=stage1}
 C {devices/lab_pin.sym} 1900 580 0 1 {name=l78 lab=VSS}
 T {estimated wire load} 1930 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MTP1 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MTP1 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l79 lab=stage1}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=l81 lab=tap1}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=l82 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 1760 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1100 0 0 {name=MTN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1100 0 0 {name=MTN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1100 0 0 {name=l83 lab=stage1}
 C {devices/lab_pin.sym} 1720 1070 0 1 {name=l84 lab=tap1}
 C {devices/lab_pin.sym} 1720 1130 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 1720 1100 0 1 {name=l86 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 1760 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 1760 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 800 0 0 {name=MUP1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l87 lab=tap1}
 C {devices/lab_pin.sym} 2020 770 0 1 {name=l88 lab=VDD}
@@ -168,58 +168,58 @@ C {devices/lab_pin.sym} 2200 1270 0 1 {name=l95 lab=T1}
 C {devices/lab_pin.sym} 2200 1330 0 1 {name=l96 lab=VSS}
 T {estimated wire load} 2230 1290 0 0 0.2 0.2 {}
 T {stage 2} 2560 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MSP2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MSP2 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l97 lab=VSP}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l99 lab=rail_p2}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l100 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 2660 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -400 0 0 {name=MAP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 2660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -400 0 0 {name=MAP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l101 lab=VSN}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 2920 -370 0 1 {name=l103 lab=rail_p2}
 C {devices/lab_pin.sym} 2920 -400 0 1 {name=l104 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 2960 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 -200 0 0 {name=MP2 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 2960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=MP2 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -200 0 0 {name=l105 lab=stage1}
 C {devices/lab_pin.sym} 2620 -230 0 1 {name=l106 lab=rail_p2}
 C {devices/lab_pin.sym} 2620 -170 0 1 {name=l107 lab=stage2}
 C {devices/lab_pin.sym} 2620 -200 0 1 {name=l108 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 2660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MN2 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 2660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MN2 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 100 0 0 {name=l109 lab=stage1}
 C {devices/lab_pin.sym} 2620 70 0 1 {name=l110 lab=stage2}
 C {devices/lab_pin.sym} 2620 130 0 1 {name=l111 lab=rail_n2}
 C {devices/lab_pin.sym} 2620 100 0 1 {name=l112 lab=VSS}
-T {switch, node cap kept large against the rail} 2660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MSN2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 2660 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MSN2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 300 0 0 {name=l113 lab=VSN}
 C {devices/lab_pin.sym} 2620 270 0 1 {name=l114 lab=rail_n2}
 C {devices/lab_pin.sym} 2620 330 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2620 300 0 1 {name=l116 lab=VSS}
-T {4 bias units, sets the falling delay} 2660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=MAN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 2660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=MAN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=l117 lab=VSP}
 C {devices/lab_pin.sym} 2920 270 0 1 {name=l118 lab=rail_n2}
 C {devices/lab_pin.sym} 2920 330 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 2920 300 0 1 {name=l120 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 2960 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 2960 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2800 550 0 0 {name=CS2 m=1 value=0.5f}
 C {devices/lab_pin.sym} 2800 520 0 1 {name=l121 lab=stage2}
 C {devices/lab_pin.sym} 2800 580 0 1 {name=l122 lab=VSS}
 T {estimated wire load} 2830 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 800 0 0 {name=MTP2 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2600 800 0 0 {name=MTP2 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l123 lab=stage2}
 C {devices/lab_pin.sym} 2620 770 0 1 {name=l124 lab=VDD}
 C {devices/lab_pin.sym} 2620 830 0 1 {name=l125 lab=tap2}
 C {devices/lab_pin.sym} 2620 800 0 1 {name=l126 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 2660 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1100 0 0 {name=MTN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1100 0 0 {name=MTN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 1100 0 0 {name=l127 lab=stage2}
 C {devices/lab_pin.sym} 2620 1070 0 1 {name=l128 lab=tap2}
 C {devices/lab_pin.sym} 2620 1130 0 1 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 2620 1100 0 1 {name=l130 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 2660 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 2660 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2900 800 0 0 {name=MUP2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2880 800 0 0 {name=l131 lab=tap2}
 C {devices/lab_pin.sym} 2920 770 0 1 {name=l132 lab=VDD}
@@ -237,58 +237,58 @@ C {devices/lab_pin.sym} 3100 1270 0 1 {name=l139 lab=T2}
 C {devices/lab_pin.sym} 3100 1330 0 1 {name=l140 lab=VSS}
 T {estimated wire load} 3130 1290 0 0 0.2 0.2 {}
 T {stage 3} 3460 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 -400 0 0 {name=MSP3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -400 0 0 {name=MSP3 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 -400 0 0 {name=l141 lab=VSP}
 C {devices/lab_pin.sym} 3520 -430 0 1 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 3520 -370 0 1 {name=l143 lab=rail_p3}
 C {devices/lab_pin.sym} 3520 -400 0 1 {name=l144 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 3560 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -400 0 0 {name=MAP3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 3560 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -400 0 0 {name=MAP3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3780 -400 0 0 {name=l145 lab=VSN}
 C {devices/lab_pin.sym} 3820 -430 0 1 {name=l146 lab=VDD}
 C {devices/lab_pin.sym} 3820 -370 0 1 {name=l147 lab=rail_p3}
 C {devices/lab_pin.sym} 3820 -400 0 1 {name=l148 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 3860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3500 -200 0 0 {name=MP3 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 3860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=MP3 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 -200 0 0 {name=l149 lab=stage2}
 C {devices/lab_pin.sym} 3520 -230 0 1 {name=l150 lab=rail_p3}
 C {devices/lab_pin.sym} 3520 -170 0 1 {name=l151 lab=stage3}
 C {devices/lab_pin.sym} 3520 -200 0 1 {name=l152 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 3560 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 100 0 0 {name=MN3 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 3560 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 100 0 0 {name=MN3 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 100 0 0 {name=l153 lab=stage2}
 C {devices/lab_pin.sym} 3520 70 0 1 {name=l154 lab=stage3}
 C {devices/lab_pin.sym} 3520 130 0 1 {name=l155 lab=rail_n3}
 C {devices/lab_pin.sym} 3520 100 0 1 {name=l156 lab=VSS}
-T {switch, node cap kept large against the rail} 3560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSN3 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 3560 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSN3 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=l157 lab=VSN}
 C {devices/lab_pin.sym} 3520 270 0 1 {name=l158 lab=rail_n3}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 3520 300 0 1 {name=l160 lab=VSS}
-T {4 bias units, sets the falling delay} 3560 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 300 0 0 {name=MAN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 3560 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 300 0 0 {name=MAN3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3780 300 0 0 {name=l161 lab=VSP}
 C {devices/lab_pin.sym} 3820 270 0 1 {name=l162 lab=rail_n3}
 C {devices/lab_pin.sym} 3820 330 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 3820 300 0 1 {name=l164 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 3860 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 3860 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3700 550 0 0 {name=CS3 m=1 value=0.5f}
 C {devices/lab_pin.sym} 3700 520 0 1 {name=l165 lab=stage3}
 C {devices/lab_pin.sym} 3700 580 0 1 {name=l166 lab=VSS}
 T {estimated wire load} 3730 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3500 800 0 0 {name=MTP3 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3500 800 0 0 {name=MTP3 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l167 lab=stage3}
 C {devices/lab_pin.sym} 3520 770 0 1 {name=l168 lab=VDD}
 C {devices/lab_pin.sym} 3520 830 0 1 {name=l169 lab=tap3}
 C {devices/lab_pin.sym} 3520 800 0 1 {name=l170 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 3560 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1100 0 0 {name=MTN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1100 0 0 {name=MTN3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 1100 0 0 {name=l171 lab=stage3}
 C {devices/lab_pin.sym} 3520 1070 0 1 {name=l172 lab=tap3}
 C {devices/lab_pin.sym} 3520 1130 0 1 {name=l173 lab=VSS}
 C {devices/lab_pin.sym} 3520 1100 0 1 {name=l174 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 3560 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 3560 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3800 800 0 0 {name=MUP3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 3780 800 0 0 {name=l175 lab=tap3}
 C {devices/lab_pin.sym} 3820 770 0 1 {name=l176 lab=VDD}
@@ -306,58 +306,58 @@ C {devices/lab_pin.sym} 4000 1270 0 1 {name=l183 lab=T3}
 C {devices/lab_pin.sym} 4000 1330 0 1 {name=l184 lab=VSS}
 T {estimated wire load} 4030 1290 0 0 0.2 0.2 {}
 T {stage 4} 4360 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=MSP4 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=MSP4 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 -400 0 0 {name=l185 lab=VSP}
 C {devices/lab_pin.sym} 4420 -430 0 1 {name=l186 lab=VDD}
 C {devices/lab_pin.sym} 4420 -370 0 1 {name=l187 lab=rail_p4}
 C {devices/lab_pin.sym} 4420 -400 0 1 {name=l188 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 4460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 -400 0 0 {name=MAP4 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 4460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -400 0 0 {name=MAP4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4680 -400 0 0 {name=l189 lab=VSN}
 C {devices/lab_pin.sym} 4720 -430 0 1 {name=l190 lab=VDD}
 C {devices/lab_pin.sym} 4720 -370 0 1 {name=l191 lab=rail_p4}
 C {devices/lab_pin.sym} 4720 -400 0 1 {name=l192 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 4760 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 -200 0 0 {name=MP4 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 4760 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -200 0 0 {name=MP4 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 -200 0 0 {name=l193 lab=stage3}
 C {devices/lab_pin.sym} 4420 -230 0 1 {name=l194 lab=rail_p4}
 C {devices/lab_pin.sym} 4420 -170 0 1 {name=l195 lab=stage4}
 C {devices/lab_pin.sym} 4420 -200 0 1 {name=l196 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 4460 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 100 0 0 {name=MN4 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 4460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 100 0 0 {name=MN4 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 100 0 0 {name=l197 lab=stage3}
 C {devices/lab_pin.sym} 4420 70 0 1 {name=l198 lab=stage4}
 C {devices/lab_pin.sym} 4420 130 0 1 {name=l199 lab=rail_n4}
 C {devices/lab_pin.sym} 4420 100 0 1 {name=l200 lab=VSS}
-T {switch, node cap kept large against the rail} 4460 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MSN4 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 4460 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MSN4 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 300 0 0 {name=l201 lab=VSN}
 C {devices/lab_pin.sym} 4420 270 0 1 {name=l202 lab=rail_n4}
 C {devices/lab_pin.sym} 4420 330 0 1 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 4420 300 0 1 {name=l204 lab=VSS}
-T {4 bias units, sets the falling delay} 4460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 300 0 0 {name=MAN4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 4460 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 300 0 0 {name=MAN4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4680 300 0 0 {name=l205 lab=VSP}
 C {devices/lab_pin.sym} 4720 270 0 1 {name=l206 lab=rail_n4}
 C {devices/lab_pin.sym} 4720 330 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 4720 300 0 1 {name=l208 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 4760 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 4760 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4600 550 0 0 {name=CS4 m=1 value=0.5f}
 C {devices/lab_pin.sym} 4600 520 0 1 {name=l209 lab=stage4}
 C {devices/lab_pin.sym} 4600 580 0 1 {name=l210 lab=VSS}
 T {estimated wire load} 4630 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 800 0 0 {name=MTP4 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 800 0 0 {name=MTP4 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 4380 800 0 0 {name=l211 lab=stage4}
 C {devices/lab_pin.sym} 4420 770 0 1 {name=l212 lab=VDD}
 C {devices/lab_pin.sym} 4420 830 0 1 {name=l213 lab=tap4}
 C {devices/lab_pin.sym} 4420 800 0 1 {name=l214 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 4460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1100 0 0 {name=MTN4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1100 0 0 {name=MTN4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 1100 0 0 {name=l215 lab=stage4}
 C {devices/lab_pin.sym} 4420 1070 0 1 {name=l216 lab=tap4}
 C {devices/lab_pin.sym} 4420 1130 0 1 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 4420 1100 0 1 {name=l218 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 4460 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 4460 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4700 800 0 0 {name=MUP4 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 4680 800 0 0 {name=l219 lab=tap4}
 C {devices/lab_pin.sym} 4720 770 0 1 {name=l220 lab=VDD}
@@ -375,58 +375,58 @@ C {devices/lab_pin.sym} 4900 1270 0 1 {name=l227 lab=T4}
 C {devices/lab_pin.sym} 4900 1330 0 1 {name=l228 lab=VSS}
 T {estimated wire load} 4930 1290 0 0 0.2 0.2 {}
 T {stage 5} 5260 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 -400 0 0 {name=MSP5 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -400 0 0 {name=MSP5 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 -400 0 0 {name=l229 lab=VSP}
 C {devices/lab_pin.sym} 5320 -430 0 1 {name=l230 lab=VDD}
 C {devices/lab_pin.sym} 5320 -370 0 1 {name=l231 lab=rail_p5}
 C {devices/lab_pin.sym} 5320 -400 0 1 {name=l232 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 5360 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -400 0 0 {name=MAP5 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 5360 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -400 0 0 {name=MAP5 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5580 -400 0 0 {name=l233 lab=VSN}
 C {devices/lab_pin.sym} 5620 -430 0 1 {name=l234 lab=VDD}
 C {devices/lab_pin.sym} 5620 -370 0 1 {name=l235 lab=rail_p5}
 C {devices/lab_pin.sym} 5620 -400 0 1 {name=l236 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 5660 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 5300 -200 0 0 {name=MP5 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 5660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -200 0 0 {name=MP5 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 -200 0 0 {name=l237 lab=stage4}
 C {devices/lab_pin.sym} 5320 -230 0 1 {name=l238 lab=rail_p5}
 C {devices/lab_pin.sym} 5320 -170 0 1 {name=l239 lab=stage5}
 C {devices/lab_pin.sym} 5320 -200 0 1 {name=l240 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 5360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 100 0 0 {name=MN5 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 5360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 100 0 0 {name=MN5 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 100 0 0 {name=l241 lab=stage4}
 C {devices/lab_pin.sym} 5320 70 0 1 {name=l242 lab=stage5}
 C {devices/lab_pin.sym} 5320 130 0 1 {name=l243 lab=rail_n5}
 C {devices/lab_pin.sym} 5320 100 0 1 {name=l244 lab=VSS}
-T {switch, node cap kept large against the rail} 5360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 300 0 0 {name=MSN5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 5360 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 300 0 0 {name=MSN5 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 300 0 0 {name=l245 lab=VSN}
 C {devices/lab_pin.sym} 5320 270 0 1 {name=l246 lab=rail_n5}
 C {devices/lab_pin.sym} 5320 330 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 5320 300 0 1 {name=l248 lab=VSS}
-T {4 bias units, sets the falling delay} 5360 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 300 0 0 {name=MAN5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 5360 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 300 0 0 {name=MAN5 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5580 300 0 0 {name=l249 lab=VSP}
 C {devices/lab_pin.sym} 5620 270 0 1 {name=l250 lab=rail_n5}
 C {devices/lab_pin.sym} 5620 330 0 1 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} 5620 300 0 1 {name=l252 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 5660 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 5660 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5500 550 0 0 {name=CS5 m=1 value=0.5f}
 C {devices/lab_pin.sym} 5500 520 0 1 {name=l253 lab=stage5}
 C {devices/lab_pin.sym} 5500 580 0 1 {name=l254 lab=VSS}
 T {estimated wire load} 5530 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 5300 800 0 0 {name=MTP5 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5300 800 0 0 {name=MTP5 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 5280 800 0 0 {name=l255 lab=stage5}
 C {devices/lab_pin.sym} 5320 770 0 1 {name=l256 lab=VDD}
 C {devices/lab_pin.sym} 5320 830 0 1 {name=l257 lab=tap5}
 C {devices/lab_pin.sym} 5320 800 0 1 {name=l258 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 5360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 1100 0 0 {name=MTN5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 1100 0 0 {name=MTN5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 1100 0 0 {name=l259 lab=stage5}
 C {devices/lab_pin.sym} 5320 1070 0 1 {name=l260 lab=tap5}
 C {devices/lab_pin.sym} 5320 1130 0 1 {name=l261 lab=VSS}
 C {devices/lab_pin.sym} 5320 1100 0 1 {name=l262 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 5360 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 5360 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5600 800 0 0 {name=MUP5 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 5580 800 0 0 {name=l263 lab=tap5}
 C {devices/lab_pin.sym} 5620 770 0 1 {name=l264 lab=VDD}
@@ -444,58 +444,58 @@ C {devices/lab_pin.sym} 5800 1270 0 1 {name=l271 lab=T5}
 C {devices/lab_pin.sym} 5800 1330 0 1 {name=l272 lab=VSS}
 T {estimated wire load} 5830 1290 0 0 0.2 0.2 {}
 T {stage 6} 6160 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 -400 0 0 {name=MSP6 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -400 0 0 {name=MSP6 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 -400 0 0 {name=l273 lab=VSP}
 C {devices/lab_pin.sym} 6220 -430 0 1 {name=l274 lab=VDD}
 C {devices/lab_pin.sym} 6220 -370 0 1 {name=l275 lab=rail_p6}
 C {devices/lab_pin.sym} 6220 -400 0 1 {name=l276 lab=VDD}
-T {4 bias units, as many as the fall side so the rise and fall delays match} 6260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6500 -400 0 0 {name=MAP6 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 VSP diode units, as many as the fall side so rise and fall match} 6260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -400 0 0 {name=MAP6 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6480 -400 0 0 {name=l277 lab=VSN}
 C {devices/lab_pin.sym} 6520 -430 0 1 {name=l278 lab=VDD}
 C {devices/lab_pin.sym} 6520 -370 0 1 {name=l279 lab=rail_p6}
 C {devices/lab_pin.sym} 6520 -400 0 1 {name=l280 lab=VDD}
-T {keeper, fully on when VSN is parked at VSS, weak in operation} 6560 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 6200 -200 0 0 {name=MP6 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 6560 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -200 0 0 {name=MP6 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 -200 0 0 {name=l281 lab=stage5}
 C {devices/lab_pin.sym} 6220 -230 0 1 {name=l282 lab=rail_p6}
 C {devices/lab_pin.sym} 6220 -170 0 1 {name=l283 lab=stage6}
 C {devices/lab_pin.sym} 6220 -200 0 1 {name=l284 lab=VDD}
-T {switch, node cap kept large against the rail, hvt for sleep leakage} 6260 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 100 0 0 {name=MN6 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 6260 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 100 0 0 {name=MN6 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 100 0 0 {name=l285 lab=stage5}
 C {devices/lab_pin.sym} 6220 70 0 1 {name=l286 lab=stage6}
 C {devices/lab_pin.sym} 6220 130 0 1 {name=l287 lab=rail_n6}
 C {devices/lab_pin.sym} 6220 100 0 1 {name=l288 lab=VSS}
-T {switch, node cap kept large against the rail} 6260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 300 0 0 {name=MSN6 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 6260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 300 0 0 {name=MSN6 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 300 0 0 {name=l289 lab=VSN}
 C {devices/lab_pin.sym} 6220 270 0 1 {name=l290 lab=rail_n6}
 C {devices/lab_pin.sym} 6220 330 0 1 {name=l291 lab=VSS}
 C {devices/lab_pin.sym} 6220 300 0 1 {name=l292 lab=VSS}
-T {4 bias units, sets the falling delay} 6260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 300 0 0 {name=MAN6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 VSN diode units, sets the falling delay} 6260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6500 300 0 0 {name=MAN6 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6480 300 0 0 {name=l293 lab=VSP}
 C {devices/lab_pin.sym} 6520 270 0 1 {name=l294 lab=rail_n6}
 C {devices/lab_pin.sym} 6520 330 0 1 {name=l295 lab=VSS}
 C {devices/lab_pin.sym} 6520 300 0 1 {name=l296 lab=VSS}
-T {keeper, fully on when VSP is parked at VDD, weak in operation} 6560 280 0 0 0.2 0.2 {}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 6560 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 6400 550 0 0 {name=CS6 m=1 value=0.5f}
 C {devices/lab_pin.sym} 6400 520 0 1 {name=l297 lab=stage6}
 C {devices/lab_pin.sym} 6400 580 0 1 {name=l298 lab=VSS}
 T {estimated wire load} 6430 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 6200 800 0 0 {name=MTP6 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6200 800 0 0 {name=MTP6 W=3.6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 6180 800 0 0 {name=l299 lab=stage6}
 C {devices/lab_pin.sym} 6220 770 0 1 {name=l300 lab=VDD}
 C {devices/lab_pin.sym} 6220 830 0 1 {name=l301 lab=tap6}
 C {devices/lab_pin.sym} 6220 800 0 1 {name=l302 lab=VDD}
 T {tap buffer, hvt for sleep leakage} 6260 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 1100 0 0 {name=MTN6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 1100 0 0 {name=MTN6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 1100 0 0 {name=l303 lab=stage6}
 C {devices/lab_pin.sym} 6220 1070 0 1 {name=l304 lab=tap6}
 C {devices/lab_pin.sym} 6220 1130 0 1 {name=l305 lab=VSS}
 C {devices/lab_pin.sym} 6220 1100 0 1 {name=l306 lab=VSS}
-T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, so both stage edges are timed alike} 6260 1080 0 0 0.2 0.2 {}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 6260 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 6500 800 0 0 {name=MUP6 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 6480 800 0 0 {name=l307 lab=tap6}
 C {devices/lab_pin.sym} 6520 770 0 1 {name=l308 lab=VDD}

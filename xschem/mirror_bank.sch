@@ -530,31 +530,43 @@ C {devices/lab_pin.sym} 20 3290 0 1 {name=l341 lab=VSP}
 C {devices/lab_pin.sym} -20 3320 0 0 {name=l342 lab=VBN}
 C {devices/lab_pin.sym} 20 3350 0 1 {name=l343 lab=VSS}
 C {devices/lab_pin.sym} 20 3320 0 1 {name=l344 lab=VSS}
-T {base leg finger, copies a VBN diode finger} 60 3360 0 0 0.15 0.15 {}
+T {base leg finger, near a VBN diode finger} 60 3360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 3320 0 0 {name=MLEG0B W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 3290 0 1 {name=l345 lab=VSP}
 C {devices/lab_pin.sym} 420 3320 0 0 {name=l346 lab=VBN}
 C {devices/lab_pin.sym} 460 3350 0 1 {name=l347 lab=VSS}
 C {devices/lab_pin.sym} 460 3320 0 1 {name=l348 lab=VSS}
-T {base leg finger, copies a VBN diode finger} 500 3360 0 0 0.15 0.15 {}
+T {base leg finger, near a VBN diode finger} 500 3360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 3320 0 0 {name=MLEG0C W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 3290 0 1 {name=l349 lab=VSP}
 C {devices/lab_pin.sym} 860 3320 0 0 {name=l350 lab=VBN}
 C {devices/lab_pin.sym} 900 3350 0 1 {name=l351 lab=VSS}
 C {devices/lab_pin.sym} 900 3320 0 1 {name=l352 lab=VSS}
-T {base leg finger, copies a VBN diode finger} 940 3360 0 0 0.15 0.15 {}
+T {base leg finger, near a VBN diode finger} 940 3360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 3320 0 0 {name=MLEG0D W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3290 0 1 {name=l353 lab=VSP}
 C {devices/lab_pin.sym} 1300 3320 0 0 {name=l354 lab=VBN}
 C {devices/lab_pin.sym} 1340 3350 0 1 {name=l355 lab=VSS}
 C {devices/lab_pin.sym} 1340 3320 0 1 {name=l356 lab=VSS}
-T {base leg finger, copies a VBN diode finger} 1380 3360 0 0 0.15 0.15 {}
+T {base leg finger, near a VBN diode finger} 1380 3360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 3320 0 0 {name=MLEG0E W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 3290 0 1 {name=l357 lab=VSP}
 C {devices/lab_pin.sym} 1740 3320 0 0 {name=l358 lab=VBN}
 C {devices/lab_pin.sym} 1780 3350 0 1 {name=l359 lab=VSS}
 C {devices/lab_pin.sym} 1780 3320 0 1 {name=l360 lab=VSS}
-T {base leg finger, copies a VBN diode finger} 1820 3360 0 0 0.15 0.15 {}
+T {base leg finger, near a VBN diode finger} 1820 3360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3320 0 0 {name=MLEG0F W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 3290 0 1 {name=l357f lab=VSP}
+C {devices/lab_pin.sym} 2180 3320 0 0 {name=l358f lab=VBN}
+C {devices/lab_pin.sym} 2220 3350 0 1 {name=l359f lab=VSS}
+C {devices/lab_pin.sym} 2220 3320 0 1 {name=l360f lab=VSS}
+T {base leg finger, near a VBN diode finger} 2260 3360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 3320 0 0 {name=MLEG0G W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2660 3290 0 1 {name=l357g lab=VSP}
+C {devices/lab_pin.sym} 2620 3320 0 0 {name=l358g lab=VBN}
+C {devices/lab_pin.sym} 2660 3350 0 1 {name=l359g lab=VSS}
+C {devices/lab_pin.sym} 2660 3320 0 1 {name=l360g lab=VSS}
+T {base leg finger, near a VBN diode finger} 2700 3360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3580 0 0 {name=MLEG1 W='width_1' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3550 0 1 {name=l361 lab=VSP}
 C {devices/lab_pin.sym} -20 3580 0 0 {name=l362 lab=GATE1}
@@ -682,17 +694,17 @@ C {devices/lab_pin.sym} 900 4390 0 1 {name=l443 lab=VSS}
 C {devices/lab_pin.sym} 900 4360 0 1 {name=l444 lab=VSS}
 T {parks the leg gate at VSS} 940 4400 0 0 0.15 0.15 {}
 C {devices/code_shown.sym} -1400 0 0 0 {name=s1 only_toplevel=false value="* trim leg widths at L = 1
-* Each leg adds trim_ratio - 1 of the current below it, so the codes step
-* geometrically. The factor 1.04 makes up for the lower VSP at high codes.
-.param trim_ratio = 1.14
-.param width_0 = 0.8
-.param width_1 = \{5*width_0*(trim_ratio-1)*1.04\}
-.param width_2 = \{width_1*trim_ratio\}
-.param width_3 = \{width_2*trim_ratio\}
-.param width_4 = \{width_3*trim_ratio\}
-.param width_5 = \{width_4*trim_ratio\}
-.param width_6 = \{width_5*trim_ratio\}
-.param width_7 = \{width_6*trim_ratio\}
+* Each leg is sized for its own carrier step of about 8.5%. The line's carrier
+* follows less than its current at high codes, so the legs grow faster than
+* geometrically. Seven base fingers of 0.86 um give 1.5 times the VBN diode.
+.param width_0 = 0.86
+.param width_1 = 0.76
+.param width_2 = 0.85
+.param width_3 = 0.98
+.param width_4 = 1.16
+.param width_5 = 1.39
+.param width_6 = 1.82
+.param width_7 = 2.70
 "}
 C {devices/capa.sym} -400 -700 0 0 {name=CW1 m=1 value=12f}
 C {devices/lab_pin.sym} -400 -730 0 1 {name=lw1a lab=VSN}
