@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 320 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
 T {input inverter, squares up IN} 360 80 0 0 0.2 0.2 {}
 T {stage 0 gives stage 1 the same slow edge as the rest} 760 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MSP0 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MSP0 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l9 lab=VSP}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l11 lab=rail_p0}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 860 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MAP0 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l13 lab=VSN}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l14 lab=VDD}
@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 820 70 0 1 {name=l22 lab=stage0}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l23 lab=rail_n0}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l24 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MSN0 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MSN0 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l25 lab=VSN}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l26 lab=rail_n0}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 860 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MAN0 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l29 lab=VSP}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l30 lab=rail_n0}
@@ -99,12 +99,12 @@ C {devices/lab_pin.sym} 1300 1270 0 1 {name=l51 lab=T0}
 C {devices/lab_pin.sym} 1300 1330 0 1 {name=l52 lab=VSS}
 T {estimated wire load} 1330 1290 0 0 0.2 0.2 {}
 T {stage 1} 1660 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MSP1 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MSP1 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l53 lab=VSP}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l55 lab=rail_p1}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l56 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 1760 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 1760 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MAP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l57 lab=VSN}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l58 lab=VDD}
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 1720 70 0 1 {name=l66 lab=stage1}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l67 lab=rail_n1}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l68 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 1760 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MSN1 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MSN1 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l69 lab=VSN}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l70 lab=rail_n1}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l72 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 1760 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 1760 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MAN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l73 lab=VSP}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l74 lab=rail_n1}
@@ -168,12 +168,12 @@ C {devices/lab_pin.sym} 2200 1270 0 1 {name=l95 lab=T1}
 C {devices/lab_pin.sym} 2200 1330 0 1 {name=l96 lab=VSS}
 T {estimated wire load} 2230 1290 0 0 0.2 0.2 {}
 T {stage 2} 2560 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MSP2 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MSP2 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l97 lab=VSP}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l99 lab=rail_p2}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l100 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 2660 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 2660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -400 0 0 {name=MAP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l101 lab=VSN}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l102 lab=VDD}
@@ -192,12 +192,12 @@ C {devices/lab_pin.sym} 2620 70 0 1 {name=l110 lab=stage2}
 C {devices/lab_pin.sym} 2620 130 0 1 {name=l111 lab=rail_n2}
 C {devices/lab_pin.sym} 2620 100 0 1 {name=l112 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 2660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MSN2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MSN2 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 300 0 0 {name=l113 lab=VSN}
 C {devices/lab_pin.sym} 2620 270 0 1 {name=l114 lab=rail_n2}
 C {devices/lab_pin.sym} 2620 330 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2620 300 0 1 {name=l116 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 2660 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 2660 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=MAN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=l117 lab=VSP}
 C {devices/lab_pin.sym} 2920 270 0 1 {name=l118 lab=rail_n2}
@@ -237,12 +237,12 @@ C {devices/lab_pin.sym} 3100 1270 0 1 {name=l139 lab=T2}
 C {devices/lab_pin.sym} 3100 1330 0 1 {name=l140 lab=VSS}
 T {estimated wire load} 3130 1290 0 0 0.2 0.2 {}
 T {stage 3} 3460 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 -400 0 0 {name=MSP3 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -400 0 0 {name=MSP3 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 -400 0 0 {name=l141 lab=VSP}
 C {devices/lab_pin.sym} 3520 -430 0 1 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 3520 -370 0 1 {name=l143 lab=rail_p3}
 C {devices/lab_pin.sym} 3520 -400 0 1 {name=l144 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 3560 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 3560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -400 0 0 {name=MAP3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3780 -400 0 0 {name=l145 lab=VSN}
 C {devices/lab_pin.sym} 3820 -430 0 1 {name=l146 lab=VDD}
@@ -261,12 +261,12 @@ C {devices/lab_pin.sym} 3520 70 0 1 {name=l154 lab=stage3}
 C {devices/lab_pin.sym} 3520 130 0 1 {name=l155 lab=rail_n3}
 C {devices/lab_pin.sym} 3520 100 0 1 {name=l156 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 3560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSN3 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSN3 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=l157 lab=VSN}
 C {devices/lab_pin.sym} 3520 270 0 1 {name=l158 lab=rail_n3}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 3520 300 0 1 {name=l160 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 3560 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 3560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 300 0 0 {name=MAN3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3780 300 0 0 {name=l161 lab=VSP}
 C {devices/lab_pin.sym} 3820 270 0 1 {name=l162 lab=rail_n3}
@@ -306,12 +306,12 @@ C {devices/lab_pin.sym} 4000 1270 0 1 {name=l183 lab=T3}
 C {devices/lab_pin.sym} 4000 1330 0 1 {name=l184 lab=VSS}
 T {estimated wire load} 4030 1290 0 0 0.2 0.2 {}
 T {stage 4} 4360 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=MSP4 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=MSP4 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 -400 0 0 {name=l185 lab=VSP}
 C {devices/lab_pin.sym} 4420 -430 0 1 {name=l186 lab=VDD}
 C {devices/lab_pin.sym} 4420 -370 0 1 {name=l187 lab=rail_p4}
 C {devices/lab_pin.sym} 4420 -400 0 1 {name=l188 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 4460 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 4460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -400 0 0 {name=MAP4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4680 -400 0 0 {name=l189 lab=VSN}
 C {devices/lab_pin.sym} 4720 -430 0 1 {name=l190 lab=VDD}
@@ -330,12 +330,12 @@ C {devices/lab_pin.sym} 4420 70 0 1 {name=l198 lab=stage4}
 C {devices/lab_pin.sym} 4420 130 0 1 {name=l199 lab=rail_n4}
 C {devices/lab_pin.sym} 4420 100 0 1 {name=l200 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 4460 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MSN4 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MSN4 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 300 0 0 {name=l201 lab=VSN}
 C {devices/lab_pin.sym} 4420 270 0 1 {name=l202 lab=rail_n4}
 C {devices/lab_pin.sym} 4420 330 0 1 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 4420 300 0 1 {name=l204 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 4460 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 4460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 300 0 0 {name=MAN4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4680 300 0 0 {name=l205 lab=VSP}
 C {devices/lab_pin.sym} 4720 270 0 1 {name=l206 lab=rail_n4}
@@ -375,12 +375,12 @@ C {devices/lab_pin.sym} 4900 1270 0 1 {name=l227 lab=T4}
 C {devices/lab_pin.sym} 4900 1330 0 1 {name=l228 lab=VSS}
 T {estimated wire load} 4930 1290 0 0 0.2 0.2 {}
 T {stage 5} 5260 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 -400 0 0 {name=MSP5 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -400 0 0 {name=MSP5 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 -400 0 0 {name=l229 lab=VSP}
 C {devices/lab_pin.sym} 5320 -430 0 1 {name=l230 lab=VDD}
 C {devices/lab_pin.sym} 5320 -370 0 1 {name=l231 lab=rail_p5}
 C {devices/lab_pin.sym} 5320 -400 0 1 {name=l232 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 5360 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 5360 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 -400 0 0 {name=MAP5 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5580 -400 0 0 {name=l233 lab=VSN}
 C {devices/lab_pin.sym} 5620 -430 0 1 {name=l234 lab=VDD}
@@ -399,12 +399,12 @@ C {devices/lab_pin.sym} 5320 70 0 1 {name=l242 lab=stage5}
 C {devices/lab_pin.sym} 5320 130 0 1 {name=l243 lab=rail_n5}
 C {devices/lab_pin.sym} 5320 100 0 1 {name=l244 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 5360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 300 0 0 {name=MSN5 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 300 0 0 {name=MSN5 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 300 0 0 {name=l245 lab=VSN}
 C {devices/lab_pin.sym} 5320 270 0 1 {name=l246 lab=rail_n5}
 C {devices/lab_pin.sym} 5320 330 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 5320 300 0 1 {name=l248 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 5360 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 5360 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 300 0 0 {name=MAN5 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5580 300 0 0 {name=l249 lab=VSP}
 C {devices/lab_pin.sym} 5620 270 0 1 {name=l250 lab=rail_n5}
@@ -444,12 +444,12 @@ C {devices/lab_pin.sym} 5800 1270 0 1 {name=l271 lab=T5}
 C {devices/lab_pin.sym} 5800 1330 0 1 {name=l272 lab=VSS}
 T {estimated wire load} 5830 1290 0 0 0.2 0.2 {}
 T {stage 6} 6160 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 -400 0 0 {name=MSP6 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -400 0 0 {name=MSP6 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 -400 0 0 {name=l273 lab=VSP}
 C {devices/lab_pin.sym} 6220 -430 0 1 {name=l274 lab=VDD}
 C {devices/lab_pin.sym} 6220 -370 0 1 {name=l275 lab=rail_p6}
 C {devices/lab_pin.sym} 6220 -400 0 1 {name=l276 lab=VDD}
-T {8 VSP diode units, as many as the fall side so rise and fall match} 6260 -420 0 0 0.2 0.2 {}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 6260 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6500 -400 0 0 {name=MAP6 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6480 -400 0 0 {name=l277 lab=VSN}
 C {devices/lab_pin.sym} 6520 -430 0 1 {name=l278 lab=VDD}
@@ -468,12 +468,12 @@ C {devices/lab_pin.sym} 6220 70 0 1 {name=l286 lab=stage6}
 C {devices/lab_pin.sym} 6220 130 0 1 {name=l287 lab=rail_n6}
 C {devices/lab_pin.sym} 6220 100 0 1 {name=l288 lab=VSS}
 T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 6260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6200 300 0 0 {name=MSN6 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 300 0 0 {name=MSN6 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 300 0 0 {name=l289 lab=VSN}
 C {devices/lab_pin.sym} 6220 270 0 1 {name=l290 lab=rail_n6}
 C {devices/lab_pin.sym} 6220 330 0 1 {name=l291 lab=VSS}
 C {devices/lab_pin.sym} 6220 300 0 1 {name=l292 lab=VSS}
-T {8 VSN diode units, sets the falling delay} 6260 280 0 0 0.2 0.2 {}
+T {9.2 VSN diode units, sets the falling delay} 6260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6500 300 0 0 {name=MAN6 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6480 300 0 0 {name=l293 lab=VSP}
 C {devices/lab_pin.sym} 6520 270 0 1 {name=l294 lab=rail_n6}

@@ -471,12 +471,12 @@ C {devices/lab_pin.sym} 2620 2800 0 0 {name=l302 lab=SENSEP}
 C {devices/lab_pin.sym} 2660 2830 0 1 {name=l303 lab=VSS}
 C {devices/lab_pin.sym} 2660 2800 0 1 {name=l304 lab=VSS}
 T {minimum size, static decode} 2700 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 2800 0 0 {name=MBP8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 2800 0 0 {name=MBP8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 2770 0 1 {name=l305 lab=VSP}
 C {devices/lab_pin.sym} 3060 2800 0 0 {name=l306 lab=BOOSTP}
 C {devices/lab_pin.sym} 3100 2830 0 1 {name=l307 lab=VSS}
 C {devices/lab_pin.sym} 3100 2800 0 1 {name=l308 lab=VSS}
-T {slews VSP down from VDD, weak so it stops near the final level} 3140 2840 0 0 0.15 0.15 {}
+T {slews VSP down from VDD, sized for the line gate load, weak enough to stop near the final level} 3140 2840 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3060 0 0 {name=MBN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3030 0 1 {name=l309 lab=SENSEN}
 C {devices/lab_pin.sym} -20 3060 0 0 {name=l310 lab=VSN}

@@ -41,7 +41,7 @@ cdrive drive 0 10f
 
 .control
 set num_threads=1
-save v(t0) v(t4) v(sup) v(vsp) v(vsn)
+save v(t0) v(t1) v(t2) v(t4) v(pulse) v(sup) v(vsp) v(vsn)
 
 * list the four supply and temperature extremes
 compose temps values 0 70 0 70
@@ -50,6 +50,7 @@ let worst = 0
 let stage = 0
 let nominal = 0
 let drifts = vector(4)
+let bad_codes = 0
 
 * time the line at every code at 27 C and 1.8 V
 let stages = vector(8)
@@ -72,6 +73,39 @@ while k lt 8
   end
   let stages[k] = stage
   let carrier = 500/stage
+
+  * check three clean pulses at PULSE, failing as -1 when an edge is missing
+  let tf1 = -1
+  let tr2 = -1
+  meas tran tf1 when v(t1)=$&half fall=1
+  meas tran tr2 when v(t2)=$&half rise=1
+  let fall_ps = 1e12*(tf1 - tr0)
+  let rise_ps = 1e12*(tr2 - tf1)
+  let pr1 = -1
+  let pr2 = -1
+  let pr3 = -1
+  let pr4 = -1
+  let pf1 = -1
+  let pf2 = -1
+  let pf3 = -1
+  meas tran pr1 when v(pulse)=$&half rise=1
+  meas tran pr2 when v(pulse)=$&half rise=2
+  meas tran pr3 when v(pulse)=$&half rise=3
+  meas tran pr4 when v(pulse)=$&half rise=4
+  meas tran pf1 when v(pulse)=$&half fall=1
+  meas tran pf2 when v(pulse)=$&half fall=2
+  meas tran pf3 when v(pulse)=$&half fall=3
+  let pulses = (pr1 gt 0) + (pr2 gt 0) + (pr3 gt 0) + (pr4 gt 0)
+  let width_min = -1
+  let gap_min = -1
+  if pulses eq 3 and pf1 gt pr1 and pf2 gt pr2 and pf3 gt pr3
+    let width_min = 1e12*min(min(pf1 - pr1, pf2 - pr2), pf3 - pr3)
+    let gap_min = 1e12*min(pr2 - pf1, pr3 - pf2)
+  else
+    let bad_codes = bad_codes + 1
+  end
+  let pulse_top = vecmax(v(pulse))
+  echo "code $&k pulses $&pulses width_min_ps $&width_min gap_min_ps $&gap_min fall_ps $&fall_ps rise_ps $&rise_ps pulse_peak_v $&pulse_top"
   let vsp_now = v(vsp)[0]
   let vsn_now = v(vsn)[0]
   echo "code $&k stage_ps = $&stage carrier_ghz = $&carrier vsp = $&vsp_now vsn = $&vsn_now"
@@ -86,6 +120,7 @@ while k lt 8
 end
 let span = stages[0]/stages[7]
 echo "carrier_span = $&span"
+echo "codes_without_three_pulses = $&bad_codes"
 
 * hold the code nearest 122 ps
 let nominal = stages[best]

@@ -1,24 +1,25 @@
 * delay line and edge combiner under device mismatch
 .include models.spice
 .include corner.spice
+.include ../../subckt/bias_ref.spice
+.include ../../subckt/mirror_bank.spice
 .include ../../subckt/delay_line.spice
 .include ../../subckt/edge_combiner.spice
 .option num_threads=1 noinit
 .param mc_mm_switch=1
-
-* set the starving current in uA for the typical trim code
-.param iu=21.4
+.param trim=2
 
 * feed the blocks through 1 ohm and the bench parts from their own source
 vsup sup 0 {vdd}
 rsup sup vdd 1
 vaux aux 0 {vdd}
 
-* make VSN and VSP with the unit diodes
-ibn aux vsn {iu*1u}
-xdn vsn vsn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
-ibp vsp 0 {iu*1u}
-xdp vsp vsp aux aux sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+* bias the line with the real reference and mirror bank at the typical code
+vpd pd 0 0
+.include ../../../benches/trim_pins.spice
+xref vdd 0 pd vbn vbp bias_ref
+xbank vdd 0 pd vbn vbp trim2 trim1 trim0 vsn vsp mirror_bank
+.nodeset v(vbn)=0.6 v(vbp)=1.0
 
 * launch one rising edge at 1 ns through an inverter pair
 vlaunch src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
@@ -47,6 +48,7 @@ let width_low = 1e6
 let width_high = 0
 let carrier_low = 1e6
 let carrier_high = 0
+let gap_low = 1e6
 let seed = 1
 while seed le 20
   setseed $&seed
@@ -78,10 +80,13 @@ while seed le 20
   let width_min = -1
   let width_max = -1
   let carrier = -1
+  let gap_min = -1
   if pulses eq 3 and pf1 gt pr1 and pf2 gt pr2 and pf3 gt pr3 and tr0 gt 0 and tr4 gt tr0
     let width_min = 1e12*min(min(pf1 - pr1, pf2 - pr2), pf3 - pr3)
     let width_max = 1e12*max(max(pf1 - pr1, pf2 - pr2), pf3 - pr3)
     let carrier = 2e-9/(pr3 - pr1)
+    let gap_min = 1e12*min(pr2 - pf1, pr3 - pf2)
+    let gap_low = min(gap_low, gap_min/stage)
     let width_low = min(width_low, width_min/stage)
     let width_high = max(width_high, width_max/stage)
     let carrier_low = min(carrier_low, carrier)
@@ -89,13 +94,15 @@ while seed le 20
   else
     let failures = failures + 1
   end
-  echo "seed $&seed pulses $&pulses stage_ps $&stage width_ps $&width_min $&width_max carrier_ghz $&carrier"
+  echo "seed $&seed pulses $&pulses stage_ps $&stage width_ps $&width_min $&width_max gap_ps $&gap_min carrier_ghz $&carrier"
   let seed = seed + 1
 end
 let width_low_pct = 100*width_low
 let width_high_pct = 100*width_high
 echo "failed_samples = $&failures"
 echo "width_range_pct_of_stage = $&width_low_pct $&width_high_pct"
+let gap_low_pct = 100*gap_low
+echo "gap_min_pct_of_stage = $&gap_low_pct"
 echo "carrier_range_ghz = $&carrier_low $&carrier_high"
 .endc
 .end
