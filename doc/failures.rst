@@ -52,17 +52,37 @@ Carrier rose 15% from 1.71 to 1.89 V at a held code
    1.89 V 0 C and 1.89 V 70 C. Attempts at slow with the same bench: hvt switches twice as
    wide gave -8.7 to +7.9% at 174 ps a stage; starving devices and bias diodes twice as wide
    gave -10.0 to +9.4%; standard-vt switches twice as wide gave -6.9 to +4.8%; switches three
-   times as wide with eight-unit starving devices gave -6.7 to +4.4%. Fix: standard-vt switches
-   three times the first width (7.2 and 3.6 um) and eight-unit starving devices. The adopted
-   line gives -5.8, -1.4, +1.0 and +3.3% at tt (code 2) and -7.2, -2.9, +2.4 and +5.5% at slow
-   (code 3). Open at slow and 0 C, 1.71 V: the rest is the bias current, listed under the
-   mirror bank.
+   times as wide with six-unit starving devices gave -6.7 to +4.4%. Fix: standard-vt switches
+   three times the first width (7.2 and 3.6 um) and starving devices of 7.2 VSP and 9.2 VSN
+   diode units. The adopted line gives -5.7, -1.6, +1.2 and +3.1% at tt (code 2), -7.1, -2.9,
+   +2.4 and +5.3% at slow (code 3), and -3.5, -0.9, 0.0 and +0.1% at fast (code 1). At ANT the
+   spectrum bench at slow reads 3.75 GHz at 1.71 V and 0 C against 4.03 GHz at the trim point
+   (-6.9%). Open at 0 C and 1.71 V: the rest is the bias current, listed under the mirror
+   bank.
+
+Rising edges 25% faster than falling ones after the switch change
+   Cause: the standard-vt switch pfet sped up only the rising stages, so at tt code 3 the odd
+   stages fell in 128 ps and the even ones rose in 93 ps (``delay_line_drift``), and the
+   spectrum search at tt read 0.86 GHz at code 3 because the gaps closed at ANT. Fix: 7.2 VSP
+   units against 9.2 VSN units, which gives a PULSE width and gap of 136 and 149 ps at code 0,
+   109 and 110 ps at code 3 and 68 and 64 ps at code 7 at tt.
+
+Rise and fall part at fast, and code 7 sends two pulses
+   Cause: the pull-down is current-limited and keeps its delay over process, while the
+   pull-up still depends on its own devices. At fast (27 C, 1.8 V, low passives) the even
+   stages rise in 116 ps against 148 ps for the falls at code 0, and at code 6 the gap at
+   PULSE is down to 20 ps (``delay_line_drift`` at fast). Attempts at tt and fast: pfet
+   starving devices and the VSP diode twice as wide made the rises faster still (94 against
+   145 ps at tt, three codes lost at fast), four times as wide let the rail charge set the
+   edge (55 ps, one pulse), and folded rail devices with the rail on the shared drain left
+   the ratio at 0.78. Open: a pull-up that is limited by its current as well as the
+   pull-down.
 
 Switch pfets at L = 0.18 um slowed the line at slow
    Cause: a longer switch cut the sleep current of ``delay_line_sleep`` at fast from 0.65 to
    0.11 uA, but at slow the stage at code 0 went from 147 to 178 ps and the drift grew to
    -7.9 and +6.1%. Not adopted. The line and combiner now leak 0.65 uA at fast against an
-   allocation of 0.2 uA.
+   allocation of 0.2 uA, and the sleep bench reads 1.19 uA for the macro at fast (limit 2 uA).
 
 Driver and launcher
 -------------------
@@ -137,6 +157,19 @@ A failed operating point reused a stale plot in the temperature bench
    Cause: ngspice keeps the previous plot when ``op`` fails. Fix: the bench selects the
    constant plot before each ``op`` and prints a failing value when it fails.
 
+VSN settled in 20.8 ns at slow under the wider starving devices
+   Cause: the line's starving gates now load VSP and VSN about twice as much, and
+   ``mirror_bank_wakeup`` (with its line copy resized to the new line) gave 20.8 ns at slow
+   against 12.9 ns with the old copy. Fix: the VSP booster pull-down widened from 0.42 to
+   0.84 um, which gives 18.5, 15.2 and 16.4 ns at slow, tt and fast.
+
+Carrier spread of 3.7 to 4.8 GHz over 20 mismatch samples
+   Cause: ``delay_line_mismatch`` now biases the line from bias_ref and mirror_bank at code 2,
+   so the mismatch of the shared reference, diodes and legs moves every stage together. No
+   sample lost a pulse (narrowest width 92% and narrowest gap 93% of the stage delay), but
+   the spread of the carrier is about twice that of the stages alone. Open: larger VSP and
+   VSN diodes and reference devices.
+
 Bias current rose 7 to 9% from 1.71 to 1.89 V
    Cause: the reference itself rises 2.7% (bias_ref alone at ss and 0 C), and the trim legs'
    output conductance adds the rest, because their drains sit at VSP (0.31 to 0.47 V at code
@@ -149,8 +182,11 @@ Carrier steps shrank from 10% to 3.4% over the codes
    Cause: every leg added the same 14% of current while the line's carrier follows the
    current less at high codes. Fix: the base leg was swept from 1 to 4.6 times the reference
    at tt (stage delay from 193 to 74 ps) and each leg sized for an even step of about 8.5%.
-   ``delay_line_drift`` now gives steps of 8.0 to 8.9% and a span of 1.75 at tt, and 7.5 to
-   8.2% and 1.69 at slow.
+   ``delay_line_drift`` now gives stage-delay steps of 8.2 to 9.1% and a span of 1.77 at tt,
+   7.7 to 8.4% and 1.71 at slow, and 8.6 to 9.9% and 1.83 at fast. At ANT the spectrum bench
+   reads steps of 9.2, 8.7, 7.5 and 8.4% over codes 0 to 4 at tt, 8.1, 7.8, 7.5 and 8.7% at
+   slow, and 10.6, 7.6 and 7.7% over codes 0 to 3 at fast, so the first step at fast is
+   still open.
 
 Whole macro
 -----------
@@ -199,3 +235,10 @@ Trim span and step both missed
    inverse to current cannot give a span of 1.7 with steps of 9% at most (a simple model caps
    the span near 1.65). Turning the keepers into a fixed parallel current evened the steps but
    cut the span to 1.5. Open: the mirror bank's code law must change.
+
+Codes 5 to 7 gave no carrier at tt once the range was centred
+   Cause: the range now puts tt at code 2, so codes 5 to 7 run the line at 94 to 80 ps a
+   stage. PULSE still carries three pulses (89 and 85 ps wide and apart at code 5 in
+   ``delay_line_drift``), but the spectrum bench at tt reads 1.57, 1.68 and 1.85 GHz at
+   codes 5, 6 and 7, so the driver merges pulses this short. Open in the driver. The
+   spectrum bench's trim_span (0.55) and trim_step (10.1%) at tt count these codes.
