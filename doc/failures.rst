@@ -224,11 +224,14 @@ One lobe a burst at slow with the pattern bench's step capped at 50 ps
    first lobe at slow, although PULSE itself had three clean pulses. Fix: the cap is back at
    25 ps in the pattern and pulses benches.
 
-One mismatch sample of 20 still fails at tt
-   Cause: its first gap at ANT is 61 ps against the 62.5 ps limit, from starving-current
-   mismatch of about 20 ps a stage (3 sigma) and a first lobe stretched to 146 ps even at
-   nominal. Open: larger starving devices with the mirror bank, or less first-lobe stretch in
-   the driver.
+One mismatch sample of 20 failed at tt
+   Cause: its first gap at ANT was 61 ps against the 62.5 ps limit. The spread of the stage
+   delays came mostly from the smallest gates of each stage (keeper nfet 0.063 um2, tap
+   buffer nfet 0.15 um2, switch nfet 0.18 um2), not from the starving devices. Fix: keepers
+   at L = 1 um (0.42 um2), tap buffer nfets of 2 um (0.3 um2) and switch nfets of 3.6 um
+   (0.54 um2). The mismatch bench at tt now gives 0 bad cycles in all 20 samples at code 2,
+   with the cycle rate from 3.50 to 4.27 GHz, and ``delay_line_mismatch`` gives a narrowest
+   pulse width of 92% and gap of 93% of the stage delay.
 
 Trim span and step both missed
    Cause: with current steps of 14% a code, a stage delay made of a fixed part and a part
