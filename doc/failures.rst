@@ -38,6 +38,26 @@ Power-down leakage of 0.81 uA at fast in the delay line
    Cause: L = 0.15 um pfet_01v8 in series with keepers that are on in power-down. Fix:
    pfet_01v8_hvt pull-ups, 0.58 nA at fast.
 
+First pulse lost at ss and 70 C (PULSE at 1.43 V)
+   Cause: NAND3 pull-ups of 1.3 to 1.8 um could not lift PULSE within a 123 ps pulse, and
+   grading them by stack position made the first pulse the narrowest (108, 116 and 130 ps).
+   Shown by the ``edge_combiner`` block bench at ss, 70 C, 1.71 V, high passives, on the
+   first-cut netlists. Fix: NAND2 and NAND3 resized together (below), PULSE now peaks at
+   1.75 V with the three widths within 3 ps of each other at the same point.
+
+Pair pulses 20 to 25 ps wider than the tap interval
+   Cause: the pair node rose through one pull-up into the NAND3 input, the slowest edge of
+   the combiner. Shown by the ``edge_combiner`` block bench at ss, 70 C, 1.71 V. Fix: a 5 um
+   two-finger pull-up on the late tap, a 6 um two-finger lvt nfet on the early tap, and a
+   1.5 um holder on the early tap's pull-up, so every tap carries 7.5 um of gate. The pair
+   is still about 20 ps wide, and the NAND3 takes it back (PULSE within 10% of the tap
+   interval down to 102 ps at ss).
+
+NAND3 pull-ups in hvt too slow, in standard L = 0.15 um too leaky
+   Cause: the three pull-ups are off at rest with the full supply across them, and
+   pfet_01v8 at L = 0.15 um leaks 26.6 nA/um at fast, while pfet_01v8_hvt gives only 70% of
+   its drive. Fix: pfet_01v8 at L = 0.16 um, 6.5 nA/um at fast and 92% of the drive at ss.
+
 Driver and launcher
 -------------------
 
@@ -64,6 +84,34 @@ Driver gave 39 mV at slow from an early NAND3 draft
 Bench measurements read stale values
    Cause: a failed ``meas`` keeps its old value, and ``.meas`` results are not visible to
    ``let``. Fix: every figure starts at a failing value and is measured inside ``.control``.
+
+First lobe stretched and lone first pulse lost
+   Cause: the stages were skewed so that every leading edge was slow. A pulse that starts
+   from rest was narrowed in each stage, the first lobe at ANT read 146 ps at tt against a
+   121 ps tap interval, and at ss and 70 C the first pulse dipped the output only to
+   1.66 V. Fix: every stage centred on its own, p/n about 3 where the pfet is on at rest
+   and about 5 where it turns on late from rest, taper 1.8, output 25 um by 12 um lvt.
+
+Balanced hvt stages still narrowed each pulse by 14 to 25 ps at ss
+   Cause: pfet_01v8_hvt turns on late at ss, so a p/n of 3.1 left stages 2 and 4 narrowing
+   and the output barely moving, and a p/n of 5.3 widened later pulses until they merged
+   (``edge_combiner`` block bench, ss, 70 C, 1.71 V). Fix: the pull-ups that are off at rest
+   are pfet_01v8 at L = 0.16 um with p/n 5.
+
+Fatal BSIM4 error "Pclm is not positive" at ff
+   Cause: nfet_01v8_lvt fingers of about 1.8 to 2.1 um fall in a bin that fails at ff
+   (3.8 um in two fingers, and 4 um and 3.6 um in two fingers too). Fix: the stage 4
+   pull-down is one finger.
+
+Pulses below about 100 ps lost at ss, 27 C, 1.8 V
+   Cause: at ss the chain's edges take 40 to 60 ps, so a pulse under about 100 ps does not
+   swing stage 2 to the rail and dies in stages 3 and 4. Open, with these attempts on the
+   ``edge_combiner`` block bench (ss, 27 C, 1.8 V, low passives): stage 2 and 4 pull-ups at
+   p/n 5 pass 102 ps (half periods within 21%) and lose 95 ps; at p/n 5.4 and stronger NAND3
+   pull-ups they pass 95 ps with half periods off by 35% but merge at 112 ps at ss, 70 C,
+   1.71 V; a 60 um by 17 um output with a taper of 2 merged from 124 ps at ss, 70 C. Code 7
+   of a faster line (about 75 ps at ss) needs a shorter path, such as fewer stages between
+   the taps and the output or a split pull-up and pull-down drive.
 
 Bias reference and mirror bank
 ------------------------------

@@ -15,158 +15,156 @@ C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=T5}
 C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=T6}
 C {devices/opin.sym} 0 360 0 0 {name=p10 lab=PULSE}
 T {NAND T0 T1} 360 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -200 0 0 {name=MPA0 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MPA0 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l1 lab=T0}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 lab=pair0}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 460 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -200 0 0 {name=MPB0 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {only holds the pair high at rest, sized so the even tap's load equals the odd tap's} 460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPB0 W=5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l5 lab=T1}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l7 lab=pair0}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l8 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 760 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNA0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ends the pair pulse, wide because the pair rise is the slow edge, off at rest with no voltage across it} 760 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MNA0 W=6 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l9 lab=T0}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l10 lab=pair0}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l11 lab=stack0}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l12 lab=VSS}
 T {early tap next to the output, so a falling launch shares no charge} 460 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNB0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MNB0 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l13 lab=T1}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l14 lab=stack0}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l16 lab=VSS}
-T {late tap next to VSS} 460 280 0 0 0.2 0.2 {}
+T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 460 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=1f}
 C {devices/lab_pin.sym} 700 420 0 1 {name=l17 lab=pair0}
 C {devices/lab_pin.sym} 700 480 0 1 {name=l18 lab=VSS}
 T {estimated wire load} 730 440 0 0 0.2 0.2 {}
 T {NAND T2 T3} 1260 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -200 0 0 {name=MPA1 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPA1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l19 lab=T2}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l21 lab=pair1}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l22 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 1360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -200 0 0 {name=MPB1 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {only holds the pair high at rest, sized so the even tap's load equals the odd tap's} 1360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPB1 W=5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l23 lab=T3}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l25 lab=pair1}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l26 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 1660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MNA1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ends the pair pulse, wide because the pair rise is the slow edge, off at rest with no voltage across it} 1660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=MNA1 W=6 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l27 lab=T2}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l28 lab=pair1}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l29 lab=stack1}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l30 lab=VSS}
 T {early tap next to the output, so a falling launch shares no charge} 1360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MNB1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MNB1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l31 lab=T3}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l32 lab=stack1}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l34 lab=VSS}
-T {late tap next to VSS} 1360 280 0 0 0.2 0.2 {}
+T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 1360 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=1f}
 C {devices/lab_pin.sym} 1600 420 0 1 {name=l35 lab=pair1}
 C {devices/lab_pin.sym} 1600 480 0 1 {name=l36 lab=VSS}
 T {estimated wire load} 1630 440 0 0 0.2 0.2 {}
 T {NAND T4 T5} 2160 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -200 0 0 {name=MPA2 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MPA2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l37 lab=T4}
 C {devices/lab_pin.sym} 2220 -230 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 2220 -170 0 1 {name=l39 lab=pair2}
 C {devices/lab_pin.sym} 2220 -200 0 1 {name=l40 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 2260 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 -200 0 0 {name=MPB2 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {only holds the pair high at rest, sized so the even tap's load equals the odd tap's} 2260 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MPB2 W=5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -200 0 0 {name=l41 lab=T5}
 C {devices/lab_pin.sym} 2520 -230 0 1 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 2520 -170 0 1 {name=l43 lab=pair2}
 C {devices/lab_pin.sym} 2520 -200 0 1 {name=l44 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 2560 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MNA2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ends the pair pulse, wide because the pair rise is the slow edge, off at rest with no voltage across it} 2560 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=MNA2 W=6 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l45 lab=T4}
 C {devices/lab_pin.sym} 2220 70 0 1 {name=l46 lab=pair2}
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l47 lab=stack2}
 C {devices/lab_pin.sym} 2220 100 0 1 {name=l48 lab=VSS}
 T {early tap next to the output, so a falling launch shares no charge} 2260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MNB2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=MNB2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l49 lab=T5}
 C {devices/lab_pin.sym} 2220 270 0 1 {name=l50 lab=stack2}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l52 lab=VSS}
-T {late tap next to VSS} 2260 280 0 0 0.2 0.2 {}
+T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 2260 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=1f}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l53 lab=pair2}
 C {devices/lab_pin.sym} 2500 480 0 1 {name=l54 lab=VSS}
 T {estimated wire load} 2530 440 0 0 0.2 0.2 {}
-T {dummy NAND, gives T6 the load of the other taps} 3060 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3100 -200 0 0 {name=MPA3 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {dummy NAND, gives T6 the load of an even tap} 3060 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=MPA3 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 -200 0 0 {name=l55 lab=T6}
 C {devices/lab_pin.sym} 3120 -230 0 1 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 3120 -170 0 1 {name=l57 lab=dummy}
 C {devices/lab_pin.sym} 3120 -200 0 1 {name=l58 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 3160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3400 -200 0 0 {name=MPB3 W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {only holds the pair high at rest, sized so the even tap's load equals the odd tap's} 3160 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -200 0 0 {name=MPB3 W=5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3380 -200 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 3420 -230 0 1 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 3420 -170 0 1 {name=l61 lab=dummy}
 C {devices/lab_pin.sym} 3420 -200 0 1 {name=l62 lab=VDD}
-T {pull-up, ends the pair pulse, hvt for sleep leakage} 3460 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 100 0 0 {name=MNA3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ends the pair pulse, wide because the pair rise is the slow edge, off at rest with no voltage across it} 3460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 100 0 0 {name=MNA3 W=6 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3080 100 0 0 {name=l63 lab=T6}
 C {devices/lab_pin.sym} 3120 70 0 1 {name=l64 lab=dummy}
 C {devices/lab_pin.sym} 3120 130 0 1 {name=l65 lab=stack3}
 C {devices/lab_pin.sym} 3120 100 0 1 {name=l66 lab=VSS}
 T {early tap next to the output, so a falling launch shares no charge} 3160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 300 0 0 {name=MNB3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 300 0 0 {name=MNB3 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3080 300 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 3120 270 0 1 {name=l68 lab=stack3}
 C {devices/lab_pin.sym} 3120 330 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 3120 300 0 1 {name=l70 lab=VSS}
-T {late tap next to VSS} 3160 280 0 0 0.2 0.2 {}
+T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 3160 280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3400 450 0 0 {name=CN3 m=1 value=1f}
 C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
 T {NAND3 merge} 3960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=2.8 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 -200 0 0 {name=l73 lab=pair0}
 C {devices/lab_pin.sym} 4020 -230 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 4020 -170 0 1 {name=l75 lab=PULSE}
 C {devices/lab_pin.sym} 4020 -200 0 1 {name=l76 lab=VDD}
-T {pull-up, wider for inputs lower in the stack because those also charge the stack nodes, standard vt keeps the pair node load light} 4060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {off at rest, L 0.16 um leaks a quarter of 0.15 um at fast with 10% less drive} 4060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=3.1 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4280 -200 0 0 {name=l77 lab=pair1}
 C {devices/lab_pin.sym} 4320 -230 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 4320 -170 0 1 {name=l79 lab=PULSE}
 C {devices/lab_pin.sym} 4320 -200 0 1 {name=l80 lab=VDD}
-T {pull-up, wider for inputs lower in the stack because those also charge the stack nodes, standard vt keeps the pair node load light} 4360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {wider than MPM0 because it also charges merge_a} 4360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=3.6 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4580 -200 0 0 {name=l81 lab=pair2}
 C {devices/lab_pin.sym} 4620 -230 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 4620 -170 0 1 {name=l83 lab=PULSE}
 C {devices/lab_pin.sym} 4620 -200 0 1 {name=l84 lab=VDD}
-T {pull-up, wider for inputs lower in the stack because those also charge the stack nodes, standard vt keeps the pair node load light} 4660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MNM0 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {widest, it also charges merge_a and merge_b} 4660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 100 0 0 {name=MNM0 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3980 100 0 0 {name=l85 lab=pair0}
 C {devices/lab_pin.sym} 4020 70 0 1 {name=l86 lab=PULSE}
 C {devices/lab_pin.sym} 4020 130 0 1 {name=l87 lab=merge_a}
 C {devices/lab_pin.sym} 4020 100 0 1 {name=l88 lab=VSS}
-T {three in series, kept narrow because wider stack nodes store charge that stretches the last pulse} 4060 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=MNM1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {three in series, lvt and two fingers keep the PULSE fall as fast as its rise} 4060 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 300 0 0 {name=MNM1 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3980 300 0 0 {name=l89 lab=pair1}
 C {devices/lab_pin.sym} 4020 270 0 1 {name=l90 lab=merge_a}
 C {devices/lab_pin.sym} 4020 330 0 1 {name=l91 lab=merge_b}
 C {devices/lab_pin.sym} 4020 300 0 1 {name=l92 lab=VSS}
-T {three in series, kept narrow because wider stack nodes store charge that stretches the last pulse} 4060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=MNM2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 500 0 0 {name=MNM2 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3980 500 0 0 {name=l93 lab=pair2}
 C {devices/lab_pin.sym} 4020 470 0 1 {name=l94 lab=merge_b}
 C {devices/lab_pin.sym} 4020 530 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 4020 500 0 1 {name=l96 lab=VSS}
-T {three in series, kept narrow because wider stack nodes store charge that stretches the last pulse} 4060 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4600 500 0 0 {name=CP m=1 value=2f}
 C {devices/lab_pin.sym} 4600 470 0 1 {name=l97 lab=PULSE}
 C {devices/lab_pin.sym} 4600 530 0 1 {name=l98 lab=VSS}
