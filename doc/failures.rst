@@ -42,8 +42,9 @@ First pulse lost at ss and 70 C (PULSE at 1.43 V)
    Cause: NAND3 pull-ups of 1.3 to 1.8 um could not lift PULSE within a 123 ps pulse, and
    grading them by stack position made the first pulse the narrowest (108, 116 and 130 ps).
    Shown by the ``edge_combiner`` block bench at ss, 70 C, 1.71 V, high passives, on the
-   first-cut netlists. Fix: NAND2 and NAND3 resized together (below), PULSE now peaks at
-   1.75 V with the three widths within 3 ps of each other at the same point.
+   first-cut netlists. Fix: NAND2 and NAND3 resized together (below). At the same point
+   PULSE now peaks at 1.71 V with widths of 123, 121 and 121 ps, and the pulses bench at
+   slow with 70 C and 1.71 or 1.8 V counts no bad cycle.
 
 Pair pulses 20 to 25 ps wider than the tap interval
    Cause: the pair node rose through one pull-up into the NAND3 input, the slowest edge of
@@ -112,6 +113,23 @@ Pulses below about 100 ps lost at ss, 27 C, 1.8 V
    1.71 V; a 60 um by 17 um output with a taper of 2 merged from 124 ps at ss, 70 C. Code 7
    of a faster line (about 75 ps at ss) needs a shorter path, such as fewer stages between
    the taps and the output or a split pull-up and pull-down drive.
+
+Output below 960 MHz only 2 to 4 dB under the peak
+   Cause: the output edges are slew-limited, about 5 mA into the 0.25 pF coupling capacitor,
+   so the output does not return to VDD between the three pulses and the burst carries a
+   slow dip. The skewed first-cut driver hid this by narrowing every pulse (12.4 dB).
+   Spectrum bench at tt: a 25 um by 12 um output stage gave 2.3 dB, 32 um by 13 um gives
+   4.1 dB. Open, for the stretch row: a stronger output stage costs taper and pulse width
+   at ss, so the bipolar split drive is the better cure.
+
+Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
+   Cause: each driver stage restores its node more slowly than it leaves it, so the second
+   and third pulses start from a partly restored level and come out 10 to 25 ps wider than
+   the first, at the expense of the gaps. Seen with ``benches/blocks/code_cycles.tcl`` (ff,
+   low passives, 27 C, 1.8 V): three cycles at every code, but half periods of 65, 120, 59
+   and 122 ps at code 7 (5.02 GHz). Stronger restoring nfets in stages 2 and 4 (1.6 and
+   5.5 um) cut the error at tt to 4% but lost every pulse under about 90 ps at tt, so they
+   were not kept. Open.
 
 Bias reference and mirror bank
 ------------------------------
