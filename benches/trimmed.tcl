@@ -76,14 +76,24 @@ proc trimmed::simulate {folder title extra body} {
     return $text
 }
 
-# Peak of one code at the search conditions, or 0 for a code that sends no burst
+# Peak of one code at the search conditions. A code whose burst is missing or broken reads
+# as infinitely fast, so that the search moves to lower codes: pulses too narrow for the
+# combiner and driver are what breaks a burst at the trim conditions.
 proc trimmed::peak {work code} {
     set window [trimmed::probe $work $code]
     if {$window eq ""} {
         puts [format "trim search: code %d sends no burst" $code]
-        return 0.0
+        return Inf
     }
+    set names [dict get $window names]
+    set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
+        [dict get $window [lindex $names 1]] 1]
     set peak [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+    if {![trimmed::clean $verdict]} {
+        puts [format "trim search: code %d sends a broken burst (%d cycles, peak %.3f GHz)" \
+            $code [dict get $verdict cycles] $peak]
+        return Inf
+    }
     puts [format "trim search: code %d peaks at %.3f GHz" $code $peak]
     return $peak
 }
@@ -124,16 +134,23 @@ proc trimmed::search {work} {
     return [trimmed::nearest $peaks]
 }
 
-# Nearest code of those simulated
+# Nearest code of those simulated. Codes that read infinitely fast are never chosen.
 proc trimmed::nearest {peaks} {
     variable target_ghz
     set best ""
     foreach code [lsort -integer [dict keys $peaks]] {
-        set distance [expr {abs([dict get $peaks $code] - $target_ghz)}]
+        set peak [dict get $peaks $code]
+        if {$peak == Inf} {
+            continue
+        }
+        set distance [expr {abs($peak - $target_ghz)}]
         if {$best eq "" || $distance < $best_distance} {
             set best $code
             set best_distance $distance
         }
+    }
+    if {$best eq ""} {
+        error "no code simulated sends a clean burst"
     }
     return [dict create trim_code $best trim_peak_ghz [dict get $peaks $best]]
 }
@@ -212,7 +229,12 @@ proc trimmed::sweep {work} {
         puts [format "trim sweep: code %d peaks at %.3f GHz, %d cycles, %s" $code $peak \
             [dict get $verdict cycles] [expr {$clean ? "clean" : "broken"}]]
     }
-    set figures [trimmed::nearest $peaks]
+    # Choose among the clean codes, as the search does
+    set usable [dict filter $peaks script {code peak} {dict get $verdicts $code}]
+    if {[dict size $usable] == 0} {
+        error "no code of the sweep sends a clean burst"
+    }
+    set figures [trimmed::nearest $usable]
     set figures [dict merge $figures [trimmed::sweep_figures $peaks]]
     dict set figures broken_codes [trimmed::broken_codes $peaks $verdicts]
     return $figures

@@ -265,13 +265,17 @@ test sweep-largest-step {the largest trim step is found wherever it lies} -body 
 proc fake_search {peaks} {
     set ::asked {}
     set ::fake_peaks $peaks
+    rename ::trimmed::peak ::trimmed::real_peak
     proc ::trimmed::peak {work code} {
         lappend ::asked $code
         return [dict get $::fake_peaks $code]
     }
-    set result [trimmed::search unused]
-    rename ::trimmed::peak {}
-    return $result
+    try {
+        return [trimmed::search unused]
+    } finally {
+        rename ::trimmed::peak {}
+        rename ::trimmed::real_peak ::trimmed::peak
+    }
 }
 
 test search-nearest-code {the search finds the nearest code in four simulations or fewer} -body {
@@ -294,6 +298,16 @@ test search-nearest-code {the search finds the nearest code in four simulations 
     set trimmed::target_ghz 4.0
     set misses
 } -result {}
+
+test search-skips-broken-codes {broken high codes send the search down to the nearest clean code} -body {
+    set results {}
+    foreach peaks {{0 3.40 1 3.70 2 4.00 3 Inf 4 Inf 5 Inf 6 Inf 7 Inf}
+                   {0 3.40 1 3.70 2 3.90 3 4.20 4 4.50 5 Inf 6 Inf 7 Inf}} {
+        set result [fake_search $peaks]
+        lappend results [dict get $result trim_code] [expr {[llength $::asked] <= 4}]
+    }
+    lappend results [catch {fake_search {0 Inf 1 Inf 2 Inf 3 Inf 4 Inf 5 Inf 6 Inf 7 Inf}} message] $message
+} -result {2 1 2 1 1 {no code simulated sends a clean burst}}
 
 test broken-codes {a code with a broken burst or a peak that does not rise is counted} -body {
     list [trimmed::broken_codes {0 3.0 1 3.3 2 3.6} {0 1 1 1 2 1}] \
