@@ -3,14 +3,14 @@
 # Device sizes, W and L in um, one finger each
 set buffer_p {pfet_01v8_hvt 1.0 0.15}
 set buffer_n {nfet_01v8 0.5 0.15}
-set starve_p {pfet_01v8 8.0 0.5}
-set keeper_p {pfet_01v8 0.42 0.5}
-set inverter_p {pfet_01v8_hvt 2.4 0.15}
-set inverter_n {nfet_01v8 1.2 0.15}
-set starve_n {nfet_01v8 4.0 0.5}
-set keeper_n {nfet_01v8 0.42 0.15}
-set tap_p {pfet_01v8_hvt 1.8 0.15}
-set tap_n {nfet_01v8 1.0 0.15}
+set starve_p {pfet_01v8 14.4 0.5}
+set keeper_p {pfet_01v8 0.42 1.0}
+set inverter_p {pfet_01v8 7.2 0.15}
+set inverter_n {nfet_01v8 3.6 0.15}
+set starve_n {nfet_01v8 9.2 0.5}
+set keeper_n {nfet_01v8 0.42 1.0}
+set tap_p {pfet_01v8_hvt 3.6 0.15}
+set tap_n {nfet_01v8 2.0 0.15}
 set out_p {pfet_01v8_hvt 3.0 0.15}
 set out_n {nfet_01v8 1.5 0.15}
 set stages 7
@@ -26,7 +26,9 @@ load delay_line
 set tallest_p [expr {max([lindex $starve_p 1], [lindex $out_p 1])}]
 set tallest_n [expr {max([lindex $starve_n 1], [lindex $out_n 1])}]
 set yvdd 0.5
-set pgap [snapum [expr {$yvdd + 0.96 + $tallest_p}]]
+# The tallest pfet ends 0.55 um above the VDD rail, so its far end at the gap
+# stays within the 15 um that LU.3 allows from the rail's n-tap.
+set pgap [snapum [expr {$yvdd + 0.55 + $tallest_p}]]
 set ngap [expr {$pgap + 1.5}]
 set ybias [expr {$pgap + 0.4}]
 set yhop $ybias

@@ -1,12 +1,12 @@
 # Driver layout
 
-# stage: pfet W, nfet W (totals, um), fingers of both
+# Stages: pfet W, L and fingers, then nfet W, L and fingers (W totals in um)
 set stages {
-    {2.0   1.0  1}
-    {4.0   2.0  1}
-    {9.1   2.8  2}
-    {16.0  8.0  3}
-    {36.7 11.3  7}
+    {2.4  0.15 2   0.8 0.15 1}
+    {6.0  0.16 2   1.2 0.15 1}
+    {8.5  0.15 2   2.6 0.15 2}
+    {20.0 0.16 4   4.2 0.15 1}
+    {32.0 0.15 4  13.0 0.15 4}
 }
 set coupling {11 11}
 set bypass {22 22}
@@ -19,9 +19,9 @@ load driver
 set pmax 0
 set nmax 0
 foreach s $stages {
-    lassign $s wp wn nf
-    set pmax [expr {max($pmax, [snapum [expr {$wp / $nf}]])}]
-    set nmax [expr {max($nmax, [snapum [expr {$wn / $nf}]])}]
+    lassign $s wp lp fp wn ln fn
+    set pmax [expr {max($pmax, [snapum [expr {$wp / $fp}]])}]
+    set nmax [expr {max($nmax, [snapum [expr {$wn / $fn}]])}]
 }
 
 # Rows, bottom up
@@ -31,45 +31,27 @@ set ymid [expr {$ntop + 0.8}]
 set pbot [expr {$ntop + 1.6}]
 set yvdd [snapum [expr {$pbot + $pmax + 0.9}]]
 
+# Place a device so that its gate spine lands on the given x
+proc mos_at {name type w l nf spine y} {
+    set params [list w $w l $l nf $nf m 1 guard 0 viagate 0 topc 1 botc 1]
+    if {[string match pfet* $type]} {set diffc pdc} else {set diffc ndc}
+    set diff [lindex [measure $type $params $diffc] 2]
+    set x [snapum [expr {$spine + 0.415 - [lindex $diff 0]}]]
+    return [mos $name $type $w $l $nf $x $y]
+}
+
 # Inverters, left to right
+# The pfet and nfet of a stage may differ in fingers, so both are placed from
+# the same spine and their drains meet on an m2 bus in the gap.
 set spine 1.2
 set index 1
 set input {}
 foreach s $stages {
-    lassign $s wp wn nf
-    set fp [snapum [expr {$wp / $nf}]]
-    set fn [snapum [expr {$wn / $nf}]]
-
-    # Single-finger stage: gate pads face the gap, drain strap on the right
-    if {$nf == 1} {
-        set xc [snapum [expr {$spine + 0.5}]]
-        facing M${index}N nfet_01v8_lvt $fn 0.15 $xc $ntop up 1 100 1
-        facing M${index}P pfet_01v8 $fp 0.15 $xc $pbot down 1 100 1
-        join_gates M${index}N M${index}P
-        stub M${index}N $ymid -1
-        set xs [expr {$xc - 0.35}]
-        via1 $xs $ymid
-        if {$input eq ""} {
-            pin PULSE m2 0 [expr {$ymid - 0.16}] 0.5 [expr {$ymid + 0.16}]
-            wire m2 0.2 0.25 $ymid $xs $ymid
-        } else {
-            wire m2 0.2 $input $ymid $xs $ymid
-        }
-        set xd [dev M${index}N drain]
-        wire m1 0.23 $xd [drain_end M${index}N] $xd [drain_end M${index}P]
-        via1 $xd $ymid
-        wire m1 0.23 [dev M${index}N source] [dev M${index}N ylo] [dev M${index}N source] $yvss
-        wire m1 0.23 [dev M${index}P source] [dev M${index}P yhi] [dev M${index}P source] $yvdd
-        set input $xd
-        set last $xd
-        set spine [snapum [expr {$xd + 0.7}]]
-        incr index
-        continue
-    }
-    if {$nf == 1} {set pitch 0.44} else {set pitch 0.475}
-    set xc [snapum [expr {$spine + 0.5 + $nf * $pitch / 2.0}]]
-    mos M${index}P pfet_01v8 $fp 0.15 $nf $xc [expr {$pbot + $fp / 2.0}]
-    mos M${index}N nfet_01v8_lvt $fn 0.15 $nf $xc [expr {$ntop - $fn / 2.0}]
+    lassign $s wp lp fp wn ln fn
+    set wpf [snapum [expr {$wp / $fp}]]
+    set wnf [snapum [expr {$wn / $fn}]]
+    mos_at M${index}P pfet_01v8 $wpf $lp $fp $spine [expr {$pbot + $wpf / 2.0}]
+    mos_at M${index}N nfet_01v8_lvt $wnf $ln $fn $spine [expr {$ntop - $wnf / 2.0}]
 
     # Gate spine through the gap
     wire li 0.17 $spine [dev M${index}N top] $spine [dev M${index}P bottom]
@@ -84,17 +66,22 @@ foreach s $stages {
         wire m2 0.32 $input $ymid $spine $ymid
     }
 
-    # Drains joined across the gap, sources to the rails
-    foreach c [dev M${index}P drains] {
-        wire m1 0.23 $c [dev M${index}N y] $c [dev M${index}P y]
-        via1 $c $ymid
+    # Drains down to the m2 bus in the gap, sources to the rails
+    set drains {}
+    foreach device [list M${index}P M${index}N] {
+        foreach c [dev $device drains] {
+            wire m1 0.23 $c [dev $device y] $c $ymid
+            via1 $c $ymid
+            lappend drains $c
+        }
     }
     contacts_to M${index}P sources $yvdd
     contacts_to M${index}N sources $yvss
-    set input [lindex [dev M${index}P drains] 0]
-    set last [lindex [dev M${index}P drains] end]
+    set input [tcl::mathfunc::min {*}$drains]
+    set last [tcl::mathfunc::max {*}$drains]
     wire m2 0.32 $input $ymid $last $ymid
-    set spine [snapum [expr {max([lindex [dev M${index}P sources] end], $last) + 0.7}]]
+    set ends [concat $drains [dev M${index}P sources] [dev M${index}N sources]]
+    set spine [snapum [expr {[tcl::mathfunc::max {*}$ends] + 0.7}]]
     incr index
 }
 set xright [expr {$spine - 0.2}]
