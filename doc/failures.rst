@@ -384,14 +384,59 @@ Stage-input stub 25 nm below the nfet gate pad (li.3)
    stretched to meet it.
 
 Driver gate spines on the multi-finger stages
-   The generator alternates the gate contacts of a multi-finger device of 0.15 um length
-   between both ends, so the stages with two, three and seven fingers keep a gate bar at
-   each end and a spine that joins them over the device height. Their input nodes carry
-   6.9 fF (stage3) and 11.5 fF (stage4). Only the single-finger first two stages have their
-   pads facing the gap.
+   The generator alternates the gate contacts of a multi-finger device shorter than
+   0.26 um between both ends, so every multi-finger device keeps a gate bar at each end and
+   a spine that joins them over the device height. After the resize every stage has a
+   two- or four-finger pfet, so no driver stage has its pads facing the gap any more. A
+   stage whose pfet and nfet differ in fingers or length has both devices placed from the
+   same spine x, and its drains meet on an m2 bus in the gap.
 
 Six-interval spread dominated by the last stage
    Cause: stage 6 drives only its tap buffer, so the interval from T5 to T6 is about half
    of the others on the schematic as well (51 ps against 116 ps at tt), and single-stage
    intervals differ by 10 to 25 ps between rising and falling edges. Fix: the delay line's
    row takes the spread of the two-stage intervals T0 to T5, which cancels both.
+
+P-diffusion more than 15 um from the n-tap (LU.3)
+   Cause: after the resize the starving pfets are 14.4 um tall and hang from the gap, so
+   with the 0.96 um margin above the VDD rail the gap ends of all pfets lay 15.3 um from
+   the rail's tap (76 errors in Magic's full rules). Fix: the tallest pfet ends 0.55 um
+   above the rail, which keeps the far ends within 15 um and the diffusion 0.34 um from the
+   tap.
+
+Two-finger combiner devices
+   The resized combiner has two-finger early-tap nfets, late-tap pull-ups, merge pull-ups
+   and merge nfets. A generated two-finger device would put one gate pad on the far side of
+   its row, so each finger is drawn as its own single-finger column with the pad facing the
+   gap, and LVS merges the parallel fingers. A pair is four columns (two early-tap nfets,
+   one of them under the holder, the late-tap column, and the second late-tap pull-up) and
+   each merge input is two columns. The early and late taps join their fingers on m2 at the
+   input track, and the pair output runs on m2 from all five drains to the merge gates.
+
+Extracted wiring after the resize
+   The figures below are the wiring capacitance that Magic extracts on each node (every
+   capacitor that touches the node, summed), from ``signoff extract``.
+
+   ============================== ============ =================
+   Node                           Now (fF)     Before (fF)
+   ============================== ============ =================
+   delay line stage0 to stage5    4.44         3.05
+   delay line stage6              2.63         1.52
+   delay line tap0 to tap6        1.85 to 1.96 1.55
+   delay line T0 to T6            2.36 to 2.43 1.81
+   combiner T0 to T6              1.97 to 2.13 not recorded
+   combiner pair0 to pair2        4.97 to 5.24 not recorded
+   combiner PULSE                 5.68         not recorded
+   driver PULSE                   1.65         not recorded
+   driver stage1 to stage4        3.32, 4.64,  6.9 and 11.5
+                                  6.72, 10.92  (stage3, stage4)
+   driver drive                   26.4         not recorded
+   ============================== ============ =================
+
+   The stage nodes grew with the devices. The inverter drain strips are three times as long
+   (7.2 um and 3.6 um), the keepers at L = 1 um widen their columns, so the stage pitch grew
+   from 5.9 um to 6.89 um, and the drain strips couple more to the virtual rails beside
+   them. The tap wires cross the nfet row, which the 9.2 um starving nfets make 5 um
+   taller. At the middle code the two-stage intervals are 297 ps at tt (149 ps a stage),
+   343 ps at slow and 273 ps at fast, with a spread of 1.0%, 0.7% and 2.2%.
+
