@@ -127,11 +127,15 @@ proc mos {name type w l nf x y} {
     rect li [expr {$spine - 0.085}] [expr {$bottom - 0.095}] $right [expr {$bottom + 0.075}]
     rect li [expr {$spine - 0.085}] [expr {$bottom - 0.095}] [expr {$spine + 0.085}] [expr {$top + 0.095}]
 
+    # Sort the contacts into drains and sources
+    # An even finger count puts sources on both outer contacts, so the output node
+    # carries one drain strip fewer.
     set drains {}
     set sources {}
+    set outer [expr {$nf % 2 == 0 ? 1 : 0}]
     set j 0
     foreach c $contacts {
-        if {$j % 2 == 0} {lappend drains $c} else {lappend sources $c}
+        if {$j % 2 == $outer} {lappend drains $c} else {lappend sources $c}
         incr j
     }
     set ::dev($name) [dict create x $x y $y w $w top $top bottom $bottom spine $spine \
