@@ -428,10 +428,14 @@ Extracted wiring after the resize
    combiner pair0 to pair2        4.97 to 5.24 not recorded
    combiner PULSE                 5.68         not recorded
    driver PULSE                   1.65         not recorded
-   driver stage1 to stage4        3.32, 4.64,  6.9 and 11.5
-                                  6.72, 10.92  (stage3, stage4)
-   driver drive                   26.4         not recorded
+   driver stage1 to stage4        3.14, 4.19,  6.9 and 11.5
+                                  5.87, 10.25  (stage3, stage4)
+   driver drive                   24.2         not recorded
    ============================== ============ =================
+
+   Of the 24.2 fF on ``drive``, 11.5 fF is to ANT beside the coupling MIM (the ANT strip on
+   metal4 over the bottom plate's metal3 edge), so it adds to the 0.25 pF coupling, and
+   12.7 fF is to the supplies, mostly under the bottom plate.
 
    The stage nodes grew with the devices. The inverter drain strips are three times as long
    (7.2 um and 3.6 um), the keepers at L = 1 um widen their columns, so the stage pitch grew
@@ -439,4 +443,12 @@ Extracted wiring after the resize
    them. The tap wires cross the nfet row, which the 9.2 um starving nfets make 5 um
    taller. At the middle code the two-stage intervals are 297 ps at tt (149 ps a stage),
    343 ps at slow and 273 ps at fast, with a spread of 1.0%, 0.7% and 2.2%.
+
+Three drain strips on the driver's output node
+   Cause: the finger helper made the outer contacts of every device drains, so the
+   four-finger output stage had three drain strips on ``drive`` and two sources, and each
+   two-finger pfet two drains. Fix: an even finger count now puts sources on both outer
+   contacts. ``drive`` went from 26.4 to 24.2 fF, stage4 from 10.9 to 10.3 fF and stage3
+   from 6.7 to 5.9 fF, and the least swing of ``driver_swing`` rose from 371 to 411 mV at
+   slow.
 
