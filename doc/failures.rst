@@ -433,9 +433,8 @@ Extracted wiring after the resize
    driver drive                   24.2         not recorded
    ============================== ============ =================
 
-   Of the 24.2 fF on ``drive``, 11.5 fF is to ANT beside the coupling MIM (the ANT strip on
-   metal4 over the bottom plate's metal3 edge), so it adds to the 0.25 pF coupling, and
-   12.7 fF is to the supplies, mostly under the bottom plate.
+   Of the 24.2 fF on ``drive``, 11.5 fF is extracted between ``drive`` and ANT around the
+   coupling MIM, in parallel with its 0.25 pF, and 12.7 fF is to the supplies.
 
    The stage nodes grew with the devices. The inverter drain strips are three times as long
    (7.2 um and 3.6 um), the keepers at L = 1 um widen their columns, so the stage pitch grew
