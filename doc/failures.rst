@@ -451,3 +451,13 @@ Three drain strips on the driver's output node
    from 6.7 to 5.9 fF, and the least swing of ``driver_swing`` rose from 371 to 411 mV at
    slow.
 
+Short codes lost in the driver on the extracted blocks
+   The whole-macro sweep on the three extracted blocks (``signoff sim signoff/barzel.toml
+   sweep spectrum``) gives clean bursts up to code 5 at tt, code 3 at slow and code 2 at
+   fast, against codes 5, 5 and 2 on the schematic without wire loads. The spectrum bench
+   at slow then finds no burst at 0 C and 1.71 V with code 3. In that run PULSE still
+   carries three pulses of about 115 ps and the driver's stage1 follows them, but stage4
+   rises to 0.41 V only. The driver's inner nodes carry 3.1 to 10.3 fF of wiring against
+   estimates of 1 to 4 fF, most of it to the n-well under the tall pfets. Open: the driver
+   stages must be sized for the extracted loads.
+
