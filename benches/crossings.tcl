@@ -203,8 +203,12 @@ proc crossings::report {path label} {
         set name [crossings::name $case]
         set spectrum [crossings::figures [file join $root build crossings $name-spectrum]]
         set pulses [crossings::figures [file join $root build crossings $name-pulses]]
-        set misses [concat [crossings::judge $spectrum [dict get $macros spectrum checks]] \
-            [crossings::judge $pulses [dict get $macros pulses checks]]]
+        set misses {}
+        foreach {bench figures} [list spectrum $spectrum pulses $pulses] {
+            if {[dict exists $macros $bench]} {
+                lappend misses {*}[crossings::judge $figures [dict get $macros $bench checks]]
+            }
+        }
         if {[llength $misses] > 0} { incr failures }
         lappend lines "   * - $name"
         lappend lines "     - [crossings::cell $spectrum trim_code %.0f]"
