@@ -75,14 +75,38 @@ Rise and fall part at fast, and code 7 sends two pulses
    starving devices and the VSP diode twice as wide made the rises faster still (94 against
    145 ps at tt, three codes lost at fast), four times as wide let the rail charge set the
    edge (55 ps, one pulse), and folded rail devices with the rail on the shared drain left
-   the ratio at 0.78. Open: a pull-up that is limited by its current as well as the
-   pull-down.
+   the ratio at 0.78. The part that moved with process came from the tap buffer, not the
+   stage (see the threshold note below).
 
 Switch pfets at L = 0.18 um slowed the line at slow
    Cause: a longer switch cut the sleep current of ``delay_line_sleep`` at fast from 0.65 to
    0.11 uA, but at slow the stage at code 0 went from 147 to 178 ps and the drift grew to
    -7.9 and +6.1%. Not adopted. The line and combiner now leak 0.65 uA at fast against an
    allocation of 0.2 uA, and the sleep bench reads 1.19 uA for the macro at fast (limit 2 uA).
+
+Carrier below the band centre with the extracted wire loads
+   Cause: the drawn line adds 3.0 fF on stage0 to stage5, 1.5 fF on stage6, 1.5 fF on each
+   tap-buffer node, 3.2 fF on T0 to T6 (1.4 fF of it combiner input wiring) and 1.8 fF on
+   in_bar. With these figures as the schematic's estimated wire loads, the sweep bench at tt
+   read 2.95, 3.21, 3.48, 3.76 and 4.08 GHz for codes 0 to 4 and chose code 4, and fast chose
+   code 3 (3.99 GHz). Fix: the base leg fingers go from 0.86 to 0.90 um and every trim leg is
+   5% wider, so the bank carries about 5% more current at each code.
+
+Width and gap part over process through the tap-buffer threshold
+   Cause: the first tap-buffer inverter had an hvt pull-up against a standard nfet, so its
+   switching threshold moved with the skew between the two device types. The slow starved
+   stage edge turns a threshold shift into a timing shift of opposite sign on rising and
+   falling taps. With the extracted loads, ``delay_line_drift`` at fast (27 C, 1.8 V) read
+   rises of 133 ps against falls of 159 ps at code 0 and 68 against 90 ps at code 7, and the
+   sweep bench at fast lost codes 4 to 7 (one or two cycles at ANT). Attempt: pfet starving
+   devices, VSP diode and VSN copy at L = 0.25 um lifted VSP from 0.41 to 0.61 V (tt, code 3)
+   but slowed every rise (192 against 152 ps at tt, code 0) and kept the skew between tt and
+   fast. Fix: pfet_01v8 at L = 0.16 um for the first tap-buffer pull-up. At W = 2.5 um the
+   PULSE width and gap at codes 0, 3 and 7 were 148/158, 118/121 and 86/87 ps at tt and
+   134/147, 102/113 and 68/85 ps at fast, and the sweep bench still lost codes 5 to 7 at tt
+   and 5 to 7 at fast, because the macro needs the gap somewhat above the width. At
+   W = 1.9 um the gap fell to 95 ps against a 130 ps width at tt, code 3. W = 2.7 um gives
+   140/159, 111/124 and 79/92 ps at tt and 127/149, 96/116 and 62/90 ps at fast.
 
 First pulse lost at ss and 70 C (PULSE at 1.43 V)
    Cause: NAND3 pull-ups of 1.3 to 1.8 um could not lift PULSE within a 123 ps pulse, and
