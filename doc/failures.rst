@@ -90,7 +90,10 @@ Carrier below the band centre with the extracted wire loads
    in_bar. With these figures as the schematic's estimated wire loads, the sweep bench at tt
    read 2.95, 3.21, 3.48, 3.76 and 4.08 GHz for codes 0 to 4 and chose code 4, and fast chose
    code 3 (3.99 GHz). Fix: the base leg fingers go from 0.86 to 0.90 um and every trim leg is
-   5% wider, so the bank carries about 5% more current at each code.
+   5% wider, so the bank carries about 5% more current at each code. With the tap-buffer
+   change below, the sweep bench chooses code 3 at tt (3.95 GHz), code 4 at slow (4.03 GHz)
+   and code 2 at fast (3.96 GHz). The span is 1.74 at tt and 1.81 at fast, and the largest
+   step is 8.7% at tt and 9.3% at fast (code 0 to 1, still open).
 
 Width and gap part over process through the tap-buffer threshold
    Cause: the first tap-buffer inverter had an hvt pull-up against a standard nfet, so its
@@ -106,7 +109,14 @@ Width and gap part over process through the tap-buffer threshold
    134/147, 102/113 and 68/85 ps at fast, and the sweep bench still lost codes 5 to 7 at tt
    and 5 to 7 at fast, because the macro needs the gap somewhat above the width. At
    W = 1.9 um the gap fell to 95 ps against a 130 ps width at tt, code 3. W = 2.7 um gives
-   140/159, 111/124 and 79/92 ps at tt and 127/149, 96/116 and 62/90 ps at fast.
+   140/159, 111/124 and 79/92 ps at tt and 127/149, 96/116 and 62/90 ps at fast, and the
+   sweep bench sent a clean burst at codes 0 to 5 at tt and fast and 0 to 6 at slow. At codes
+   6 and 7 the second positive lobe at ANT shrank to about 50 ps (tt and fast), because ANT
+   needs the gap at PULSE somewhat above the width. Fix: W = 3.0 um. The sweep bench now
+   sends a clean burst at every code at tt and fast. At slow, where ``delay_line_drift``
+   gives a gap of 1.34 to 1.53 times the width, codes 6 and 7 send one cycle or none,
+   because PULSE no longer swings fully at the narrowest widths. The sleep bench at fast
+   reads 0.97 uA for the macro (1.19 uA before).
 
 First pulse lost at ss and 70 C (PULSE at 1.43 V)
    Cause: NAND3 pull-ups of 1.3 to 1.8 um could not lift PULSE within a 123 ps pulse, and
@@ -267,6 +277,18 @@ Bias current rose 7 to 9% from 1.71 to 1.89 V
    diodes and starving devices at L = 0.25 um lifted VSP to 0.49 V and still rose 8.6%; a
    cascode gated by VSN left the legs in triode at 0.11 V and rose 8.5%. Open: a cascoded
    reference and legs with their own cascode bias.
+
+   With the extracted wire loads and the wider legs, an operating point at ss, 0 C and code 4
+   gives I_U of 28.5, 29.6 and 30.4 uA at 1.71, 1.8 and 1.89 V (+6.9%), of which the
+   reference gives 2.7%. VSP sits at 0.24 V at 1.71 V. The VSN diode current rises 8.5%,
+   because the VSN copy adds its own channel-length modulation. Attempt: VSP diode, VSN copy
+   and pfet starving devices at L = 0.25 um (starving devices 18 um wide to hold the rise), and
+   a 16/0.5 um nfet cascode under VSP gated by VSN. VSP rose to 0.45 V, I_U to +3.1% and the
+   VSN current to +6.5% over supply, but ``delay_line_drift`` at slow read -8.2, +0.5, 0.0 and
+   +8.1% at code 3 against -7.5, -3.0, +2.6 and +5.9% without it, because the short pfet
+   devices added temperature drift. Not adopted. With the 2.7 um tap-buffer pull-up the
+   spectrum bench at slow, 1.71 V and 0 C read 3.75 GHz against 4.03 GHz at the trim point
+   (code 4, -6.9%). Open.
 
 Carrier steps shrank from 10% to 3.4% over the codes
    Cause: every leg added the same 14% of current while the line's carrier follows the

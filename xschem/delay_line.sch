@@ -70,12 +70,12 @@ C {devices/capa.sym} 1000 550 0 0 {name=CS0 m=1 value=3.0f}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l33 lab=stage0}
 C {devices/lab_pin.sym} 1000 580 0 1 {name=l34 lab=VSS}
 T {estimated wire load} 1030 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MTP0 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MTP0 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l35 lab=stage0}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l37 lab=tap0}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l38 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 860 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 860 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MTN0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l39 lab=stage0}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l40 lab=tap0}
@@ -139,12 +139,12 @@ C {devices/capa.sym} 1900 550 0 0 {name=CS1 m=1 value=3.0f}
 C {devices/lab_pin.sym} 1900 520 0 1 {name=l77 lab=stage1}
 C {devices/lab_pin.sym} 1900 580 0 1 {name=l78 lab=VSS}
 T {estimated wire load} 1930 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MTP1 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MTP1 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l79 lab=stage1}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=l81 lab=tap1}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=l82 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 1760 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 1760 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1100 0 0 {name=MTN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1100 0 0 {name=l83 lab=stage1}
 C {devices/lab_pin.sym} 1720 1070 0 1 {name=l84 lab=tap1}
@@ -208,12 +208,12 @@ C {devices/capa.sym} 2800 550 0 0 {name=CS2 m=1 value=3.0f}
 C {devices/lab_pin.sym} 2800 520 0 1 {name=l121 lab=stage2}
 C {devices/lab_pin.sym} 2800 580 0 1 {name=l122 lab=VSS}
 T {estimated wire load} 2830 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 800 0 0 {name=MTP2 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 800 0 0 {name=MTP2 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l123 lab=stage2}
 C {devices/lab_pin.sym} 2620 770 0 1 {name=l124 lab=VDD}
 C {devices/lab_pin.sym} 2620 830 0 1 {name=l125 lab=tap2}
 C {devices/lab_pin.sym} 2620 800 0 1 {name=l126 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 2660 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 2660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1100 0 0 {name=MTN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 1100 0 0 {name=l127 lab=stage2}
 C {devices/lab_pin.sym} 2620 1070 0 1 {name=l128 lab=tap2}
@@ -277,12 +277,12 @@ C {devices/capa.sym} 3700 550 0 0 {name=CS3 m=1 value=3.0f}
 C {devices/lab_pin.sym} 3700 520 0 1 {name=l165 lab=stage3}
 C {devices/lab_pin.sym} 3700 580 0 1 {name=l166 lab=VSS}
 T {estimated wire load} 3730 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 800 0 0 {name=MTP3 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 800 0 0 {name=MTP3 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l167 lab=stage3}
 C {devices/lab_pin.sym} 3520 770 0 1 {name=l168 lab=VDD}
 C {devices/lab_pin.sym} 3520 830 0 1 {name=l169 lab=tap3}
 C {devices/lab_pin.sym} 3520 800 0 1 {name=l170 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 3560 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 3560 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 1100 0 0 {name=MTN3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 1100 0 0 {name=l171 lab=stage3}
 C {devices/lab_pin.sym} 3520 1070 0 1 {name=l172 lab=tap3}
@@ -346,12 +346,12 @@ C {devices/capa.sym} 4600 550 0 0 {name=CS4 m=1 value=3.0f}
 C {devices/lab_pin.sym} 4600 520 0 1 {name=l209 lab=stage4}
 C {devices/lab_pin.sym} 4600 580 0 1 {name=l210 lab=VSS}
 T {estimated wire load} 4630 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 800 0 0 {name=MTP4 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 800 0 0 {name=MTP4 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 800 0 0 {name=l211 lab=stage4}
 C {devices/lab_pin.sym} 4420 770 0 1 {name=l212 lab=VDD}
 C {devices/lab_pin.sym} 4420 830 0 1 {name=l213 lab=tap4}
 C {devices/lab_pin.sym} 4420 800 0 1 {name=l214 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 4460 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 4460 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1100 0 0 {name=MTN4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 1100 0 0 {name=l215 lab=stage4}
 C {devices/lab_pin.sym} 4420 1070 0 1 {name=l216 lab=tap4}
@@ -415,12 +415,12 @@ C {devices/capa.sym} 5500 550 0 0 {name=CS5 m=1 value=3.0f}
 C {devices/lab_pin.sym} 5500 520 0 1 {name=l253 lab=stage5}
 C {devices/lab_pin.sym} 5500 580 0 1 {name=l254 lab=VSS}
 T {estimated wire load} 5530 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 800 0 0 {name=MTP5 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 800 0 0 {name=MTP5 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 800 0 0 {name=l255 lab=stage5}
 C {devices/lab_pin.sym} 5320 770 0 1 {name=l256 lab=VDD}
 C {devices/lab_pin.sym} 5320 830 0 1 {name=l257 lab=tap5}
 C {devices/lab_pin.sym} 5320 800 0 1 {name=l258 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 5360 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 5360 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 1100 0 0 {name=MTN5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 1100 0 0 {name=l259 lab=stage5}
 C {devices/lab_pin.sym} 5320 1070 0 1 {name=l260 lab=tap5}
@@ -484,12 +484,12 @@ C {devices/capa.sym} 6400 550 0 0 {name=CS6 m=1 value=1.5f}
 C {devices/lab_pin.sym} 6400 520 0 1 {name=l297 lab=stage6}
 C {devices/lab_pin.sym} 6400 580 0 1 {name=l298 lab=VSS}
 T {estimated wire load} 6430 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 800 0 0 {name=MTP6 W=2.7 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 800 0 0 {name=MTP6 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 800 0 0 {name=l299 lab=stage6}
 C {devices/lab_pin.sym} 6220 770 0 1 {name=l300 lab=VDD}
 C {devices/lab_pin.sym} 6220 830 0 1 {name=l301 lab=tap6}
 C {devices/lab_pin.sym} 6220 800 0 1 {name=l302 lab=VDD}
-T {tap buffer, standard vt like the nfet so its threshold tracks over process, 2.7 um keeps the gap above the width, L = 0.16 for sleep leakage} 6260 780 0 0 0.2 0.2 {}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 6260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6200 1100 0 0 {name=MTN6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 1100 0 0 {name=l303 lab=stage6}
 C {devices/lab_pin.sym} 6220 1070 0 1 {name=l304 lab=tap6}
