@@ -158,7 +158,8 @@ Pulses below about 100 ps lost at ss, 27 C, 1.8 V
    pull-ups they pass 95 ps with half periods off by 35% but merge at 112 ps at ss, 70 C,
    1.71 V; a 60 um by 17 um output with a taper of 2 merged from 124 ps at ss, 70 C. Code 7
    of a faster line (about 75 ps at ss) needs a shorter path, such as fewer stages between
-   the taps and the output or a split pull-up and pull-down drive.
+   the taps and the output or a split pull-up and pull-down drive. Fixed by the resistor
+   pull-up driver (below).
 
 Output below 960 MHz only 2 to 4 dB under the peak
    Cause: the output edges are slew-limited, about 5 mA into the 0.25 pF coupling capacitor,
@@ -166,7 +167,8 @@ Output below 960 MHz only 2 to 4 dB under the peak
    slow dip. The skewed first-cut driver hid this by narrowing every pulse (12.4 dB).
    Spectrum bench at tt: a 25 um by 12 um output stage gave 2.3 dB, 32 um by 13 um gives
    4.1 dB. Open, for the stretch row: a stronger output stage costs taper and pulse width
-   at ss, so the bipolar split drive is the better cure.
+   at ss, so the bipolar split drive is the better cure. Not rechecked after the resistor
+   pull-up driver.
 
 Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
    Cause: each driver stage restores its node more slowly than it leaves it, so the second
@@ -175,7 +177,44 @@ Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
    low passives, 27 C, 1.8 V): three cycles at every code, but half periods of 65, 120, 59
    and 122 ps at code 7 (5.02 GHz). Stronger restoring nfets in stages 2 and 4 (1.6 and
    5.5 um) cut the error at tt to 4% but lost every pulse under about 90 ps at tt, so they
-   were not kept. Open.
+   were not kept. Fixed by the resistor pull-up driver (below).
+
+A shorter inverter chain lost the pulses sooner at ss
+   Cause: three stages with a taper of about 3 (3.6 um by 1.2 um, 12 um by 2.4 um, then the
+   32 um by 13 um output) slowed every edge more than the two missing stages saved.
+   ``edge_combiner`` block bench at ss, 0 C, 1.71 V, high passives: 64 mV at ANT with a
+   117 ps stage, where the five-stage chain still gave 399 mV. Not adopted.
+
+Five-stage chain cannot carry 100 ps pulses at ss and 100 ps gaps at ff
+   Cause: the combiner narrows PULSE at ss (85 ps from a 101 ps stage at ss, 0 C, 1.71 V,
+   peak 1.44 V) and the chain widens it at ff (half periods of 76, 145, 69 and 152 ps at ANT
+   from a 113 ps stage at ff, 70 C, 1.89 V). Stronger NAND3 pull-ups (4, 4.4 and 5 um) gave
+   full 105 ps pulses at ss, but the chain then merged them (one cycle) at ss and ff alike.
+   Both on the ``edge_combiner`` block bench. Pfets of stages 2 and 4 at L = 0.15 um did not
+   move either figure. Fix: the resistor pull-up driver.
+
+Resistor pull-up driver
+   The output pfet and its gate load set the taper, so the output stage is now a 20 um lvt
+   nfet in four fingers against a 150 ohm res_generic_po pull-up (W 4 um, L 12.5 um). The
+   nfet gate is driven by two inverters, stage 1 at 3 um by 1.1 um and stage 2 at 8.5 um by
+   2.8 um. With no pfet in the output, the pull-up is linear and fast and draws nothing at
+   rest or in power-down, and the path from PULSE to ANT is three stages. The balance of
+   stage 2 sets the width: a stronger M2P widens every pulse. On the ``edge_combiner``
+   block bench with NAND3 pull-ups of 3.4, 3.7 and 4.2 um, M1N at 1.2 um and stage 2 at
+   9 um by 2.6 um kept the worst half period within 11% at ss, 0 C, 1.71 V down to a
+   101 ps stage but merged the pulses at ss, 70 C, 1.71 V from a 104 ps stage. M1N at 1 um
+   and stage 2 at 8 um by 3 um passed ss, 70 C down to 93 ps but missed by 32% at ss, 0 C
+   from a 101 ps stage. The kept sizes sit between (21% at ss, 0 C and 35% at ss, 70 C from
+   a 101 and a 104 ps stage). A variant with a 4.5 um M2N in three fingers, a 1.3 um M1N
+   and a 16 um output stopped on the BSIM4 error "Pclm is not positive" at ff, 70 C.
+
+NAND3 pull-ups retuned for the resistor pull-up driver
+   Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the
+   tap interval at ss, 0 C, 1.71 V and only reached 1.38 to 1.44 V from a 101 ps stage, which
+   the new driver could not restore. Equal pull-ups of 3.6 um made the third pulse the
+   narrowest at ss, 0 C (117, 110 and 99 ps), and 3.4, 3.7 and 4.2 um made it the widest at
+   ss, 70 C. Fix: 3.4, 3.6 and 3.9 um, which keep PULSE within 10% of the tap interval at
+   ss (0 and 70 C) and ff down to a 101 ps stage.
 
 Bias reference and mirror bank
 ------------------------------

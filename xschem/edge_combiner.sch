@@ -131,19 +131,19 @@ C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
 T {NAND3 merge} 3960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=2.8 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=3.4 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 -200 0 0 {name=l73 lab=pair0}
 C {devices/lab_pin.sym} 4020 -230 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 4020 -170 0 1 {name=l75 lab=PULSE}
 C {devices/lab_pin.sym} 4020 -200 0 1 {name=l76 lab=VDD}
 T {off at rest, L 0.16 um leaks a quarter of 0.15 um at fast with 10% less drive} 4060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=3.1 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=3.6 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4280 -200 0 0 {name=l77 lab=pair1}
 C {devices/lab_pin.sym} 4320 -230 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 4320 -170 0 1 {name=l79 lab=PULSE}
 C {devices/lab_pin.sym} 4320 -200 0 1 {name=l80 lab=VDD}
 T {wider than MPM0 because it also charges merge_a} 4360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=3.6 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=3.9 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4580 -200 0 0 {name=l81 lab=pair2}
 C {devices/lab_pin.sym} 4620 -230 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 4620 -170 0 1 {name=l83 lab=PULSE}
