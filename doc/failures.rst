@@ -158,8 +158,8 @@ Pulses below about 100 ps lost at ss, 27 C, 1.8 V
    pull-ups they pass 95 ps with half periods off by 35% but merge at 112 ps at ss, 70 C,
    1.71 V; a 60 um by 17 um output with a taper of 2 merged from 124 ps at ss, 70 C. Code 7
    of a faster line (about 75 ps at ss) needs a shorter path, such as fewer stages between
-   the taps and the output or a split pull-up and pull-down drive. Fixed by the resistor
-   pull-up driver (below).
+   the taps and the output or a split pull-up and pull-down drive. Fixed in cycles by the
+   resistor pull-up driver (below), which misses the energy row.
 
 Output below 960 MHz only 2 to 4 dB under the peak
    Cause: the output edges are slew-limited, about 5 mA into the 0.25 pF coupling capacitor,
@@ -177,7 +177,8 @@ Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
    low passives, 27 C, 1.8 V): three cycles at every code, but half periods of 65, 120, 59
    and 122 ps at code 7 (5.02 GHz). Stronger restoring nfets in stages 2 and 4 (1.6 and
    5.5 um) cut the error at tt to 4% but lost every pulse under about 90 ps at tt, so they
-   were not kept. Fixed by the resistor pull-up driver (below).
+   were not kept. Fixed in cycles by the resistor pull-up driver (below), which misses the
+   energy row.
 
 A shorter inverter chain lost the pulses sooner at ss
    Cause: three stages with a taper of about 3 (3.6 um by 1.2 um, 12 um by 2.4 um, then the
@@ -205,8 +206,29 @@ Resistor pull-up driver
    101 ps stage but merged the pulses at ss, 70 C, 1.71 V from a 104 ps stage. M1N at 1 um
    and stage 2 at 8 um by 3 um passed ss, 70 C down to 93 ps but missed by 32% at ss, 0 C
    from a 101 ps stage. The kept sizes sit between (21% at ss, 0 C and 35% at ss, 70 C from
-   a 101 and a 104 ps stage). A variant with a 4.5 um M2N in three fingers, a 1.3 um M1N
+   a 101 and a 104 ps stage, with the same pull-ups). The sweep bench finds every code
+   clean at tt (3.33 to 5.85 GHz) and at slow (3.17 to 5.40 GHz), and codes 0 to 4 clean at
+   fast (3.54 to 4.97 GHz). A variant with a 4.5 um M2N in three fingers, a 1.3 um M1N
    and a 16 um output stopped on the BSIM4 error "Pclm is not positive" at ff, 70 C.
+
+Resistor pull-up driver spends 12.6 pJ a bit at fast
+   Cause: while the output nfet is on, the 150 ohm pull-up carries about 10 mA from VDD to
+   VSS, so the three pulses of a one cost about 7 pJ at ff, 1.89 V, a static current that
+   the inverter driver does not draw. The pulses bench reads 12.57 pJ at fast (0.665 mA, limit 8 pJ) and
+   7.68 pJ at slow with 70 C, against 6.62 pJ at fast for the five-stage inverter driver,
+   which there gave 100 bit errors. A larger pull-up cannot help much because Rdrv must
+   stay under 200 ohm at slow (168 ohm now). A three-stage inverter driver (4 um by 1.4 um,
+   16 um by 5.2 um, output 24 um by 20 um) gave two cycles at ss and one at ff, 27 C,
+   1.8 V, low passives, from 86 to 114 ps stages on the ``edge_combiner`` block bench.
+   Open: a pull-up that is off during each pulse, such as a pfet with its own gate chain,
+   is needed to meet the energy row.
+
+Codes 5 to 7 broken at fast
+   The sweep bench at fast gives two cycles at code 5 and one at codes 6 and 7 (peaks at
+   1.03 to 1.22 GHz). On the ``edge_combiner`` block bench at ff, 27 C, 1.8 V, PULSE is
+   about 13% wider than the mean stage delay because the line's tap interval is, and the
+   second gap at ANT falls to 61 ps from an 88 ps stage. Open, with the line's rise and fall
+   balance at ff.
 
 NAND3 pull-ups retuned for the resistor pull-up driver
    Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the
