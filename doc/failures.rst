@@ -216,12 +216,12 @@ Resistor pull-up driver spends 12.6 pJ a bit at fast
    VSS, so the three pulses of a one cost about 7 pJ at ff, 1.89 V, a static current that
    the inverter driver does not draw. The pulses bench reads 12.57 pJ at fast (0.665 mA,
    limit 8 pJ), 9.33 pJ at tt (0.518 mA) and 7.68 pJ at slow with 70 C, against 6.62 pJ at
-   fast for the five-stage inverter driver, which there gave 100 bit errors. A larger pull-
-   up cannot help much because Rdrv must stay under 200 ohm at slow (168 ohm now). A three-
-   stage inverter driver (4 um by 1.4 um, 16 um by 5.2 um, output 24 um by 20 um) gave two
-   cycles at ss and one at ff, 27 C, 1.8 V, low passives, from 86 to 114 ps stages on the
-   ``edge_combiner`` block bench. Open: a pull-up that is off during each pulse, such as a
-   pfet with its own gate chain, is needed to meet the energy row.
+   fast for the five-stage inverter driver, which there gave 100 bit errors. A larger
+   pull-up cannot help much because Rdrv must stay under 200 ohm at slow (168 ohm now). A
+   three-stage inverter driver (4 um by 1.4 um, 16 um by 5.2 um, output 24 um by 20 um) gave
+   two cycles at ss and one at ff, 27 C, 1.8 V, low passives, from 86 to 114 ps stages on
+   the ``edge_combiner`` block bench. Open: a pull-up that is off during each pulse, such as
+   a pfet with its own gate chain, is needed to meet the energy row.
 
 Codes 5 to 7 broken at fast
    The sweep bench at fast gives two cycles at code 5 and one at codes 6 and 7 (peaks at
