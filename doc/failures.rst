@@ -208,7 +208,10 @@ Resistor pull-up driver
    from a 101 ps stage. The kept sizes sit between (21% at ss, 0 C and 35% at ss, 70 C from
    a 101 and a 104 ps stage, with the same pull-ups). The sweep bench finds every code
    clean at tt (3.33 to 5.85 GHz) and at slow (3.17 to 5.40 GHz), and codes 0 to 4 clean at
-   fast (3.54 to 4.97 GHz). A variant with a 4.5 um M2N in three fingers, a 1.3 um M1N
+   fast (3.54 to 4.97 GHz). The ``edge_combiner`` block bench carries three cycles down to an 80 ps
+   stage at tt (half periods within 18%) and a 101 ps stage at slow (within 23%). At slow the
+   driver narrows every pulse by 30 to 40 ps, so the half periods are off by 19 to 22% even
+   from 140 to 218 ps stages. A variant with a 4.5 um M2N in three fingers, a 1.3 um M1N
    and a 16 um output stopped on the BSIM4 error "Pclm is not positive" at ff, 70 C.
 
 Resistor pull-up driver spends 12.6 pJ a bit at fast
