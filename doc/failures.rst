@@ -269,6 +269,9 @@ Carrier spread of 3.7 to 4.8 GHz over 20 mismatch samples
    sample lost a pulse (narrowest width 92% and narrowest gap 93% of the stage delay), but
    the spread of the carrier is about twice that of the stages alone. Open: larger VSP and
    VSN diodes and reference devices.
+   With the extracted wire loads and the 3 um tap-buffer pull-up, the mismatch bench at tt
+   (code 3) counts no bad cycle in 20 samples, with carriers of 3.59 to 4.51 GHz and half
+   periods at most 23% from nominal.
 
 Bias current rose 7 to 9% from 1.71 to 1.89 V
    Cause: the reference itself rises 2.7% (bias_ref alone at ss and 0 C), and the trim legs'
