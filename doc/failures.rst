@@ -75,14 +75,48 @@ Rise and fall part at fast, and code 7 sends two pulses
    starving devices and the VSP diode twice as wide made the rises faster still (94 against
    145 ps at tt, three codes lost at fast), four times as wide let the rail charge set the
    edge (55 ps, one pulse), and folded rail devices with the rail on the shared drain left
-   the ratio at 0.78. Open: a pull-up that is limited by its current as well as the
-   pull-down.
+   the ratio at 0.78. The part that moved with process came from the tap buffer, not the
+   stage (see the threshold note below).
 
 Switch pfets at L = 0.18 um slowed the line at slow
    Cause: a longer switch cut the sleep current of ``delay_line_sleep`` at fast from 0.65 to
    0.11 uA, but at slow the stage at code 0 went from 147 to 178 ps and the drift grew to
    -7.9 and +6.1%. Not adopted. The line and combiner now leak 0.65 uA at fast against an
    allocation of 0.2 uA, and the sleep bench reads 1.19 uA for the macro at fast (limit 2 uA).
+
+Carrier below the band centre with the extracted wire loads
+   Cause: the drawn line adds 3.0 fF on stage0 to stage5, 1.5 fF on stage6, 1.5 fF on each
+   tap-buffer node, 3.2 fF on T0 to T6 (1.4 fF of it combiner input wiring) and 1.8 fF on
+   in_bar. With these figures as the schematic's estimated wire loads, the sweep bench at tt
+   read 2.95, 3.21, 3.48, 3.76 and 4.08 GHz for codes 0 to 4 and chose code 4, and fast chose
+   code 3 (3.99 GHz). Fix: the base leg fingers go from 0.86 to 0.90 um and every trim leg is
+   5% wider, so the bank carries about 5% more current at each code. With the tap-buffer
+   change below, the sweep bench chooses code 3 at tt (3.95 GHz), code 4 at slow (4.03 GHz)
+   and code 2 at fast (3.96 GHz). The span is 1.74 at tt and 1.81 at fast, and the largest
+   step is 8.7% at tt and 9.3% at fast (code 0 to 1, still open).
+
+Width and gap part over process through the tap-buffer threshold
+   Cause: the first tap-buffer inverter had an hvt pull-up against a standard nfet, so its
+   switching threshold moved with the skew between the two device types. The slow starved
+   stage edge turns a threshold shift into a timing shift of opposite sign on rising and
+   falling taps. With the extracted loads, ``delay_line_drift`` at fast (27 C, 1.8 V) read
+   rises of 133 ps against falls of 159 ps at code 0 and 68 against 90 ps at code 7, and the
+   sweep bench at fast lost codes 4 to 7 (one or two cycles at ANT). Attempt: pfet starving
+   devices, VSP diode and VSN copy at L = 0.25 um lifted VSP from 0.41 to 0.61 V (tt, code 3)
+   but slowed every rise (192 against 152 ps at tt, code 0) and kept the skew between tt and
+   fast. Fix: pfet_01v8 at L = 0.16 um for the first tap-buffer pull-up. At W = 2.5 um the
+   PULSE width and gap at codes 0, 3 and 7 were 148/158, 118/121 and 86/87 ps at tt and
+   134/147, 102/113 and 68/85 ps at fast, and the sweep bench still lost codes 5 to 7 at tt
+   and 5 to 7 at fast, because the macro needs the gap somewhat above the width. At
+   W = 1.9 um the gap fell to 95 ps against a 130 ps width at tt, code 3. W = 2.7 um gives
+   140/159, 111/124 and 79/92 ps at tt and 127/149, 96/116 and 62/90 ps at fast, and the
+   sweep bench sent a clean burst at codes 0 to 5 at tt and fast and 0 to 6 at slow. At codes
+   6 and 7 the second positive lobe at ANT shrank to about 50 ps (tt and fast), because ANT
+   needs the gap at PULSE somewhat above the width. Fix: W = 3.0 um. The sweep bench now
+   sends a clean burst at every code at tt and fast. At slow, where ``delay_line_drift``
+   gives a gap of 1.34 to 1.53 times the width, codes 6 and 7 send one cycle or none,
+   because PULSE no longer swings fully at the narrowest widths. The sleep bench at fast
+   reads 0.97 uA for the macro (1.19 uA before).
 
 First pulse lost at ss and 70 C (PULSE at 1.43 V)
    Cause: NAND3 pull-ups of 1.3 to 1.8 um could not lift PULSE within a 123 ps pulse, and
@@ -158,7 +192,8 @@ Pulses below about 100 ps lost at ss, 27 C, 1.8 V
    pull-ups they pass 95 ps with half periods off by 35% but merge at 112 ps at ss, 70 C,
    1.71 V; a 60 um by 17 um output with a taper of 2 merged from 124 ps at ss, 70 C. Code 7
    of a faster line (about 75 ps at ss) needs a shorter path, such as fewer stages between
-   the taps and the output or a split pull-up and pull-down drive.
+   the taps and the output or a split pull-up and pull-down drive. Fixed in cycles by the
+   resistor pull-up driver (below), which misses the energy row.
 
 Output below 960 MHz only 2 to 4 dB under the peak
    Cause: the output edges are slew-limited, about 5 mA into the 0.25 pF coupling capacitor,
@@ -166,7 +201,8 @@ Output below 960 MHz only 2 to 4 dB under the peak
    slow dip. The skewed first-cut driver hid this by narrowing every pulse (12.4 dB).
    Spectrum bench at tt: a 25 um by 12 um output stage gave 2.3 dB, 32 um by 13 um gives
    4.1 dB. Open, for the stretch row: a stronger output stage costs taper and pulse width
-   at ss, so the bipolar split drive is the better cure.
+   at ss, so the bipolar split drive is the better cure. Not rechecked after the resistor
+   pull-up driver.
 
 Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
    Cause: each driver stage restores its node more slowly than it leaves it, so the second
@@ -175,7 +211,69 @@ Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
    low passives, 27 C, 1.8 V): three cycles at every code, but half periods of 65, 120, 59
    and 122 ps at code 7 (5.02 GHz). Stronger restoring nfets in stages 2 and 4 (1.6 and
    5.5 um) cut the error at tt to 4% but lost every pulse under about 90 ps at tt, so they
-   were not kept. Open.
+   were not kept. Fixed in cycles by the resistor pull-up driver (below), which misses the
+   energy row.
+
+A shorter inverter chain lost the pulses sooner at ss
+   Cause: three stages with a taper of about 3 (3.6 um by 1.2 um, 12 um by 2.4 um, then the
+   32 um by 13 um output) slowed every edge more than the two missing stages saved.
+   ``edge_combiner`` block bench at ss, 0 C, 1.71 V, high passives: 64 mV at ANT with a
+   117 ps stage, where the five-stage chain still gave 399 mV. Not adopted.
+
+Five-stage chain cannot carry 100 ps pulses at ss and 100 ps gaps at ff
+   Cause: the combiner narrows PULSE at ss (85 ps from a 101 ps stage at ss, 0 C, 1.71 V,
+   peak 1.44 V) and the chain widens it at ff (half periods of 76, 145, 69 and 152 ps at ANT
+   from a 113 ps stage at ff, 70 C, 1.89 V). Stronger NAND3 pull-ups (4, 4.4 and 5 um) gave
+   full 105 ps pulses at ss, but the chain then merged them (one cycle) at ss and ff alike.
+   Both on the ``edge_combiner`` block bench. Pfets of stages 2 and 4 at L = 0.15 um did not
+   move either figure. Fix: the resistor pull-up driver.
+
+Resistor pull-up driver
+   The output pfet and its gate load set the taper, so the output stage is now a 20 um lvt
+   nfet in four fingers against a 150 ohm res_generic_po pull-up (W 4 um, L 12.5 um). The
+   nfet gate is driven by two inverters, stage 1 at 3 um by 1.1 um and stage 2 at 8.5 um by
+   2.8 um. With no pfet in the output, the pull-up is linear and fast and draws nothing at
+   rest or in power-down, and the path from PULSE to ANT is three stages. The balance of
+   stage 2 sets the width: a stronger M2P widens every pulse. On the ``edge_combiner``
+   block bench with NAND3 pull-ups of 3.4, 3.7 and 4.2 um, M1N at 1.2 um and stage 2 at
+   9 um by 2.6 um kept the worst half period within 11% at ss, 0 C, 1.71 V down to a
+   101 ps stage but merged the pulses at ss, 70 C, 1.71 V from a 104 ps stage. M1N at 1 um
+   and stage 2 at 8 um by 3 um passed ss, 70 C down to 93 ps but missed by 32% at ss, 0 C
+   from a 101 ps stage. The kept sizes sit between (21% at ss, 0 C and 35% at ss, 70 C from
+   a 101 and a 104 ps stage, with the same pull-ups). The sweep bench finds every code
+   clean at tt (3.33 to 5.85 GHz) and at slow (3.17 to 5.40 GHz), and codes 0 to 4 clean at
+   fast (3.54 to 4.97 GHz). The ``edge_combiner`` block bench carries three cycles down to an 80 ps
+   stage at tt (half periods within 18%) and a 101 ps stage at slow (within 23%). At slow the
+   driver narrows every pulse by 30 to 40 ps, so the half periods are off by 19 to 22% even
+   from 140 to 218 ps stages. A variant with a 4.5 um M2N in three fingers, a 1.3 um M1N
+   and a 16 um output stopped on the BSIM4 error "Pclm is not positive" at ff, 70 C.
+
+Resistor pull-up driver spends 12.6 pJ a bit at fast
+   Cause: while the output nfet is on, the 150 ohm pull-up carries about 10 mA from VDD to
+   VSS, so the three pulses of a one cost about 7 pJ at ff, 1.89 V, a static current that
+   the inverter driver does not draw. The pulses bench reads 12.57 pJ at fast (0.665 mA,
+   limit 8 pJ), 9.33 pJ at tt (0.518 mA) and 7.68 pJ at slow with 70 C, against 6.62 pJ at
+   fast for the five-stage inverter driver, which there gave 100 bit errors. A larger
+   pull-up cannot help much because Rdrv must stay under 200 ohm at slow (168 ohm now). A
+   three-stage inverter driver (4 um by 1.4 um, 16 um by 5.2 um, output 24 um by 20 um) gave
+   two cycles at ss and one at ff, 27 C, 1.8 V, low passives, from 86 to 114 ps stages on
+   the ``edge_combiner`` block bench. Open: a pull-up that is off during each pulse, such as
+   a pfet with its own gate chain, is needed to meet the energy row.
+
+Codes 5 to 7 broken at fast
+   The sweep bench at fast gives two cycles at code 5 and one at codes 6 and 7 (peaks at
+   1.03 to 1.22 GHz). On the ``edge_combiner`` block bench at ff, 27 C, 1.8 V, PULSE is
+   about 13% wider than the mean stage delay because the line's tap interval is, and the
+   second gap at ANT falls to 61 ps from an 88 ps stage. Open, with the line's rise and fall
+   balance at ff.
+
+NAND3 pull-ups retuned for the resistor pull-up driver
+   Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the
+   tap interval at ss, 0 C, 1.71 V and only reached 1.38 to 1.44 V from a 101 ps stage, which
+   the new driver could not restore. Equal pull-ups of 3.6 um made the third pulse the
+   narrowest at ss, 0 C (117, 110 and 99 ps), and 3.4, 3.7 and 4.2 um made it the widest at
+   ss, 70 C. Fix: 3.4, 3.6 and 3.9 um, which keep PULSE within 10% of the tap interval at
+   ss (0 and 70 C) and ff down to a 101 ps stage.
 
 Bias reference and mirror bank
 ------------------------------
@@ -235,6 +333,9 @@ Carrier spread of 3.7 to 4.8 GHz over 20 mismatch samples
    sample lost a pulse (narrowest width 92% and narrowest gap 93% of the stage delay), but
    the spread of the carrier is about twice that of the stages alone. Open: larger VSP and
    VSN diodes and reference devices.
+   With the extracted wire loads and the 3 um tap-buffer pull-up, the mismatch bench at tt
+   (code 3) counts no bad cycle in 20 samples, with carriers of 3.59 to 4.51 GHz and half
+   periods at most 23% from nominal.
 
 Bias current rose 7 to 9% from 1.71 to 1.89 V
    Cause: the reference itself rises 2.7% (bias_ref alone at ss and 0 C), and the trim legs'
@@ -243,6 +344,18 @@ Bias current rose 7 to 9% from 1.71 to 1.89 V
    diodes and starving devices at L = 0.25 um lifted VSP to 0.49 V and still rose 8.6%; a
    cascode gated by VSN left the legs in triode at 0.11 V and rose 8.5%. Open: a cascoded
    reference and legs with their own cascode bias.
+
+   With the extracted wire loads and the wider legs, an operating point at ss, 0 C and code 4
+   gives I_U of 28.5, 29.6 and 30.4 uA at 1.71, 1.8 and 1.89 V (+6.9%), of which the
+   reference gives 2.7%. VSP sits at 0.24 V at 1.71 V. The VSN diode current rises 8.5%,
+   because the VSN copy adds its own channel-length modulation. Attempt: VSP diode, VSN copy
+   and pfet starving devices at L = 0.25 um (starving devices 18 um wide to hold the rise), and
+   a 16/0.5 um nfet cascode under VSP gated by VSN. VSP rose to 0.45 V, I_U to +3.1% and the
+   VSN current to +6.5% over supply, but ``delay_line_drift`` at slow read -8.2, +0.5, 0.0 and
+   +8.1% at code 3 against -7.5, -3.0, +2.6 and +5.9% without it, because the short pfet
+   devices added temperature drift. Not adopted. With the 2.7 um tap-buffer pull-up the
+   spectrum bench at slow, 1.71 V and 0 C read 3.75 GHz against 4.03 GHz at the trim point
+   (code 4, -6.9%). Open.
 
 Carrier steps shrank from 10% to 3.4% over the codes
    Cause: every leg added the same 14% of current while the line's carrier follows the
