@@ -1,13 +1,13 @@
 # Driver layout
 
 # Stages: pfet W, L and fingers, then nfet W, L and fingers (W totals in um)
+# The output stage has no pfet, the poly resistor pulls drive up.
 set stages {
-    {2.4  0.15 2   0.8 0.15 1}
-    {6.0  0.16 2   1.2 0.15 1}
-    {8.5  0.15 2   2.6 0.15 2}
-    {20.0 0.16 4   4.2 0.15 1}
-    {32.0 0.15 4  13.0 0.15 4}
+    {3.0 0.15 2   1.1 0.15 1}
+    {8.5 0.15 2   2.8 0.15 2}
+    {0   0    0  20.0 0.15 4}
 }
+set pullup {4 12.5}
 set coupling {11 11}
 set bypass {22 22}
 
@@ -20,7 +20,7 @@ set pmax 0
 set nmax 0
 foreach s $stages {
     lassign $s wp lp fp wn ln fn
-    set pmax [expr {max($pmax, [snapum [expr {$wp / $fp}]])}]
+    if {$fp > 0} {set pmax [expr {max($pmax, [snapum [expr {$wp / $fp}]])}]}
     set nmax [expr {max($nmax, [snapum [expr {$wn / $fn}]])}]
 }
 
@@ -48,13 +48,20 @@ set index 1
 set input {}
 foreach s $stages {
     lassign $s wp lp fp wn ln fn
-    set wpf [snapum [expr {$wp / $fp}]]
     set wnf [snapum [expr {$wn / $fn}]]
-    mos_at M${index}P pfet_01v8 $wpf $lp $fp $spine [expr {$pbot + $wpf / 2.0}]
     mos_at M${index}N nfet_01v8_lvt $wnf $ln $fn $spine [expr {$ntop - $wnf / 2.0}]
+    set devices [list M${index}N]
+    if {$fp > 0} {
+        set wpf [snapum [expr {$wp / $fp}]]
+        mos_at M${index}P pfet_01v8 $wpf $lp $fp $spine [expr {$pbot + $wpf / 2.0}]
+        lappend devices M${index}P
+        set reach [dev M${index}P bottom]
+    } else {
+        set reach $ymid
+    }
 
     # Gate spine through the gap
-    wire li 0.17 $spine [dev M${index}N top] $spine [dev M${index}P bottom]
+    wire li 0.17 $spine [dev M${index}N top] $spine $reach
     mcon $spine $ymid
     via1 $spine $ymid
 
@@ -68,19 +75,22 @@ foreach s $stages {
 
     # Drains down to the m2 bus in the gap, sources to the rails
     set drains {}
-    foreach device [list M${index}P M${index}N] {
+    foreach device $devices {
         foreach c [dev $device drains] {
             wire m1 0.23 $c [dev $device y] $c $ymid
             via1 $c $ymid
             lappend drains $c
         }
     }
-    contacts_to M${index}P sources $yvdd
+    set ends [concat $drains [dev M${index}N sources]]
+    if {$fp > 0} {
+        contacts_to M${index}P sources $yvdd
+        lappend ends {*}[dev M${index}P sources]
+    }
     contacts_to M${index}N sources $yvss
     set input [tcl::mathfunc::min {*}$drains]
     set last [tcl::mathfunc::max {*}$drains]
     wire m2 0.32 $input $ymid $last $ymid
-    set ends [concat $drains [dev M${index}P sources] [dev M${index}N sources]]
     set spine [snapum [expr {[tcl::mathfunc::max {*}$ends] + 0.7}]]
     incr index
 }
@@ -93,9 +103,36 @@ ptap_rail 0.4 [expr {$xright - 0.4}] $yvss
 pin VDD m1 0 [expr {$yvdd - 0.3}] $xright [expr {$yvdd + 0.3}]
 pin VSS m1 0 [expr {$yvss - 0.3}] $xright [expr {$yvss + 0.3}]
 
-# Coupling capacitor, bottom plate on the last drains
+# Poly pull-up beside the output device
+# The generator draws the body upward from a 2.15 um head, so the lower head
+# sits on the drive bus and the upper head reaches VDD over a strap beside it.
+lassign $pullup rw rl
+set xres [expr {$xright + 1.2}]
+set yres [snapum [expr {$ymid - 1.0}]]
+box values [um $xres] [um $yres] [um $xres] [um $yres]
+magic::gencell sky130::sky130_fd_pr__res_generic_po RP w $rw l $rl guard 0 m 1 nx 1
+select cell RP
+set rbox [box values]
+select clear
+set rleft [expr {[lindex $rbox 0] * $::grid}]
+set rright [expr {[lindex $rbox 2] * $::grid}]
+set rtop [expr {[lindex $rbox 3] * $::grid}]
+set xhead [snapum [expr {($rleft + $rright) / 2.0}]]
+set yhead [snapum [expr {$rtop - 1.0}]]
+
+# Drive bus into the lower head
+via1 $xhead $ymid
+wire m2 0.32 $last $ymid $xhead $ymid
+
+# Upper head to the VDD rail
+set xstrap [expr {$rleft - 0.6}]
+wire m1 0.6 $xright $yvdd $xstrap $yvdd
+wire m1 0.6 $xstrap $yvdd $xstrap $yhead
+wire m1 0.6 $xstrap $yhead $xhead $yhead
+
+# Coupling capacitor, bottom plate on the lower head
 lassign $coupling cw cl
-set xcap [expr {$xright + 1.0}]
+set xcap [expr {$rright + 1.0}]
 set ycap [snapum [expr {$ymid - ($cl + 0.4) / 2.0}]]
 box values [um $xcap] [um $ycap] [um $xcap] [um $ycap]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w $cw l $cl
@@ -104,9 +141,8 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w $cw l $cl
 select cell XCC
 sideways
 select clear
-via2 $last $ymid
-wire m3 0.5 $last $ymid [expr {$xcap + 1.0}] $ymid
-wire m2 0.32 $last $ymid $last $ymid
+via2 $xhead $ymid
+wire m3 0.5 $xhead $ymid [expr {$xcap + 1.0}] $ymid
 
 # Top plate out to ANT
 set xant [expr {$xcap + $cw + 3.0}]
