@@ -9,7 +9,7 @@ set inverter_p {pfet_01v8 7.2 0.15}
 set inverter_n {nfet_01v8 3.6 0.15}
 set starve_n {nfet_01v8 9.2 0.5}
 set keeper_n {nfet_01v8 0.42 1.0}
-set tap_p {pfet_01v8_hvt 3.6 0.15}
+set tap_p {pfet_01v8 3.0 0.16}
 set tap_n {nfet_01v8 2.0 0.15}
 set out_p {pfet_01v8_hvt 3.0 0.15}
 set out_n {nfet_01v8 1.5 0.15}
