@@ -574,3 +574,85 @@ Short codes lost in the driver on the extracted blocks
    estimates of 1 to 4 fF, most of it to the n-well under the tall pfets. Open: the driver
    stages must be sized for the extracted loads.
 
+
+Poly pull-up of the resistor driver
+   The driver now has two inverters and the 20 um lvt output nfet in one row, with no pfet
+   in the output column. The 150 ohm pull-up is Magic's res_generic_po generator at the
+   schematic's W = 4 um and L = 12.5 um, drawn without a guard ring, so the extracted
+   device carries the same W and L as the schematic. The generator draws the body upright
+   from a 2.15 um contact head at each end. The lower head is placed on the drive bus in
+   the gap, next to the output drains, and the via to metal3 on that head carries drive to
+   the coupling MIM on its right. The upper head reaches the VDD rail over a metal1 strap
+   beside the body. The drawing passed DRC (Magic's full rules and the KLayout deck) and
+   LVS on its first run.
+
+Driver bench gate out of step with the combiner
+   Cause: the NAND3 copy that shapes PULSE in ``driver_swing`` still had the first-cut
+   pull-ups (3, 3.1 and 3.4 um). Fix: 3.4, 3.6 and 3.9 um, as in the merge gate. The least
+   swing at slow rose from 347 to 361 mV.
+
+Extracted wiring with the final schematics
+   The figures below are the wiring capacitance that Magic extracts on each node (every
+   capacitor that touches the node, summed), from the sign-off runs of the three blocks.
+   The schematic column gives the estimated wire loads that were removed from the
+   schematics before LVS.
+
+   ============================== ============ =================
+   Node                           Layout (fF)  Schematic (fF)
+   ============================== ============ =================
+   delay line stage0 to stage5    4.38 to 4.43 3.0
+   delay line stage6              2.61         1.5
+   delay line tap0 to tap6        1.77 to 1.88 1.5
+   delay line T0 to T6            2.36 to 2.43 3.2 (with combiner)
+   delay line in_bar              2.11         1.8
+   combiner T0 to T6              1.97 to 2.13 in the above
+   combiner pair0 to pair2        4.99 to 5.26 1
+   combiner PULSE                 5.89         2
+   driver PULSE                   1.75         none
+   driver stage1                  3.75         1
+   driver gate                    4.76         2
+   driver drive                   22.0         8
+   driver ANT                     12.7         3
+   ============================== ============ =================
+
+   Of the 22.0 fF on ``drive``, 11.5 fF lies between ``drive`` and ANT around the coupling
+   MIM, in parallel with its 0.25 pF, and 9.8 fF is to VSS from the lower resistor head,
+   the metal3 feed and the MIM's bottom plate. The other 1.2 fF on ANT is to the supplies.
+   On ``gate``, 2.3 fF is to VSS and 1.6 fF to VDD, most of it on the output device's gate
+   bars and spine. On ``stage1``, 1.8 fF is to VDD and 1.2 fF to VSS.
+
+   The block areas are 1461 um2 for the delay line, 254 um2 for the edge combiner and
+   1354 um2 for the driver, 0.0031 mm2 together.
+
+Burst lost at slow on the extracted blocks
+   The whole-macro benches were run on the three extracted blocks with ``signoff sim
+   signoff/barzel.toml sweep spectrum pulses --corner tt,slow,fast``. The sweep bench gives
+   these peaks (GHz) for each code, where a dash is a code that sends no burst.
+
+   ====== ====== ====== ====== ====== ====== ====== ====== ====== ===========
+   Corner 0      1      2      3      4      5      6      7      Chosen
+   ====== ====== ====== ====== ====== ====== ====== ====== ====== ===========
+   tt     3.17   3.45   3.74   4.04   4.39   4.76   5.22   \-     3, 4.04 GHz
+   slow   3.02   3.27   3.54   3.84   4.00   \-     \-     \-     3, 3.84 GHz
+   fast   3.41   3.74   4.07   4.43   4.82   5.24   5.76   \-     2, 4.07 GHz
+   ====== ====== ====== ====== ====== ====== ====== ====== ====== ===========
+
+   Every code with a peak is clean except code 6 at tt (two cycles) and code 4 at slow (one
+   cycle). The pulses bench reads the following.
+
+   ====== =========== ========== ====================
+   Corner bad_cycles  vpp_min_mv half_error_max_pct
+   ====== =========== ========== ====================
+   tt     0           376        16.0
+   slow   201         26         none reported
+   fast   0           389        10.4
+   ====== =========== ========== ====================
+
+   At slow the spectrum bench finds two bad cycles at code 3 and the pulses bench loses
+   every bit, so the macro fails at slow. On the schematics without wire loads the same
+   benches at slow choose code 2 (3.97 GHz) with every code clean, no bad cycles and
+   340 mV. With the driver taken from its schematic and only the line and combiner
+   extracted, the pulses bench at slow still loses every bit (code 4, 211 mV), so the
+   driver's wiring is not the only cause. The extracted line is slower (code 3 at 3.84 GHz
+   against code 2 at 3.97 GHz on the schematic), and the codes above it break. Open: the
+   waveforms of PULSE and of the driver nodes at slow have not been examined yet.
