@@ -6,10 +6,11 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MODELS   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS    := bias_ref mirror_bank delay_line edge_combiner driver launcher
+DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists layout layout-png test unit signoff block crossings samples clean
+.PHONY: all pattern netlists lvs-netlists layout layout-png test unit signoff block crossings samples clean
 .SECONDARY:
 
 all: pattern
@@ -24,12 +25,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(BUILD)/xschem $<
 	@test -s $@
 
+# Netlist the drawn cells again for LVS, leaving out their estimated wire loads (lvs_ignore)
+lvs-netlists: $(foreach c,$(DRAWN),$(BUILD)/lvs/$(c).spice)
+
+$(BUILD)/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set lvs_ignore 1' --rcfile $(XSCHEMRC) -o $(BUILD)/lvs $<
+	@test -s $@
+
 $(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
 	@mkdir -p $(BUILD)/subckt
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # Draw the blocks with Magic's device generators
-DRAWN    := delay_line edge_combiner driver
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(foreach c,$(DRAWN),$(BUILD)/layout/$(c).gds)
 
@@ -49,6 +57,7 @@ $(BUILD)/tt/header.spice:
 	printf '* typical\n.lib $(MODELS) tt\n.temp 27\n.param vdd=1.8\n' > $@
 
 $(BUILD)/tt/cells.spice: netlists
+	@mkdir -p $(BUILD)/tt
 	cat $(foreach c,$(CELLS),$(BUILD)/subckt/$(c).spice) > $@
 
 # Send the 100-bit pattern through the macro at typical and plot one burst
@@ -94,9 +103,9 @@ unit:
 	tclsh tests/run.tcl > $(BUILD)/unit.log 2>&1; status=$$?; cat $(BUILD)/unit.log; exit $$status
 
 # Sign-off on every configuration
-signoff: netlists layout
+signoff: netlists lvs-netlists layout
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 

@@ -20,6 +20,7 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l6 lab=stage1}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l8 lab=VSS}
 T {off at rest, lvt leaks only 0.2 nA/um at fast} 260 -80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 100 0 0 {name=C1W m=1 value=1f lvs_ignore=open}
 C {devices/lab_pin.sym} 200 70 0 1 {name=l9 lab=stage1}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l10 lab=VSS}
 T {estimated wire load} 230 90 0 0 0.2 0.2 {}
@@ -35,6 +36,7 @@ C {devices/lab_pin.sym} 820 -90 0 1 {name=l16 lab=gate}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l18 lab=VSS}
 T {ends each pulse, sized against M2P so the width holds from ss to ff} 860 -80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 100 0 0 {name=C2W m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} 800 70 0 1 {name=l19 lab=gate}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l20 lab=VSS}
 T {estimated wire load} 830 90 0 0 0.2 0.2 {}
@@ -48,6 +50,7 @@ C {sky130_fd_pr/res_generic_po.sym} 1400 -240 0 0 {name=RP W=4 L=12.5 model=res_
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1400 -210 0 1 {name=l26 lab=drive}
 T {150 ohm pull-up, Rdrv under 200 ohm at slow, no gate to drive and nothing to leak} 1460 -250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 100 0 0 {name=C3W m=1 value=8f lvs_ignore=open}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l27 lab=drive}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l28 lab=VSS}
 T {estimated wire load} 1430 90 0 0 0.2 0.2 {}
@@ -55,6 +58,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -200 0 0 {name=CC model=cap_mim_m3_1 W=11
 C {devices/lab_pin.sym} 2000 -230 0 1 {name=l29 lab=ANT}
 C {devices/lab_pin.sym} 2000 -170 0 1 {name=l30 lab=drive}
 T {0.25 pF, corner above 2.5 GHz with Rdrv} 2080 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 100 0 0 {name=CAW m=1 value=3f lvs_ignore=open}
 C {devices/lab_pin.sym} 2000 70 0 1 {name=l31 lab=ANT}
 C {devices/lab_pin.sym} 2000 130 0 1 {name=l32 lab=VSS}
 T {estimated wire load} 2030 90 0 0 0.2 0.2 {}

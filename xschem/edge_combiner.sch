@@ -39,6 +39,7 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l14 lab=stack0}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l16 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 460 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=1f lvs_ignore=open}
 C {devices/lab_pin.sym} 700 420 0 1 {name=l17 lab=pair0}
 C {devices/lab_pin.sym} 700 480 0 1 {name=l18 lab=VSS}
 T {estimated wire load} 730 440 0 0 0.2 0.2 {}
@@ -67,6 +68,7 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l32 lab=stack1}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l34 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 1360 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=1f lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 420 0 1 {name=l35 lab=pair1}
 C {devices/lab_pin.sym} 1600 480 0 1 {name=l36 lab=VSS}
 T {estimated wire load} 1630 440 0 0 0.2 0.2 {}
@@ -95,6 +97,7 @@ C {devices/lab_pin.sym} 2220 270 0 1 {name=l50 lab=stack2}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l52 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 2260 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=1f lvs_ignore=open}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l53 lab=pair2}
 C {devices/lab_pin.sym} 2500 480 0 1 {name=l54 lab=VSS}
 T {estimated wire load} 2530 440 0 0 0.2 0.2 {}
@@ -123,6 +126,7 @@ C {devices/lab_pin.sym} 3120 270 0 1 {name=l68 lab=stack3}
 C {devices/lab_pin.sym} 3120 330 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 3120 300 0 1 {name=l70 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 3160 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 450 0 0 {name=CN3 m=1 value=1f lvs_ignore=open}
 C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
@@ -161,6 +165,7 @@ C {devices/lab_pin.sym} 3980 500 0 0 {name=l93 lab=pair2}
 C {devices/lab_pin.sym} 4020 470 0 1 {name=l94 lab=merge_b}
 C {devices/lab_pin.sym} 4020 530 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 4020 500 0 1 {name=l96 lab=VSS}
+C {devices/capa.sym} 4600 500 0 0 {name=CP m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} 4600 470 0 1 {name=l97 lab=PULSE}
 C {devices/lab_pin.sym} 4600 530 0 1 {name=l98 lab=VSS}
 T {estimated wire load} 4630 490 0 0 0.2 0.2 {}

@@ -23,59 +23,82 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
                        +----------+        +------------+        +---------------+       +--------+
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no
-layout), with the trim applied: each bench searches the code whose spectral peak is nearest
-4.0 GHz at the corner's process, 27 C and 1.8 V, and then runs at typical. The run is the CI run
-of `signoff run signoff/barzel.toml` on 2026-12-20 at commit 95d4d6b (28 minutes on 8 cores),
-with the bench named in the last column. Typical is tt, 1.8 V, 27 C, except where the row names
-another corner.
+The figures below come from the schematics, with the trim applied: each trimmed bench searches
+the code whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the
+corner's process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The
+delay line, edge combiner and driver carry estimated wire loads taken from their drawn
+layouts. The run is `signoff run signoff/barzel.toml` on 2026-12-21 on the circuits of commit
+a14f87b, which the final tree keeps unchanged. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
+0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
 
 ![Burst at ANT](doc/burst_tt.png)
 
-The plot shows the first one bit of the pattern at ANT, from the same run (pattern bench at tt,
-code 4), drawn by `doc/burst.gp`.
+The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` from the
+pattern bench at tt on the first-cut circuit (commit 95d4d6b). It has not been redrawn for the
+current driver.
 
-| Row of the specification | Limit | Figure | Bench |
-|---|---|---|---|
-| Bit errors in the 100-bit pattern | 0 | 0 | pattern |
-| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.00 GHz (code 4) | spectrum |
-| -10 dB bandwidth | at least 500 MHz | 2050 MHz | spectrum |
-| Least peak-to-peak swing of 100 pulses | at least 150 mV | 451 mV | pulses |
-| Missing or merged cycles in 100 pulses | 0 | 0 | pulses |
-| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 1 bad cycle in sample 7, 0 in the other 19 (cycle rate 3.52 to 4.20 GHz) | mismatch |
-| Power-down release to the first good burst | at most 40 ns | 15.6 ns | wakeup |
-| Reference settling after a supply ramp and release | at most 40 ns | 11.8 ns | startup |
-| Power-down current, fast, 1.89 V, 70 C | at most 2 uA | 0.66 uA at fast | sleep |
-| Average supply current, all ones | at most 1.6 mA | 0.316 mA | pulses |
-| Energy per pulse (stretch) | at most 8 pJ | 5.69 pJ | pulses |
-| Output below 960 MHz under the peak (stretch) | at least 25 dB | 12.4 dB | spectrum |
-| Model carrier against the transistors | within 3% | not built | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | not built | logic, flow |
+| Row of the specification | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| Bit errors in the 100-bit pattern | 0 | 0 | 0 | 0 | pattern |
+| Trim code chosen | | 3 | 4 | 2 | every trimmed bench |
+| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.03 GHz | 3.79 GHz | 4.11 GHz | spectrum |
+| -10 dB bandwidth | at least 500 MHz | 2045 MHz | 1951 MHz | 2079 MHz | spectrum |
+| Least peak-to-peak swing of 100 pulses | at least 150 mV | 362 mV | 306 mV | 383 mV | pulses |
+| Missing or merged cycles in 100 pulses | 0 | 0 | 0 | 0 | pulses |
+| Largest half-period error (aim 35%, gates nothing) | | 14.2% | 30.6% | 10.8% | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.60 to 4.49 GHz, half-period error up to 25.1%) | | | mismatch |
+| Power-down release to the first good burst | at most 40 ns | 15.5 ns | 16.9 ns | 15.4 ns | wakeup |
+| Reference settling after a supply ramp and release | at most 40 ns | 10.3 ns | 10.0 ns | 7.7 ns | startup |
+| Power-down current | at most 2 uA at fast | | | 1.03 uA | sleep |
+| Average supply current, all ones | at most 1.6 mA at typical | 0.50 mA | 0.38 mA | 0.59 mA | pulses |
+| Energy per pulse (stretch) | at most 8 pJ at typical | 9.06 pJ (missed) | 6.55 pJ | 11.18 pJ | pulses |
+| Output below 960 MHz under the peak (stretch) | at least 25 dB | 11.3 dB (missed) | 11.7 dB | 11.4 dB | spectrum |
+| Model carrier against the transistors | within 3% | not built | | | model |
+| Controller bench, reset test and flow | 0 failures, no negative slack | not built | | | logic, flow |
 
-The same run meets the function, carrier, bandwidth, swing, cycle, wake-up and start-up rows at
-slow and fast too:
+The configuration adds rows of its own:
 
-| Row | Slow (ss, 1.71 V, 0 C) | Fast (ff, 1.89 V, 70 C) |
-|---|---|---|
-| Bit errors in the 100-bit pattern | 0 (code 6) | 0 (code 3) |
-| Spectral peak | 3.70 GHz | 4.34 GHz |
-| -10 dB bandwidth | 2469 MHz | 2203 MHz |
-| Least swing | 353 mV | 527 mV |
-| Wake-up | 16.9 ns | 15.4 ns |
-| Reference settling | 11.5 ns | 7.6 ns |
+| Own row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| trim_span, peak of code 7 over code 0 | at least 1.7 | 1.76 | 1.71 | 1.82 | sweep |
+| trim_step, largest step between codes | at most 9% | 8.8% | 8.4% | 9.7% (open) | sweep |
+| trim_codes, codes without a clean burst or a rising peak | 0 | 0 | 0 | 0 | sweep |
+| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.3% (open) | 4.4% | spectrum |
+| crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
+| stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
 
-At slow the first cycle of each burst is the weakest and longest: its first half period is
-185.5 ps against the 187.5 ps limit of the cycle test (pattern bench at slow, CI run at commit
-ee7503b), so that margin is about 1%.
+carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
+and every miss lies at 1.71 V and 0 C. The open rows stand in `signoff/pending` with their
+reasons, so the verdict is SIGNOFF OPEN.
 
-The configuration adds three rows of its own. trim_span (the peak of code 7 over code 0, at
-least 1.7) reads 1.69, 1.62 and 1.68 at tt, slow and fast, and trim_step (the largest step
-between codes, at most 9%) reads 9.8%, 8.7% and 10.4%, so both are open. stale_launch (no burst
-for a zero sent after release with DATA high before sleep) is 0 at every corner. The mismatch
-row, the trim rows and the parts not built yet stand in `signoff/pending`, so the verdict is
-SIGNOFF OPEN.
+## Layout
+
+The delay line, edge combiner and driver are drawn by Magic Tcl scripts in `layout/`, which
+`make layout` runs. Each ends SIGNOFF PASS in its own configuration of kind analog, with zero
+DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and its own
+row on the extracted netlist (capacitance only) at tt, slow and fast:
+
+| Block | Own row | Limit | Typical | Slow | Fast | Area |
+|---|---|---|---|---|---|---|
+| delay_line | tap_spread, spread of the two-stage tap intervals | at most 3% | 0.97% | 0.52% | 1.61% | 1461 um2 |
+| edge_combiner | falling_pulses, pulses after a falling launch | 0 | 0 | 0 | 0 | 254 um2 |
+| driver | swing into 50 ohm and 0.1 pF from three 125 ps pulses | at least 150 mV | 390 mV | 361 mV | 410 mV | 1354 um2 |
+
+The three blocks take 0.0031 mm2 together. The figures are from the signoff runs of commit
+bb77d55 on 2026-12-21. The delay line's row takes the intervals over two stages, because each
+single interval alternates between a rising and a falling edge, and stage 6 drives only its tap
+buffer, so its interval is about half of the others even on the schematic. The planted fault
+`tests/faults/tap_long_way.patch` routes T3 round the block and fails tap_spread at every
+corner (17.4 to 17.7%).
+
+![Drawn core](doc/layout.png)
+
+The whole-circuit benches still simulate the schematics of these blocks. On the extracted
+netlists the macro passes at tt and fast but loses every bit at slow (`signoff/pending`,
+item layout_in_macro), so the layout keys are not yet in `signoff/barzel.toml`. The
+schematics' estimated wire loads are left out of the LVS netlists by xschem's lvs_ignore.
 
 ## Getting started
 
@@ -88,8 +111,16 @@ bash .ci/run               # install the packages and pass the tests (make test)
 
 `make` sends the 100-bit pattern through the whole macro at typical (tt, 1.8 V, 27 C), prints
 the bit errors and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs
-the unit tests of the project's measurement code and then `signoff run` on every configuration
-in `signoff/`, which is what CI runs.
+the unit tests of the project's measurement code, draws the layouts and then runs `signoff run`
+on every configuration in `signoff/`, which is what CI runs.
+
+Longer runs are make targets whose results are recorded in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | Every block bench and the trimmed spectrum and pulses benches at each process with the four supply and temperature extremes, and at ss with low and ff with high passives | `doc/crossings.rst` |
+| `make samples` | 200 mismatch samples of the ten-pulse bench at typical | `doc/mismatch.rst` |
+| `make layout-png` | The picture of the drawn blocks | `doc/layout.png` |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not
 part of this repository. It simulates the project's benches at the corners of the locked
@@ -114,15 +145,16 @@ stopped at a static gate on PD before any flip-flop. The launcher's flip-flop is
 PD is high, so the first burst after release always comes from a bit sampled after release.
 
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
-ANT is nearest 4.0 GHz, and it is then held over supply and temperature. The benches do the
-same search at every corner with `benches/trimmed.tcl`.
+ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
+over supply and temperature. The benches do the same search at every corner with
+`benches/trimmed.tcl`, in at most four simulations.
 
 ## Blocks
 
 | Block | Source | Function |
 |---|---|---|
 | bias_ref | `xschem/bias_ref.sch` | Constant-gm beta multiplier with res_high_po, start-up kick, power-down clamps |
-| mirror_bank | `xschem/mirror_bank.sch` | Starving biases VSN and VSP; TRIM decoded to seven legs of geometric weight |
+| mirror_bank | `xschem/mirror_bank.sch` | Starving biases VSN and VSP; TRIM decoded to seven legs, each sized for an even carrier step |
 | delay_line | `xschem/delay_line.sch` | Input buffer, starved stage 0 and six separate starved stages with buffered taps |
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, dummy NAND2 on T6, NAND3 merge to PULSE |
 | driver | `xschem/driver.sch` | Two inverters into an lvt nfet against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
@@ -131,16 +163,18 @@ same search at every corner with `benches/trimmed.tcl`.
 
 Each leaf cell is an xschem schematic whose devices carry the reason for their size. Every MOS
 has junction areas and perimeters, and each schematic carries estimated wire loads, marked as
-such, until the block is drawn. The netlists are written by xschem during the build.
+such. The netlists are written by xschem during the build, once for simulation and, for the
+three drawn blocks, once more for LVS without the wire loads.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | pattern | PRBS7 pattern of 100 bits through the whole macro, trimmed | bit_errors |
-| pulses | 100 consecutive ones, trimmed | bad_cycles, vpp_min_mv, idd_avg_ma, energy_pj |
-| spectrum | One isolated burst, fft of a 100 ns window (10 MHz bins), every trim code swept | peak_ghz, bw10_mhz, below_960mhz_db, trim_span, trim_step_max_pct |
-| mismatch | Ten ones, 20 fixed-seed mismatch samples at typical, trimmed | bad_cycles, cycle_ghz |
+| pulses | 100 consecutive ones, trimmed | bad_cycles, half_error_max_pct, vpp_min_mv, idd_avg_ma, energy_pj |
+| spectrum | One isolated burst, trimmed; a 10 ns window padded with zeros to 100 ns (10 MHz bins) | peak_ghz, bw10_mhz, below_960mhz_db, drift_pct, burst_bad_cycles |
+| sweep | Every trim code at the search conditions | trim_span, trim_step_max_pct, broken_codes |
+| mismatch | Ten ones, 20 fixed-seed mismatch samples at typical, trimmed | bad_cycles, cycle_ghz, half_error_max_pct |
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
 | startup | Supply ramped from 0 V in 10 us with PD high, then released | settle_ns |
 | sleep | PD high with CLK and DATA running, at fast | idd_ua |
@@ -156,4 +190,5 @@ Block benches for each cell are in `benches/blocks` and run with
 
 - `doc/design_review.rst`: the findings of the design reviews and the test that covers each.
 - `doc/failures.rst`: each design failure met, with its cause and fix.
+- `doc/crossings.rst`: the table of the crossing runs, generated by `make crossings`.
 - `signoff/pending`: every row not yet met and every part not yet built, with the reason.
