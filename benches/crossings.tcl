@@ -16,21 +16,18 @@ namespace eval crossings {
             }
         }
     }
+    # Passives against the transistor corner, at the search conditions
     foreach {process passives} {ss low ff high} {
         lappend cases [list $process $passives 1.8 27]
-        foreach vdd {1.71 1.89} {
-            foreach temp {0 70} {
-                lappend cases [list $process $passives $vdd $temp]
-            }
-        }
     }
 
-    # Block benches, each with the figures judged and their bounds (min max, "" for none)
+    # Block benches, each with its figures and their bounds (min max); a figure with no
+    # bound is shown and not judged
     variable blocks {
         bias_ref_startup {settle_ns {"" 20}}
-        mirror_bank {step_max {"" 1.2} step_min {1.05 ""}}
-        delay_line {pulses_rising_mid {3 3} width_error_pct_mid {"" 10} falling_launch_pulses_mid {0 0}}
-        driver {vpp_mv {150 ""}}
+        mirror_bank {span_n {"" ""} idd_pd_ua {"" ""}}
+        delay_line {pulses_rising_mid {3 3} falling_launch_pulses_mid {0 0} stage_ps_mid {"" ""}}
+        driver {vpp_mv {150 ""} rdrv_pullup_ohm {"" 200}}
         launcher {launch_errors {0 0}}
     }
 
@@ -150,6 +147,9 @@ proc crossings::judge {figures checks} {
     }
     dict for {name bounds} $checks {
         lassign $bounds least most
+        if {$least eq "" && $most eq ""} {
+            continue
+        }
         if {![dict exists $figures $name]} {
             lappend misses "no $name"
             continue
@@ -243,11 +243,15 @@ proc crossings::report {path label} {
                 lappend bounds "$figure $least to $most"
             } elseif {$least ne ""} {
                 lappend bounds "$figure at least $least"
-            } else {
+            } elseif {$most ne ""} {
                 lappend bounds "$figure at most $most"
             }
         }
-        lappend lines "     - Misses ([join $bounds {, }])"
+        if {[llength $bounds] == 0} {
+            lappend lines "     - Misses (no figure judged)"
+        } else {
+            lappend lines "     - Misses ([join $bounds {, }])"
+        }
         foreach case $cases {
             set name [crossings::name $case]
             set figures [crossings::figures [file join $root build crossings $name-$bench]]

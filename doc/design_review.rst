@@ -114,3 +114,79 @@ Cases of the second review
        cannot meet both the span and the step on a partly starved stage (pending).
      - mirror bank block bench (all eight codes at each process); the spectrum bench sweeps
        every code at every corner for the rows trim_span and trim_step
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first whole circuit was simulated from its own netlists at the crossings, with the trim
+code held from 27 C and 1.8 V. Each case below was shown by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The first pulse of each burst was lost at ss away from cold. At ss with high passives
+       and code 6, PULSE peaked at 1.43 V and ANT saw -21 mV, and a 127-bit run at 70 C and
+       1.71 V lost a cycle in 63 of 64 ones. The slow corner passed only because it is cold.
+     - Blocks function and cycles at a crossing
+     - NAND2 and NAND3 resized together so PULSE reaches the rails, and a three-stage driver
+       whose output nfet pulls against a 150 ohm poly resistor, which carries a lone first
+       pulse at ss and 70 C.
+     - own row crossing_cycles (the spectrum bench's burst at the four supply and temperature
+       extremes of every corner); pulses bench at every crossing in ``doc/crossings.rst``
+   * - 12
+     - The carrier followed the supply. At ss, 0 C and code 6 it rose 17% from 1.71 to
+       1.89 V, mostly because the starving devices never saturated during their edge and the
+       trim legs sat near triode at low supply.
+     - Blocks carrier_peak with layout and trim residual
+     - Standard-vt switches three times wider and starving devices sized so the stage is
+       current-limited, and a standard-vt tap-buffer pull-up so rise and fall track over
+       process. The bias current still rises about 7% with the supply at ss and 0 C, so the
+       slow corner at 1.71 V and 0 C stays open in the pending list.
+     - delay line drift block bench against supply and temperature; own row carrier_drift
+       (the spectral peak within 6% of its value at the search conditions, at the four
+       extremes of every corner)
+   * - 13
+     - The trim range had no room for layout. At slow code 7 peaked only 8% above 4.0 GHz, so
+       30% more stage and tap capacitance would leave slow near 3.3 GHz.
+     - Blocks carrier_peak and cycles at slow, extracted
+     - The schematic carries the wire loads extracted from the drawn line (3 fF on each
+       stage node, 3.2 fF on each tap), and the legs are centred on it.
+     - spectrum bench on the extracted netlists, with the chosen code printed (trim_code)
+   * - 14
+     - Trim steps shrank from about 10% to 3.4% over the codes, because every leg added the
+       same current while the carrier's sensitivity to current fell.
+     - Blocks the own rows trim_span and trim_step
+     - Each leg sized for its own step of about 8.5%.
+     - sweep bench, own rows trim_span and trim_step at every corner
+   * - 15
+     - The high codes sent broken bursts at the trim conditions (two cycles at tt code 7 and
+       ss codes 6 and 7, and at ss with low passives from code 3), so the peak fell as the
+       code rose.
+     - Blocks carrier_peak where the search lands high
+     - A standard-vt tap-buffer pull-up keeps the gap above the pulse width at every code,
+       and the three-stage driver carries pulses down to about 80 ps at tt and 100 ps at ss.
+       The search chooses among the codes that send a clean burst.
+     - sweep bench, own row trim_codes (codes without a clean burst or with a peak that does
+       not rise, at most 0) at every corner
+   * - 16
+     - One mismatch sample of 20 failed with a 61 ps first gap. The smallest gates of each
+       stage set the delay mismatch, and the driver stretched the first lobe to 146 ps
+       against a 121 ps tap interval.
+     - Blocks cycles_mismatch
+     - Keepers at L = 1 um, tap-buffer nfets of 2 um and switch nfets of 3.6 um, and a driver
+       that no longer stretches the first lobe.
+     - cycles_mismatch on the extracted netlists; ``make samples`` runs 200 samples outside
+       CI into ``doc/mismatch.rst``
+   * - 17
+     - The cycle test's margin at slow was 1% (a 185.5 ps half period against 187.5 ps).
+     - Degrades margin
+     - As 11 and 16.
+     - half_error_max_pct printed beside bad_cycles by the pattern, pulses and mismatch
+       benches, stated for each corner in the README

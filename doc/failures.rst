@@ -266,6 +266,8 @@ Codes 5 to 7 broken at fast
    about 13% wider than the mean stage delay because the line's tap interval is, and the
    second gap at ANT falls to 61 ps from an 88 ps stage. Open, with the line's rise and fall
    balance at ff.
+   Fixed by the standard-vt tap-buffer pull-up in the line (above): the sweep bench at fast
+   on commit a14f87b sends a clean burst at every code (3.39 to 6.18 GHz).
 
 NAND3 pull-ups retuned for the resistor pull-up driver
    Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the
@@ -417,6 +419,9 @@ Trim span and step both missed
    inverse to current cannot give a span of 1.7 with steps of 9% at most (a simple model caps
    the span near 1.65). Turning the keepers into a fixed parallel current evened the steps but
    cut the span to 1.5. Open: the mirror bank's code law must change.
+   Fixed for the span by legs sized each for its own step (listed under the mirror bank): the
+   sweep bench on commit a14f87b reads spans of 1.76, 1.71 and 1.82 at tt, slow and fast.
+   The largest step at fast is still 9.7% (limit 9%).
 
 Codes 5 to 7 gave no carrier at tt once the range was centred
    Cause: the range now puts tt at code 2, so codes 5 to 7 run the line at 94 to 80 ps a
@@ -424,3 +429,5 @@ Codes 5 to 7 gave no carrier at tt once the range was centred
    ``delay_line_drift``), but the spectrum bench at tt reads 1.57, 1.68 and 1.85 GHz at
    codes 5, 6 and 7, so the driver merges pulses this short. Open in the driver. The
    spectrum bench's trim_span (0.55) and trim_step (10.1%) at tt count these codes.
+   Fixed by the resistor pull-up driver and the tap-buffer pull-up: the sweep bench on
+   commit a14f87b sends a clean burst at every code at tt, slow and fast.
