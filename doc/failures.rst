@@ -429,6 +429,115 @@ Codes 5 to 7 gave no carrier at tt once the range was centred
    ``delay_line_drift``), but the spectrum bench at tt reads 1.57, 1.68 and 1.85 GHz at
    codes 5, 6 and 7, so the driver merges pulses this short. Open in the driver. The
    spectrum bench's trim_span (0.55) and trim_step (10.1%) at tt count these codes.
+   Fixed by the resistor pull-up driver and the tap-buffer pull-up: the sweep bench on
+   commit a14f87b sends a clean burst at every code at tt, slow and fast.
+
+Layout
+------
+
+The delay line, edge combiner and driver are drawn by ``layout/*.tcl`` with Magic's sky130
+device generators, and ``make layout`` writes ``build/layout/CELL.gds``.
+
+Gate bars spaced 0.165 um from the contact strips (li.3)
+   Cause: the generator's gate pads sit exactly 0.17 um from the source and drain strips,
+   and a bar drawn across all fingers on a rounded pad position came 5 nm closer. Fix: the
+   pad positions are measured on a scratch copy of each device, and the bars are drawn
+   10 nm outward of the pads.
+
+Spine met the previous stage's drain (li.c2)
+   Cause: the next gate spine was placed from the last source, which on a two-finger
+   device is not the last contact. Fix: spacing taken from the last contact of either kind.
+
+Device n-wells closer than 1.27 um (nwell.2a)
+   Cause: the generator's n-well reaches 0.5 um below the p-diffusion to cover the gate
+   contacts, past the row's own n-well. Fix: the row n-well starts 0.6 um below the pfets.
+
+ANT shorted to the output stage drain (LVS)
+   Cause: the MIM generator joins the bottom plate to a metal4 strip on one side, which the
+   ANT wire crossed. Fix: the coupling capacitor is mirrored so the strip faces the driver.
+
+Notches between a spine pad and a gate bar (li.3)
+   Cause: the contact pad of a gate spine came less than 0.17 um from the bar of the same
+   spine. Fix: the gap tracks were moved clear of the bars, and a column whose pfet and nfet
+   have different lengths gets one wide joining block in place of two close spines.
+
+Delay line slower than the schematic at the middle code
+   Cause: in the first drawing each stage node carried 6.6 fF of extracted wiring against
+   the 0.5 fF estimate (the m2 track of 8.4 um to the next stage, the drain strap across the
+   gap and the local-interconnect gate spines over the full device heights). The tap
+   intervals were 190 ps at tt against about 116 ps on the schematic. With the three
+   extracted blocks the spectrum bench at tt ran out of trim (code 7) and peaked at
+   2.96 GHz, against 3.92 GHz (code 3) on the schematic without wire loads.
+   Fix, in part: the row was redrawn with the pfets below a 1.5 um gap and the nfets above
+   it. Every gate is contacted once, at its end in the gap, and the pfet and nfet pads of a
+   column are joined straight across. Signal drains have one contact at the gap end and a
+   metal1 strap across. The stage runs right to left so that each inverter's drain sits next
+   to its tap buffer's gate, the stage columns are 1.05 um to 1.38 um apart (5.9 um a
+   stage), and the bias lines run on metal4 over the rows. The stage nodes now carry
+   3.05 fF, the tap nodes 1.55 fF and the tap outputs 1.81 fF, and two-stage intervals are
+   308 ps at tt (154 ps a stage, against 116 ps on the schematic without wiring). The
+   spectrum bench at tt still needs code 7 and peaks at 3.91 GHz. Open: stage 6, which
+   drives no next stage, carries 1.52 fF from the contact strips, pads and tap-buffer gate
+   alone, and the hop of one stage pitch adds about 1.5 fF. The 122 ps budget needs either
+   a shorter stage pitch than five single-finger columns allow or stage sizes that allow for
+   about 3 fF of wiring.
+
+Stray devices in the top cell of a drawing
+   Cause: after ``magic::gencell`` the new device stays selected, so the next scratch
+   measurement read the device as the current cell, loaded it back as the top and drew into
+   it (Magic reported circular structures). Fix: the selection is cleared before the
+   measurement reads the current cell.
+
+Gate stub overhanging its pad by 5 nm (li.3)
+   Cause: the first stubs were drawn as wires, which extend half their width past their end
+   points, so local interconnect stuck out of the generator's gate pad next to the contact
+   strips. Fix: stubs and gate joins are rectangles that stop at the pad edges.
+
+Notch between a gate stub and its contact pad (li.3)
+   Cause: a 0.17 um stub met a 0.33 um contact pad and left a notch under the gate pad.
+   Fix: the stub is a block as tall as the contact pad.
+
+Stage-input stub 25 nm below the nfet gate pad (li.3)
+   Cause: when the gap was cut to 1.5 um the input block of each inverter, drawn from the
+   pfet's pad, came closer to the nfet's pad than 0.17 um. Fix: the input stub is taken
+   from the nfet's pad, and a block that would come within 0.17 um of its own pad is
+   stretched to meet it.
+
+Driver gate spines on the multi-finger stages
+   The generator alternates the gate contacts of a multi-finger device shorter than
+   0.26 um between both ends, so every multi-finger device keeps a gate bar at each end and
+   a spine that joins them over the device height. After the resize every stage has a
+   two- or four-finger pfet, so no driver stage has its pads facing the gap any more. A
+   stage whose pfet and nfet differ in fingers or length has both devices placed from the
+   same spine x, and its drains meet on an m2 bus in the gap.
+
+Six-interval spread dominated by the last stage
+   Cause: stage 6 drives only its tap buffer, so the interval from T5 to T6 is about half
+   of the others on the schematic as well (51 ps against 116 ps at tt), and single-stage
+   intervals differ by 10 to 25 ps between rising and falling edges. Fix: the delay line's
+   row takes the spread of the two-stage intervals T0 to T5, which cancels both.
+
+P-diffusion more than 15 um from the n-tap (LU.3)
+   Cause: after the resize the starving pfets are 14.4 um tall and hang from the gap, so
+   with the 0.96 um margin above the VDD rail the gap ends of all pfets lay 15.3 um from
+   the rail's tap (76 errors in Magic's full rules). Fix: the tallest pfet ends 0.55 um
+   above the rail, which keeps the far ends within 15 um and the diffusion 0.34 um from the
+   tap.
+
+Two-finger combiner devices
+   The resized combiner has two-finger early-tap nfets, late-tap pull-ups, merge pull-ups
+   and merge nfets. A generated two-finger device would put one gate pad on the far side of
+   its row, so each finger is drawn as its own single-finger column with the pad facing the
+   gap, and LVS merges the parallel fingers. A pair is four columns (two early-tap nfets,
+   one of them under the holder, the late-tap column, and the second late-tap pull-up) and
+   each merge input is two columns. The early and late taps join their fingers on m2 at the
+   input track, and the pair output runs on m2 from all five drains to the merge gates.
+
+Extracted wiring after the resize
+   The figures below are the wiring capacitance that Magic extracts on each node (every
+   capacitor that touches the node, summed), from ``signoff extract``.
+
+   ============================== ============ =================
    Node                           Now (fF)     Before (fF)
    ============================== ============ =================
    delay line stage0 to stage5    4.44         3.05
@@ -554,113 +663,3 @@ Burst lost at slow on the extracted blocks
    driver's wiring is not the only cause. The extracted line is slower (code 3 at 3.84 GHz
    against code 2 at 3.97 GHz on the schematic), and the codes above it break. Open: the
    waveforms of PULSE and of the driver nodes at slow have not been examined yet.
-=======
-   Fixed by the resistor pull-up driver and the tap-buffer pull-up: the sweep bench on
-   commit a14f87b sends a clean burst at every code at tt, slow and fast.
-
-Layout
-------
-
-The delay line, edge combiner and driver are drawn by ``layout/*.tcl`` with Magic's sky130
-device generators, and ``make layout`` writes ``build/layout/CELL.gds``.
-
-Gate bars spaced 0.165 um from the contact strips (li.3)
-   Cause: the generator's gate pads sit exactly 0.17 um from the source and drain strips,
-   and a bar drawn across all fingers on a rounded pad position came 5 nm closer. Fix: the
-   pad positions are measured on a scratch copy of each device, and the bars are drawn
-   10 nm outward of the pads.
-
-Spine met the previous stage's drain (li.c2)
-   Cause: the next gate spine was placed from the last source, which on a two-finger
-   device is not the last contact. Fix: spacing taken from the last contact of either kind.
-
-Device n-wells closer than 1.27 um (nwell.2a)
-   Cause: the generator's n-well reaches 0.5 um below the p-diffusion to cover the gate
-   contacts, past the row's own n-well. Fix: the row n-well starts 0.6 um below the pfets.
-
-ANT shorted to the output stage drain (LVS)
-   Cause: the MIM generator joins the bottom plate to a metal4 strip on one side, which the
-   ANT wire crossed. Fix: the coupling capacitor is mirrored so the strip faces the driver.
-
-Notches between a spine pad and a gate bar (li.3)
-   Cause: the contact pad of a gate spine came less than 0.17 um from the bar of the same
-   spine. Fix: the gap tracks were moved clear of the bars, and a column whose pfet and nfet
-   have different lengths gets one wide joining block in place of two close spines.
-
-Delay line slower than the schematic at the middle code
-   Cause: in the first drawing each stage node carried 6.6 fF of extracted wiring against
-   the 0.5 fF estimate (the m2 track of 8.4 um to the next stage, the drain strap across the
-   gap and the local-interconnect gate spines over the full device heights). The tap
-   intervals were 190 ps at tt against about 116 ps on the schematic. With the three
-   extracted blocks the spectrum bench at tt ran out of trim (code 7) and peaked at
-   2.96 GHz, against 3.92 GHz (code 3) on the schematic without wire loads.
-   Fix, in part: the row was redrawn with the pfets below a 1.5 um gap and the nfets above
-   it. Every gate is contacted once, at its end in the gap, and the pfet and nfet pads of a
-   column are joined straight across. Signal drains have one contact at the gap end and a
-   metal1 strap across. The stage runs right to left so that each inverter's drain sits next
-   to its tap buffer's gate, the stage columns are 1.05 um to 1.38 um apart (5.9 um a
-   stage), and the bias lines run on metal4 over the rows. The stage nodes now carry
-   3.05 fF, the tap nodes 1.55 fF and the tap outputs 1.81 fF, and two-stage intervals are
-   308 ps at tt (154 ps a stage, against 116 ps on the schematic without wiring). The
-   spectrum bench at tt still needs code 7 and peaks at 3.91 GHz. Open: stage 6, which
-   drives no next stage, carries 1.52 fF from the contact strips, pads and tap-buffer gate
-   alone, and the hop of one stage pitch adds about 1.5 fF. The 122 ps budget needs either
-   a shorter stage pitch than five single-finger columns allow or stage sizes that allow for
-   about 3 fF of wiring.
-
-Stray devices in the top cell of a drawing
-   Cause: after ``magic::gencell`` the new device stays selected, so the next scratch
-   measurement read the device as the current cell, loaded it back as the top and drew into
-   it (Magic reported circular structures). Fix: the selection is cleared before the
-   measurement reads the current cell.
-
-Gate stub overhanging its pad by 5 nm (li.3)
-   Cause: the first stubs were drawn as wires, which extend half their width past their end
-   points, so local interconnect stuck out of the generator's gate pad next to the contact
-   strips. Fix: stubs and gate joins are rectangles that stop at the pad edges.
-
-Notch between a gate stub and its contact pad (li.3)
-   Cause: a 0.17 um stub met a 0.33 um contact pad and left a notch under the gate pad.
-   Fix: the stub is a block as tall as the contact pad.
-
-Stage-input stub 25 nm below the nfet gate pad (li.3)
-   Cause: when the gap was cut to 1.5 um the input block of each inverter, drawn from the
-   pfet's pad, came closer to the nfet's pad than 0.17 um. Fix: the input stub is taken
-   from the nfet's pad, and a block that would come within 0.17 um of its own pad is
-   stretched to meet it.
-
-Driver gate spines on the multi-finger stages
-   The generator alternates the gate contacts of a multi-finger device shorter than
-   0.26 um between both ends, so every multi-finger device keeps a gate bar at each end and
-   a spine that joins them over the device height. After the resize every stage has a
-   two- or four-finger pfet, so no driver stage has its pads facing the gap any more. A
-   stage whose pfet and nfet differ in fingers or length has both devices placed from the
-   same spine x, and its drains meet on an m2 bus in the gap.
-
-Six-interval spread dominated by the last stage
-   Cause: stage 6 drives only its tap buffer, so the interval from T5 to T6 is about half
-   of the others on the schematic as well (51 ps against 116 ps at tt), and single-stage
-   intervals differ by 10 to 25 ps between rising and falling edges. Fix: the delay line's
-   row takes the spread of the two-stage intervals T0 to T5, which cancels both.
-
-P-diffusion more than 15 um from the n-tap (LU.3)
-   Cause: after the resize the starving pfets are 14.4 um tall and hang from the gap, so
-   with the 0.96 um margin above the VDD rail the gap ends of all pfets lay 15.3 um from
-   the rail's tap (76 errors in Magic's full rules). Fix: the tallest pfet ends 0.55 um
-   above the rail, which keeps the far ends within 15 um and the diffusion 0.34 um from the
-   tap.
-
-Two-finger combiner devices
-   The resized combiner has two-finger early-tap nfets, late-tap pull-ups, merge pull-ups
-   and merge nfets. A generated two-finger device would put one gate pad on the far side of
-   its row, so each finger is drawn as its own single-finger column with the pad facing the
-   gap, and LVS merges the parallel fingers. A pair is four columns (two early-tap nfets,
-   one of them under the holder, the late-tap column, and the second late-tap pull-up) and
-   each merge input is two columns. The early and late taps join their fingers on m2 at the
-   input track, and the pair output runs on m2 from all five drains to the merge gates.
-
-Extracted wiring after the resize
-   The figures below are the wiring capacitance that Magic extracts on each node (every
-   capacitor that touches the node, summed), from ``signoff extract``.
-
-   ============================== ============ ==========
