@@ -142,6 +142,9 @@ proc crossings::figures {folder} {
 # Judge a run's figures: a missing figure, a failed run or a value out of bounds fails
 proc crossings::judge {figures checks} {
     set misses {}
+    if {[dict get $figures exit_status] eq ""} {
+        return [list "not run"]
+    }
     if {[dict get $figures exit_status] ne "0"} {
         lappend misses "run failed"
     }
