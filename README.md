@@ -31,7 +31,8 @@ the code whose spectral peak is nearest 4.0 GHz among the codes that send a clea
 corner's process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The
 delay line, edge combiner and driver carry estimated wire loads taken from their drawn
 layouts. The run is `signoff run signoff/barzel.toml` on 2026-12-21 on the circuits of commit
-a14f87b, which the final tree keeps unchanged. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
+a14f87b, which the final tree keeps unchanged, and the CI run of commit 67cbaf1 gave the same
+figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
 0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
 
 ![Burst at ANT](doc/burst_tt.png)
