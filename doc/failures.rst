@@ -359,6 +359,47 @@ Bias current rose 7 to 9% from 1.71 to 1.89 V
    spectrum bench at slow, 1.71 V and 0 C read 3.75 GHz against 4.03 GHz at the trim point
    (code 4, -6.9%). Open.
 
+Leg and reference output conductance with VDD
+   Cause: an nfet at L = 1 um biased like a trim leg (ss, 0 C) gains 4.3% of current when
+   its drain goes from 0.24 to 0.41 V, the move of VSP from 1.71 to 1.89 V. At the same
+   W/L it gains 2.5% at L = 2 um and 1.65% at L = 4 um, and three times the width at
+   L = 1 um still gains 3.8%, so the drift comes from the channel length and not from the
+   current density. Operating points at ss, 0 C and code 4: legs and VBN diode three times
+   as wide (L = 1 um) cut the legs' share from 4.1 to 2.7% but lowered I_REF to 7.3 uA, which then jumped to
+   8.0 uA between 1.8 and 1.89 V (cause not examined); twice as wide with I_REF halved rose 6.3%;
+   a VSN copy at L = 2 um still added 1.8% over I_U (1.4% at L = 0.5 um). Not adopted.
+
+Longer bias devices traded supply drift for temperature drift
+   Cause: with the VBN diode fingers, MN2 and every leg at L = 2 um and the VBP devices at
+   12/3 um, I_U rose 4.3% and the VSN current 5.9% from 1.71 to 1.89 V (ss, 0 C, code 4),
+   against 7.0 and 8.5%, but I_REF at tt moved -4.7 and +6.9% at 0 and 70 C against -2.5
+   and +3.4%. ``delay_line_drift`` at slow read -7.5, -2.0, +1.4 and +6.4% (code 4) against
+   -7.5, -3.0, +2.5 and +5.9% (code 3) before. Fix: the reference resistor is
+   res_generic_nd (tc1 1.4e-3/K against 0.5e-3/K for res_high_po), which holds I_U at tt
+   within -1.0 and +1.3% from 0 to 70 C. The n-diffusion resistor alone gave -5.7, -5.8, +5.1
+   and +2.5% but cut the span of ``delay_line_drift`` at slow to 1.67. With both, the bench
+   at slow reads -5.8, -4.7, +4.0 and +3.1% (code 4) and a span of 1.75, and at ss, 0 C and
+   code 4 I_U rises 4.9% and the VSN current 6.6% over supply, of which the reference gives
+   2.2%. On the macro this set failed. ``bias_ref`` at tt settled in 38.7 ns (limit 40 ns),
+   because the legs at L = 2 um put four times the gate area on VBN, and the sweep bench on
+   the extracted blocks read 2.51 to 4.96 GHz at tt and 2.31 to 5.16 GHz at fast for codes 0
+   to 7 (code 5 chosen at both), against 3.17 and 3.41 GHz at code 0 before, with steps up
+   to 11.7% at tt and 14.9% at fast. The operating point gives the old current at code 4,
+   so the bias had most likely not settled when the bench measured, but the waveforms were
+   not examined. Not adopted.
+
+N-diffusion reference resistor stretched the trim steps at fast
+   Cause: the resistor alone (W = 1 um, L = 57 um, about the old I_U at tt) with leg 1 cut
+   from 0.80 to 0.72 um narrows the spread of I_U over process, so fast now sits at lower
+   currents, where the line follows its current more closely. The sweep bench on the
+   extracted blocks read 3.08 to 5.97 GHz at fast (code 3 chosen, span 1.94) with steps of
+   9.1 to 12.6%, the largest from code 6 to 7. At tt it read 3.17 to 5.21 GHz (code 3
+   chosen) with steps of 7.9 to 9.7%, code 6 sending two cycles and code 7 none, as on the
+   extracted blocks before (listed under the whole macro). The spectrum bench was not run
+   on this set. Not adopted. Open: a reference resistor that flattens temperature without
+   flattening process, for example res_high_po and res_generic_nd in series, with the leg
+   law refitted.
+
 Carrier steps shrank from 10% to 3.4% over the codes
    Cause: every leg added the same 14% of current while the line's carrier follows the
    current less at high codes. Fix: the base leg was swept from 1 to 4.6 times the reference

@@ -10,54 +10,54 @@ C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=PD}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VBN}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=VBP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1A W=1.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1A W=0.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {VBN diode finger, the mirror legs use the same 1.6/2 finger} 60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MN1B W=1.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN diode finger, the mirror legs use the same 0.8 um finger} 60 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MN1B W=0.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l5 lab=VBN}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l8 lab=VSS}
-T {VBN diode finger, the mirror legs use the same 1.6/2 finger} 500 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MN1C W=1.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN diode finger, the mirror legs use the same 0.8 um finger} 500 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MN1C W=0.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l9 lab=VBN}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l12 lab=VSS}
-T {VBN diode finger, the mirror legs use the same 1.6/2 finger} 940 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MN1D W=1.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN diode finger, the mirror legs use the same 0.8 um finger} 940 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MN1D W=0.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -30 0 1 {name=l13 lab=VBN}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 1340 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l16 lab=VSS}
-T {VBN diode finger, the mirror legs use the same 1.6/2 finger} 1380 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MN1E W=1.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN diode finger, the mirror legs use the same 0.8 um finger} 1380 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MN1E W=0.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -30 0 1 {name=l17 lab=VBN}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l18 lab=VBN}
 C {devices/lab_pin.sym} 1780 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l20 lab=VSS}
-T {VBN diode finger, the mirror legs use the same 1.6/2 finger} 1820 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MN2 W=32 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBN diode finger, the mirror legs use the same 0.8 um finger} 1820 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MN2 W=16 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l21 lab=VBP}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l22 lab=VBN}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=l23 lab=NR}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l24 lab=VSS}
 T {four times the MN1 width, so gm is set by R1} 2260 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_nd.sym} 2640 0 0 0 {name=R1 W=1 L=56 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2640 0 0 0 {name=R1 W=1.41 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2640 -30 0 1 {name=l25 lab=NR}
 C {devices/lab_pin.sym} 2640 30 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l27 lab=VSS}
-T {n-diffusion, its positive temperature coefficient flattens I_REF over temperature} 2700 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 0 0 0 {name=MP1 W=12 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {28 um sets I_REF near 12.9 uA at typical} 2700 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 0 0 0 {name=MP1 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 30 0 1 {name=l28 lab=VBP}
 C {devices/lab_pin.sym} 3060 0 0 0 {name=l29 lab=VBP}
 C {devices/lab_pin.sym} 3100 -30 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 3100 0 0 1 {name=l31 lab=VDD}
-T {VBP unit diode, long against the drift of MP2 with VDD} 3140 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3520 0 0 0 {name=MP2 W=12 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {VBP unit diode, 4/1 carries I_REF} 3140 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 0 0 0 {name=MP2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3540 30 0 1 {name=l32 lab=VBN}
 C {devices/lab_pin.sym} 3500 0 0 0 {name=l33 lab=VBP}
 C {devices/lab_pin.sym} 3540 -30 0 1 {name=l34 lab=VDD}

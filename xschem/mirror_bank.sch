@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} -20 2800 0 0 {name=l278 lab=VSP}
 C {devices/lab_pin.sym} 20 2770 0 1 {name=l279 lab=VDD}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l280 lab=VDD}
 T {senses I_U, wins over MBP2 once VSP settles} 60 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2800 0 0 {name=MBP2 W=0.84 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2800 0 0 {name=MBP2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 2770 0 1 {name=l281 lab=SENSEP}
 C {devices/lab_pin.sym} 420 2800 0 0 {name=l282 lab=VBN}
 C {devices/lab_pin.sym} 460 2830 0 1 {name=l283 lab=VSS}
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} -20 3060 0 0 {name=l310 lab=VSN}
 C {devices/lab_pin.sym} 20 3090 0 1 {name=l311 lab=VSS}
 C {devices/lab_pin.sym} 20 3060 0 1 {name=l312 lab=VSS}
 T {senses I_U, wins over MBN2 once VSN settles} 60 3100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 3060 0 0 {name=MBN2 W=1.26 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 3060 0 0 {name=MBN2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 3090 0 1 {name=l313 lab=SENSEN}
 C {devices/lab_pin.sym} 420 3060 0 0 {name=l314 lab=VBP}
 C {devices/lab_pin.sym} 460 3030 0 1 {name=l315 lab=VDD}
@@ -525,49 +525,49 @@ C {devices/lab_pin.sym} 3060 3060 0 0 {name=l338 lab=BOOSTNB}
 C {devices/lab_pin.sym} 3100 3030 0 1 {name=l339 lab=VDD}
 C {devices/lab_pin.sym} 3100 3060 0 1 {name=l340 lab=VDD}
 T {slews VSN up from VSS in about 1 ns} 3140 3100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3320 0 0 {name=MLEG0A W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3320 0 0 {name=MLEG0A W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3290 0 1 {name=l341 lab=VSP}
 C {devices/lab_pin.sym} -20 3320 0 0 {name=l342 lab=VBN}
 C {devices/lab_pin.sym} 20 3350 0 1 {name=l343 lab=VSS}
 C {devices/lab_pin.sym} 20 3320 0 1 {name=l344 lab=VSS}
 T {base leg finger, near a VBN diode finger} 60 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 3320 0 0 {name=MLEG0B W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 3320 0 0 {name=MLEG0B W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 3290 0 1 {name=l345 lab=VSP}
 C {devices/lab_pin.sym} 420 3320 0 0 {name=l346 lab=VBN}
 C {devices/lab_pin.sym} 460 3350 0 1 {name=l347 lab=VSS}
 C {devices/lab_pin.sym} 460 3320 0 1 {name=l348 lab=VSS}
 T {base leg finger, near a VBN diode finger} 500 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 3320 0 0 {name=MLEG0C W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 3320 0 0 {name=MLEG0C W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 3290 0 1 {name=l349 lab=VSP}
 C {devices/lab_pin.sym} 860 3320 0 0 {name=l350 lab=VBN}
 C {devices/lab_pin.sym} 900 3350 0 1 {name=l351 lab=VSS}
 C {devices/lab_pin.sym} 900 3320 0 1 {name=l352 lab=VSS}
 T {base leg finger, near a VBN diode finger} 940 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 3320 0 0 {name=MLEG0D W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 3320 0 0 {name=MLEG0D W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3290 0 1 {name=l353 lab=VSP}
 C {devices/lab_pin.sym} 1300 3320 0 0 {name=l354 lab=VBN}
 C {devices/lab_pin.sym} 1340 3350 0 1 {name=l355 lab=VSS}
 C {devices/lab_pin.sym} 1340 3320 0 1 {name=l356 lab=VSS}
 T {base leg finger, near a VBN diode finger} 1380 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 3320 0 0 {name=MLEG0E W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 3320 0 0 {name=MLEG0E W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 3290 0 1 {name=l357 lab=VSP}
 C {devices/lab_pin.sym} 1740 3320 0 0 {name=l358 lab=VBN}
 C {devices/lab_pin.sym} 1780 3350 0 1 {name=l359 lab=VSS}
 C {devices/lab_pin.sym} 1780 3320 0 1 {name=l360 lab=VSS}
 T {base leg finger, near a VBN diode finger} 1820 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 3320 0 0 {name=MLEG0F W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3320 0 0 {name=MLEG0F W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 3290 0 1 {name=l357f lab=VSP}
 C {devices/lab_pin.sym} 2180 3320 0 0 {name=l358f lab=VBN}
 C {devices/lab_pin.sym} 2220 3350 0 1 {name=l359f lab=VSS}
 C {devices/lab_pin.sym} 2220 3320 0 1 {name=l360f lab=VSS}
 T {base leg finger, near a VBN diode finger} 2260 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 3320 0 0 {name=MLEG0G W='width_0' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 3320 0 0 {name=MLEG0G W='width_0' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2660 3290 0 1 {name=l357g lab=VSP}
 C {devices/lab_pin.sym} 2620 3320 0 0 {name=l358g lab=VBN}
 C {devices/lab_pin.sym} 2660 3350 0 1 {name=l359g lab=VSS}
 C {devices/lab_pin.sym} 2660 3320 0 1 {name=l360g lab=VSS}
 T {base leg finger, near a VBN diode finger} 2700 3360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3580 0 0 {name=MLEG1 W='width_1' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3580 0 0 {name=MLEG1 W='width_1' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3550 0 1 {name=l361 lab=VSP}
 C {devices/lab_pin.sym} -20 3580 0 0 {name=l362 lab=GATE1}
 C {devices/lab_pin.sym} 20 3610 0 1 {name=l363 lab=VSS}
@@ -585,7 +585,7 @@ C {devices/lab_pin.sym} 860 3580 0 0 {name=l370 lab=OFF1}
 C {devices/lab_pin.sym} 900 3610 0 1 {name=l371 lab=VSS}
 C {devices/lab_pin.sym} 900 3580 0 1 {name=l372 lab=VSS}
 T {parks the leg gate at VSS} 940 3620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 3580 0 0 {name=MLEG2 W='width_2' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 3580 0 0 {name=MLEG2 W='width_2' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3550 0 1 {name=l373 lab=VSP}
 C {devices/lab_pin.sym} 1300 3580 0 0 {name=l374 lab=GATE2}
 C {devices/lab_pin.sym} 1340 3610 0 1 {name=l375 lab=VSS}
@@ -603,7 +603,7 @@ C {devices/lab_pin.sym} 2180 3580 0 0 {name=l382 lab=OFF2}
 C {devices/lab_pin.sym} 2220 3610 0 1 {name=l383 lab=VSS}
 C {devices/lab_pin.sym} 2220 3580 0 1 {name=l384 lab=VSS}
 T {parks the leg gate at VSS} 2260 3620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3840 0 0 {name=MLEG3 W='width_3' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3840 0 0 {name=MLEG3 W='width_3' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3810 0 1 {name=l385 lab=VSP}
 C {devices/lab_pin.sym} -20 3840 0 0 {name=l386 lab=GATE3}
 C {devices/lab_pin.sym} 20 3870 0 1 {name=l387 lab=VSS}
@@ -621,7 +621,7 @@ C {devices/lab_pin.sym} 860 3840 0 0 {name=l394 lab=OFF3}
 C {devices/lab_pin.sym} 900 3870 0 1 {name=l395 lab=VSS}
 C {devices/lab_pin.sym} 900 3840 0 1 {name=l396 lab=VSS}
 T {parks the leg gate at VSS} 940 3880 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 3840 0 0 {name=MLEG4 W='width_4' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 3840 0 0 {name=MLEG4 W='width_4' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3810 0 1 {name=l397 lab=VSP}
 C {devices/lab_pin.sym} 1300 3840 0 0 {name=l398 lab=GATE4}
 C {devices/lab_pin.sym} 1340 3870 0 1 {name=l399 lab=VSS}
@@ -639,7 +639,7 @@ C {devices/lab_pin.sym} 2180 3840 0 0 {name=l406 lab=OFF4}
 C {devices/lab_pin.sym} 2220 3870 0 1 {name=l407 lab=VSS}
 C {devices/lab_pin.sym} 2220 3840 0 1 {name=l408 lab=VSS}
 T {parks the leg gate at VSS} 2260 3880 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4100 0 0 {name=MLEG5 W='width_5' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4100 0 0 {name=MLEG5 W='width_5' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 4070 0 1 {name=l409 lab=VSP}
 C {devices/lab_pin.sym} -20 4100 0 0 {name=l410 lab=GATE5}
 C {devices/lab_pin.sym} 20 4130 0 1 {name=l411 lab=VSS}
@@ -657,7 +657,7 @@ C {devices/lab_pin.sym} 860 4100 0 0 {name=l418 lab=OFF5}
 C {devices/lab_pin.sym} 900 4130 0 1 {name=l419 lab=VSS}
 C {devices/lab_pin.sym} 900 4100 0 1 {name=l420 lab=VSS}
 T {parks the leg gate at VSS} 940 4140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 4100 0 0 {name=MLEG6 W='width_6' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 4100 0 0 {name=MLEG6 W='width_6' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 4070 0 1 {name=l421 lab=VSP}
 C {devices/lab_pin.sym} 1300 4100 0 0 {name=l422 lab=GATE6}
 C {devices/lab_pin.sym} 1340 4130 0 1 {name=l423 lab=VSS}
@@ -675,7 +675,7 @@ C {devices/lab_pin.sym} 2180 4100 0 0 {name=l430 lab=OFF6}
 C {devices/lab_pin.sym} 2220 4130 0 1 {name=l431 lab=VSS}
 C {devices/lab_pin.sym} 2220 4100 0 1 {name=l432 lab=VSS}
 T {parks the leg gate at VSS} 2260 4140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4360 0 0 {name=MLEG7 W='width_7' L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4360 0 0 {name=MLEG7 W='width_7' L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 4330 0 1 {name=l433 lab=VSP}
 C {devices/lab_pin.sym} -20 4360 0 0 {name=l434 lab=GATE7}
 C {devices/lab_pin.sym} 20 4390 0 1 {name=l435 lab=VSS}
@@ -693,21 +693,19 @@ C {devices/lab_pin.sym} 860 4360 0 0 {name=l442 lab=OFF7}
 C {devices/lab_pin.sym} 900 4390 0 1 {name=l443 lab=VSS}
 C {devices/lab_pin.sym} 900 4360 0 1 {name=l444 lab=VSS}
 T {parks the leg gate at VSS} 940 4400 0 0 0.15 0.15 {}
-C {devices/code_shown.sym} -1400 0 0 0 {name=s1 only_toplevel=false value="* trim leg widths at L = 2
+C {devices/code_shown.sym} -1400 0 0 0 {name=s1 only_toplevel=false value="* trim leg widths at L = 1
 * Each leg is sized for its own carrier step of about 8.5%. The line's carrier
 * follows less than its current at high codes, so the legs grow faster than
-* geometrically. Seven base fingers of 1.80 um give 1.58 times the VBN diode, which
-* centres the codes on the line with its extracted wire loads. At L = 2 the legs
-* keep their current within about 2% while VSP moves from 0.24 to 0.41 V with VDD.
-* Leg 1 is narrower than the law gives because the first step is the largest at ff.
-.param width_0 = 1.80
-.param width_1 = 1.44
-.param width_2 = 1.78
-.param width_3 = 2.06
-.param width_4 = 2.44
-.param width_5 = 2.92
-.param width_6 = 3.82
-.param width_7 = 5.68
+* geometrically. Seven base fingers of 0.90 um give 1.58 times the VBN diode, which
+* centres the codes on the line with its extracted wire loads.
+.param width_0 = 0.90
+.param width_1 = 0.80
+.param width_2 = 0.89
+.param width_3 = 1.03
+.param width_4 = 1.22
+.param width_5 = 1.46
+.param width_6 = 1.91
+.param width_7 = 2.84
 "}
 C {devices/capa.sym} -400 -700 0 0 {name=CW1 m=1 value=12f}
 C {devices/lab_pin.sym} -400 -730 0 1 {name=lw1a lab=VSN}
