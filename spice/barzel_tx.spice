@@ -17,7 +17,7 @@ xmnen EN PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 * Pulse path
 xlaunch VDD VSS CLK DATA PD EN LAUNCH launcher
 xline   VDD VSS VSN VSP LAUNCH T0 T1 T2 T3 T4 T5 T6 delay_line
-xcomb   VDD VSS T0 T1 T2 T3 T4 T5 T6 PULSE edge_combiner
-xdrv    VDD VSS PULSE ANT driver
+xcomb   VDD VSS T0 T1 T2 T3 T4 T5 T6 PULSE0 PULSE1 PULSE2 edge_combiner
+xdrv    VDD VSS PULSE0 PULSE1 PULSE2 ANT driver
 
 .ends barzel_tx
