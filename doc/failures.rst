@@ -139,6 +139,15 @@ NAND3 pull-ups in hvt too slow, in standard L = 0.15 um too leaky
    pfet_01v8 at L = 0.15 um leaks 26.6 nA/um at fast, while pfet_01v8_hvt gives only 70% of
    its drive. Fix: pfet_01v8 at L = 0.16 um, 6.5 nA/um at fast and 92% of the drive at ss.
 
+PULSE at 1.06 V from a 127 ps stage with the drawn wiring
+   Cause: the drawn pair nodes carry 5.0 to 5.3 fF of wire against the 1 fF estimate and
+   PULSE 5.9 fF against 2 fF, and each two-finger device is drawn as two single-finger
+   columns, so both nodes also carry twice the drain junction of the schematic. Shown by the
+   ``edge_combiner_extracted`` block bench at ss, 0 C, 1.71 V, high passives. Fix: NAND3
+   pull-ups of 5.4, 5.6 and 5.8 um (2.7, 2.8 and 2.9 um a finger), with the extracted wire
+   loads as the schematic's estimates. Open: the same sizes widen PULSE by 10 to 25% at
+   ss, 70 C, 1.71 V (see the driver note below).
+
 Driver and launcher
 -------------------
 
@@ -268,6 +277,24 @@ Codes 5 to 7 broken at fast
    balance at ff.
    Fixed by the standard-vt tap-buffer pull-up in the line (above): the sweep bench at fast
    on commit a14f87b sends a clean burst at every code (3.39 to 6.18 GHz).
+
+Every bit lost at slow on the extracted netlists (26 mV at ANT)
+   Cause: the drawn combiner and driver carry two to three times the wire load that the
+   schematics estimated (5.0 to 5.3 fF on the pair nodes against 1 fF, 5.9 fF on PULSE
+   against 2 fF, 3.75 fF on stage1 against 1 fF), and each two-finger device is drawn as two
+   single-finger columns, so the pair nodes and PULSE also carry twice the drain junction of
+   the schematic. The pulses bench at slow on the extracted netlists read 201 bad cycles at
+   code 3. The ``edge_combiner_extracted`` block bench (ss, 0 C, 1.71 V, high passives)
+   showed PULSE peaking at 1.06 V from a 127 ps stage, and stage1 falling through the 1.1 um
+   M1N in about 80 ps. Fix: the NAND3 pull-ups above, stage 1 at 3.9 um by
+   2.75 um, stage 2 at 10.2 um by 3.4 um and a 16 um output stage, with the extracted wire
+   loads written into both schematics. With the devices scaled to these sizes on the
+   extracted netlists, the same bench carries three cycles from 127 and 110 ps stages.
+   Open: at ss, 70 C, 1.71 V the same sizes widen PULSE by 10 to 25% and merge the pulses
+   from a 130 ps stage, and a 98 ps stage still loses them at 0 C. A stronger pair pull-up
+   (5.5 or 6.5 um, with a wider holder to keep the tap loads equal) fixed 70 C but narrowed
+   PULSE at 0 C until a 110 ps stage was lost. No size of the pair and merge pull-ups was
+   found that holds the width within 10% at both temperatures.
 
 NAND3 pull-ups retuned for the resistor pull-up driver
    Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the

@@ -3,9 +3,9 @@
 # Stages: pfet W, L and fingers, then nfet W, L and fingers (W totals in um)
 # The output stage has no pfet, the poly resistor pulls drive up.
 set stages {
-    {3.0 0.15 2   1.1 0.15 1}
-    {8.5 0.15 2   2.8 0.15 2}
-    {0   0    0  20.0 0.15 4}
+    {3.9 0.15 2   2.75 0.15 1}
+    {10.2 0.15 2  3.4 0.15 2}
+    {0   0    0  16.0 0.15 4}
 }
 set pullup {4 12.5}
 set coupling {11 11}

@@ -7,7 +7,7 @@ set early_n {nfet_01v8_lvt 3.0 0.15}
 set holder_p {pfet_01v8 1.5 0.15}
 set late_p {pfet_01v8 2.5 0.15}
 set late_n {nfet_01v8_lvt 2.5 0.15}
-set merge_p {{pfet_01v8 1.7 0.16} {pfet_01v8 1.8 0.16} {pfet_01v8 1.95 0.16}}
+set merge_p {{pfet_01v8 2.7 0.16} {pfet_01v8 2.8 0.16} {pfet_01v8 2.9 0.16}}
 set merge_n {nfet_01v8_lvt 1.5 0.15}
 
 source [file join [file dirname [info script]] common.tcl]

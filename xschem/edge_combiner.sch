@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l14 lab=stack0}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l16 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 460 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=1f lvs_ignore=open}
+C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=5.2f lvs_ignore=open}
 C {devices/lab_pin.sym} 700 420 0 1 {name=l17 lab=pair0}
 C {devices/lab_pin.sym} 700 480 0 1 {name=l18 lab=VSS}
 T {estimated wire load} 730 440 0 0 0.2 0.2 {}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l32 lab=stack1}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l34 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 1360 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=1f lvs_ignore=open}
+C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=5.5f lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 420 0 1 {name=l35 lab=pair1}
 C {devices/lab_pin.sym} 1600 480 0 1 {name=l36 lab=VSS}
 T {estimated wire load} 1630 440 0 0 0.2 0.2 {}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 2220 270 0 1 {name=l50 lab=stack2}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l52 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 2260 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=1f lvs_ignore=open}
+C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=5.4f lvs_ignore=open}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l53 lab=pair2}
 C {devices/lab_pin.sym} 2500 480 0 1 {name=l54 lab=VSS}
 T {estimated wire load} 2530 440 0 0 0.2 0.2 {}
@@ -126,24 +126,24 @@ C {devices/lab_pin.sym} 3120 270 0 1 {name=l68 lab=stack3}
 C {devices/lab_pin.sym} 3120 330 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 3120 300 0 1 {name=l70 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 3160 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 450 0 0 {name=CN3 m=1 value=1f lvs_ignore=open}
+C {devices/capa.sym} 3400 450 0 0 {name=CN3 m=1 value=3.6f lvs_ignore=open}
 C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
 T {NAND3 merge} 3960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=3.4 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=5.4 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 -200 0 0 {name=l73 lab=pair0}
 C {devices/lab_pin.sym} 4020 -230 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 4020 -170 0 1 {name=l75 lab=PULSE}
 C {devices/lab_pin.sym} 4020 -200 0 1 {name=l76 lab=VDD}
-T {off at rest, L 0.16 um leaks a quarter of 0.15 um at fast with 10% less drive} 4060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=3.6 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {off at rest, L 0.16 um leaks a quarter of 0.15 um at fast, wide for the drawn PULSE load} 4060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=5.6 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4280 -200 0 0 {name=l77 lab=pair1}
 C {devices/lab_pin.sym} 4320 -230 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 4320 -170 0 1 {name=l79 lab=PULSE}
 C {devices/lab_pin.sym} 4320 -200 0 1 {name=l80 lab=VDD}
 T {wider than MPM0 because it also charges merge_a} 4360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=3.9 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=5.8 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4580 -200 0 0 {name=l81 lab=pair2}
 C {devices/lab_pin.sym} 4620 -230 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 4620 -170 0 1 {name=l83 lab=PULSE}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 3980 500 0 0 {name=l93 lab=pair2}
 C {devices/lab_pin.sym} 4020 470 0 1 {name=l94 lab=merge_b}
 C {devices/lab_pin.sym} 4020 530 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 4020 500 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 4600 500 0 0 {name=CP m=1 value=2f lvs_ignore=open}
+C {devices/capa.sym} 4600 500 0 0 {name=CP m=1 value=6.8f lvs_ignore=open}
 C {devices/lab_pin.sym} 4600 470 0 1 {name=l97 lab=PULSE}
 C {devices/lab_pin.sym} 4600 530 0 1 {name=l98 lab=VSS}
 T {estimated wire load} 4630 490 0 0 0.2 0.2 {}

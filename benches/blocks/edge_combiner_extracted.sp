@@ -1,0 +1,214 @@
+* Drawn edge combiner and driver over the stage delay, extracted netlists
+.include models.spice
+.include corner.spice
+.include ../../extracted/delay_line.spice
+.include ../../extracted/edge_combiner.spice
+.include ../../extracted/driver.spice
+.option num_threads=1 noinit
+
+* Starving current in uA
+.param iu=20
+
+* Blocks through 1 ohm, bench parts from their own source
+vsup sup 0 {vdd}
+rsup sup vdd 1
+vaux aux 0 {vdd}
+
+* VSN and VSP from unit diodes
+ibn aux vsn {iu*1u}
+xdn vsn vsn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+ibp vsp 0 {iu*1u}
+xdp vsp vsp aux aux sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+
+* Rising launch at 1 ns, falling launch at 6 ns
+vlaunch src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rlaunch src launch_in 200
+xlp1 launch_bar launch_in aux aux sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+xln1 launch_bar launch_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+xlp2 in launch_bar aux aux sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+xln2 in launch_bar 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
+
+* Blocks and antenna
+xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 delay_line
+xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse edge_combiner
+xdrv vdd 0 pulse ant driver
+rant ant 0 50
+cpad ant 0 0.1p
+
+.control
+set num_threads=1
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(pulse) v(ant) v(sup)
+
+* Starving currents that span about 75 to 240 ps a stage at tt and slow
+compose currents values 11 15 20 27 36 48 64 90 120
+let count = length(currents)
+let failed_points = 0
+let range_points = 0
+let worst_width_error = 0
+let worst_half_error = 0
+let least_peak = 10
+let least_vpp = 10
+let k = 0
+while k lt count
+  let iu_now = currents[k]
+  alterparam iu=$&iu_now
+  reset
+  tran 2p 10n
+  let half = v(sup)[0]/2
+
+  * Time the taps
+  let tr0 = -1
+  let tf1 = -1
+  let tr2 = -1
+  let tf3 = -1
+  let tr4 = -1
+  let tf5 = -1
+  meas tran tr0 when v(t0)=$&half rise=1
+  meas tran tf1 when v(t1)=$&half fall=1
+  meas tran tr2 when v(t2)=$&half rise=1
+  meas tran tf3 when v(t3)=$&half fall=1
+  meas tran tr4 when v(t4)=$&half rise=1
+  meas tran tf5 when v(t5)=$&half fall=1
+  let stage = 1e12*(tf5 - tr0)/5
+  if tr0 lt 0 or tf1 lt 0 or tr2 lt 0 or tf3 lt 0 or tr4 lt 0 or tf5 lt 0
+    let stage = -1
+  end
+
+  * Time the three pulses against their tap intervals
+  let pr1 = -1
+  let pr2 = -1
+  let pr3 = -1
+  let pr4 = -1
+  let pf1 = -1
+  let pf2 = -1
+  let pf3 = -1
+  meas tran pr1 when v(pulse)=$&half rise=1 from=1n to=6n
+  meas tran pr2 when v(pulse)=$&half rise=2 from=1n to=6n
+  meas tran pr3 when v(pulse)=$&half rise=3 from=1n to=6n
+  meas tran pr4 when v(pulse)=$&half rise=4 from=1n to=6n
+  meas tran pf1 when v(pulse)=$&half fall=1 from=1n to=6n
+  meas tran pf2 when v(pulse)=$&half fall=2 from=1n to=6n
+  meas tran pf3 when v(pulse)=$&half fall=3 from=1n to=6n
+  let width_error = 100
+  let w1 = -1
+  let w2 = -1
+  let w3 = -1
+  if stage gt 0 and pr1 gt 0 and pr2 gt 0 and pr3 gt 0 and pr4 lt 0 and pf1 gt pr1 and pf2 gt pr2 and pf3 gt pr3
+    let w1 = 1e12*(pf1 - pr1)
+    let w2 = 1e12*(pf2 - pr2)
+    let w3 = 1e12*(pf3 - pr3)
+    let e1 = abs(pf1 - pr1 - (tf1 - tr0))/(tf1 - tr0)
+    let e2 = abs(pf2 - pr2 - (tf3 - tr2))/(tf3 - tr2)
+    let e3 = abs(pf3 - pr3 - (tf5 - tr4))/(tf5 - tr4)
+    let width_error = 100*max(max(e1, e2), e3)
+  end
+
+  * Take the peak of each pulse
+  let peak1 = 0
+  let peak2 = 0
+  let peak3 = 0
+  if stage gt 0
+    let stop1 = tr0 + 2e-12*stage
+    let stop2 = tr2 + 2e-12*stage
+    let stop3 = tr4 + 2e-12*stage
+    meas tran peak1 max v(pulse) from=$&tr0 to=$&stop1
+    meas tran peak2 max v(pulse) from=$&tr2 to=$&stop2
+    meas tran peak3 max v(pulse) from=$&tr4 to=$&stop3
+  end
+  let peak = min(min(peak1, peak2), peak3)
+
+  * Count the lobes at ANT with the hysteresis of the cycle test
+  let amax = 0
+  let amin = 0
+  meas tran amax max v(ant) from=1n to=6n
+  meas tran amin min v(ant) from=1n to=6n
+  let vpp = 1e3*(amax - amin)
+  let threshold = max(0.025, 0.25*max(amax, -amin))
+  let below = -threshold
+  let n1 = -1
+  let n2 = -1
+  let n3 = -1
+  let n4 = -1
+  let p1 = -1
+  let p2 = -1
+  let p3 = -1
+  let p4 = -1
+  meas tran n1 when v(ant)=$&below fall=1 from=1n to=6n
+  meas tran n2 when v(ant)=$&below fall=2 from=1n to=6n
+  meas tran n3 when v(ant)=$&below fall=3 from=1n to=6n
+  meas tran n4 when v(ant)=$&below fall=4 from=1n to=6n
+  meas tran p1 when v(ant)=$&threshold rise=1 from=1n to=6n
+  meas tran p2 when v(ant)=$&threshold rise=2 from=1n to=6n
+  meas tran p3 when v(ant)=$&threshold rise=3 from=1n to=6n
+  meas tran p4 when v(ant)=$&threshold rise=4 from=1n to=6n
+  let negative = (n1 gt 0) + (n2 gt 0) + (n3 gt 0) + (n4 gt 0)
+  let positive = (p1 gt 0) + (p2 gt 0) + (p3 gt 0) + (p4 gt 0)
+  let cycles = negative
+  if abs(positive - negative) gt 1
+    let cycles = max(positive, negative)
+  end
+
+  * Half periods between the zero crossings that separate the lobes
+  let half_error = 100
+  let h1 = -1
+  let h2 = -1
+  let h3 = -1
+  let h4 = -1
+  if cycles eq 3 and positive eq 3 and n1 lt p1 and p1 lt n2 and n2 lt p2 and p2 lt n3 and n3 lt p3
+    let z1 = -1
+    let z2 = -1
+    let z3 = -1
+    let z4 = -1
+    let z5 = -1
+    meas tran z1 when v(ant)=0 rise=1 from=$&n1 to=$&p1
+    meas tran z2 when v(ant)=0 fall=1 from=$&p1 to=$&n2
+    meas tran z3 when v(ant)=0 rise=1 from=$&n2 to=$&p2
+    meas tran z4 when v(ant)=0 fall=1 from=$&p2 to=$&n3
+    meas tran z5 when v(ant)=0 rise=1 from=$&n3 to=$&p3
+    if z1 gt 0 and z2 gt 0 and z3 gt 0 and z4 gt 0 and z5 gt 0
+      let h1 = 1e12*(z2 - z1)
+      let h2 = 1e12*(z3 - z2)
+      let h3 = 1e12*(z4 - z3)
+      let h4 = 1e12*(z5 - z4)
+      let half_error = 100*max(max(abs(h1 - stage), abs(h2 - stage)), max(abs(h3 - stage), abs(h4 - stage)))/stage
+    end
+  end
+
+  * A falling launch must leave PULSE low and ANT quiet
+  let fall_pulse = 10
+  let fall_max = 10
+  let fall_min = -10
+  meas tran fall_pulse max v(pulse) from=6n to=10n
+  meas tran fall_max max v(ant) from=6.5n to=10n
+  meas tran fall_min min v(ant) from=6.5n to=10n
+  let fall_quiet = (fall_pulse lt half) and (fall_max lt 0.025) and (fall_min gt -0.025)
+
+  echo "point $&k iu_ua $&iu_now stage_ps $&stage widths_ps $&w1 $&w2 $&w3 width_error_pct $&width_error pulse_peak_v $&peak"
+  echo "point $&k cycles $&cycles halves_ps $&h1 $&h2 $&h3 $&h4 half_error_pct $&half_error vpp_mv $&vpp falling_quiet $&fall_quiet"
+
+  * Judge the points inside the design range of 75 to 190 ps
+  if stage ge 75 and stage le 190
+    let range_points = range_points + 1
+    let worst_width_error = max(worst_width_error, width_error)
+    let worst_half_error = max(worst_half_error, half_error)
+    let least_peak = min(least_peak, peak)
+    let least_vpp = min(least_vpp, vpp)
+    if cycles ne 3 or half_error gt 50 or fall_quiet eq 0
+      let failed_points = failed_points + 1
+    end
+  end
+  let k = k + 1
+end
+
+* A run with no point in range fails
+if range_points eq 0
+  let failed_points = 99
+end
+echo "range_points = $&range_points"
+echo "failed_points = $&failed_points"
+echo "worst_width_error_pct = $&worst_width_error"
+echo "worst_half_error_pct = $&worst_half_error"
+echo "least_pulse_peak_v = $&least_peak"
+echo "least_vpp_mv = $&least_vpp"
+.endc
+.end
