@@ -294,7 +294,11 @@ Every bit lost at slow on the extracted netlists (26 mV at ANT)
    from a 130 ps stage, and a 98 ps stage still loses them at 0 C. A stronger pair pull-up
    (5.5 or 6.5 um, with a wider holder to keep the tap loads equal) fixed 70 C but narrowed
    PULSE at 0 C until a 110 ps stage was lost. No size of the pair and merge pull-ups was
-   found that holds the width within 10% at both temperatures.
+   found that holds the width within 10% at both temperatures. On the whole macro, the
+   pulses bench on the extracted netlists now counts no bad cycle at slow (325 mV) and tt
+   (362 mV), but the trim search finds code 3 merged into two cycles at both corners and
+   settles on code 2 (3.35 GHz at slow, 3.57 GHz at tt), with half periods off by 41% and
+   39%. The leading edges are now too strong for the warm corners.
 
 NAND3 pull-ups retuned for the resistor pull-up driver
    Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the
