@@ -191,3 +191,17 @@ code held from 27 C and 1.8 V. Each case below was shown by simulation.
      - As 11 and 16.
      - half_error_max_pct printed beside bad_cycles by the pattern, pulses and mismatch
        benches, stated for each corner in the README
+   * - 18
+     - On the drawn and extracted blocks the macro lost every bit at slow (201 bad cycles,
+       26 mV at ANT, code 3). The single merged PULSE passed five gates after each pair
+       formed it, with two to three times the wire load of the estimates, and a pull-up
+       edge at ss, 0 C and 1.71 V is about three times slower than a pull-down edge. Pulses
+       were lost at 0 C and merged at 70 C, and no sizing of that chain held both.
+     - Blocks swing and cycles at slow, extracted, and trim_codes at every corner
+     - The merge moves to the driver's output node. Each pair drives its own inverter
+       (PULSE0, PULSE1, PULSE2), and each drives its own output nfet, the three sharing the
+       node against the resistor pull-up, so a pulse passes two gates after it is formed.
+       This departs from the plan's block table (one PULSE wire, a NAND3 and tapered
+       inverters).
+     - pulses, spectrum and sweep benches on the extracted netlists at every corner, own
+       rows crossing_cycles and trim_codes
