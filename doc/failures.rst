@@ -300,6 +300,20 @@ Every bit lost at slow on the extracted netlists (26 mV at ANT)
    settles on code 2 (3.35 GHz at slow, 3.57 GHz at tt), with half periods off by 41% and
    39%. The leading edges are now too strong for the warm corners.
 
+Five-gate chain retuned on the extracted netlists, three more sizings
+   Cause: as above. Each sizing was tried on the extracted netlists with the device widths
+   scaled in a copy, from the extracted delay line at fixed starving currents, at ss with
+   high passives (0 and 70 C, 1.71 and 1.89 V, about 121 to 128 ps stages), at ss and tt at
+   27 C and 1.8 V with 75 to 96 ps stages, and at ff with low passives. Balanced driver
+   inverters (stage 1 nfet halved, stage 2 nfet 1.5 times, pfet 0.6 times) held every half
+   period within 10% at tt and ff but narrowed the pulses at ss, 0 C and lost every pulse
+   below a 96 ps stage. A NAND3 with twice the stack width, or two stacks in opposite
+   orders, lost the pulses at ss, 0 C sooner. The NAND3 driving the output nfet directly,
+   without the two inverters, gave under 160 mV. Even the best of these merged the pulses
+   from 89 ps stages at tt, because the three-high stack pulls PULSE down in about 100 ps
+   and PULSE never returns low between pulses. Fix: the merge moves to the driver's output
+   node (below).
+
 NAND3 pull-ups retuned for the resistor pull-up driver
    Cause: with the first-cut pull-ups (2.8, 3.1 and 3.6 um) PULSE was 15% narrower than the
    tap interval at ss, 0 C, 1.71 V and only reached 1.38 to 1.44 V from a 101 ps stage, which
