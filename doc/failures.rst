@@ -308,6 +308,51 @@ NAND3 pull-ups retuned for the resistor pull-up driver
    ss, 70 C. Fix: 3.4, 3.6 and 3.9 um, which keep PULSE within 10% of the tap interval at
    ss (0 and 70 C) and ff down to a 101 ps stage.
 
+Pulses lost in the driver's inverters at ss
+   Cause: each pulse passed the NAND3 merge and two driver inverters after it was formed,
+   and every pull-up edge at ss, 0 C, 1.71 V is about three times slower than a pull-down
+   edge, so no sizing kept the pulses at both 0 and 70 C (see "Every bit lost at slow on the
+   extracted netlists" above). Fix: the driver has no inverters any more. Each combiner
+   output (PULSE0, PULSE1, PULSE2) drives its own 16 um lvt nfet in four fingers, and the
+   three drains share the output node ``drive`` against the 150 ohm pull-up. The drawn block
+   places the three devices in one row with their gate pins on the left edge, one m2 track
+   each above the drive bus, and the bus runs on m2 into the lower resistor head and the
+   coupling MIM. It passed DRC and LVS on its first run (``signoff run signoff/driver.toml``,
+   1414 um2). The ``driver`` block bench, with the extracted wire loads in the schematic and
+   inputs of about 122 ps from copies of the combiner's output inverter, reads:
+
+   ====== ======== ============ ============== =========== ============ =========
+   Corner Vpp (mV) Peak (GHz)   Below 960 MHz  Rdrv up     Rdrv down    Idle (nA)
+   ====== ======== ============ ============== =========== ============ =========
+   tt     298      4.03         11.3 dB        148 ohm     106 ohm      0.78
+   slow   258      4.03         10.4 dB        167 ohm     119 ohm      0.02
+   fast   323      4.03         11.9 dB        134 ohm     95 ohm       103
+   ====== ======== ============ ============== =========== ============ =========
+
+   The idle copy holds every input low, so the 103 nA at fast (1.89 V, 70 C) is the
+   subthreshold leakage of the three output nfets, about 34 nA each.
+
+   The extracted wiring is 2.45 fF on PULSE0, 3.04 fF on PULSE1 and 3.39 fF on PULSE2 (the
+   longer gate tracks), 27.8 fF on ``drive`` (11.5 fF of it to ANT around the coupling MIM
+   and 14.8 fF to VSS) and 12.7 fF on ANT.
+
+Swing under the plan's figures with three 16 um output nfets
+   Cause: ``drive`` now carries the drain junctions of three 16 um devices, and each gate is
+   driven by one inverter of the combiner's size. The ``driver_swing`` row on the extracted
+   block reads 307 mV at tt, 266 mV at slow and 334 mV at fast, against about 400 mV and
+   300 mV in the plan (the row's limit is 150 mV). On the ``driver`` bench at slow, 20 um
+   output nfets give 305 mV with a 50 ps gate rise and 24 um give 329 mV with 57 ps, against
+   258 mV and 43 ps at 16 um. Open: the devices stay at 16 um, the load that the combiner's
+   output inverters are sized for, because a slower gate edge at ss is what lost the pulses
+   before.
+
+Driver bench inputs 13 ps wider than the source pulse
+   Cause: the two bench inverters that shape each input widen the pulse, so a 123 ps source
+   gave 136 ps at the driver's inputs at tt and 137 ps at slow on the ``driver`` and
+   ``driver_width`` benches. Fix: a 110 ps source on ``driver`` and 112 ps on
+   ``driver_swing``, which give 120 to 124 ps at the inputs at every corner, and 103, 110 and
+   122 ps on ``driver_width``, which give 111, 120 and 135 ps at tt and slow.
+
 Bias reference and mirror bank
 ------------------------------
 

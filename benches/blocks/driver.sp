@@ -10,13 +10,10 @@
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
-.subckt bench_nand3 vdd vss a b c y
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.16 W=2.8 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.16 W=3.1 nf=2 ad=0.4495 as=0.899 pd=3.68 ps=7.36
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 L=0.16 W=3.6 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xna y a n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* Copy of the combiner's output inverter, 7 um pfet and 2.5 um lvt nfet
+.subckt bench_out vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends
 
 * Supplies
@@ -26,48 +23,60 @@ vidle idlesupply 0 {vdd}
 rid idlesupply vddidle 1
 vbench bench 0 {vdd}
 
-* Three pulses 244 ps apart at 1, 11 and 21 ns, 122 ps wide at PULSE at typical
-* A copy of the combiner's merge NAND3 resharpens the 50 ps source edges to about 40 ps.
-.param w=123p s=244p e=50p
-vsrc src 0 pwl(0 0
-+ 1n 0 {1n+e} {vdd} {1n+w} {vdd} {1n+w+e} 0
+* One pulse of about 122 ps on each input in turn, 244 ps apart, in bursts at 1, 11 and 21 ns
+* Two bench inverters give each input the edges of the combiner's output inverter.
+.param w=110p s=244p e=50p
+vsrc0 src0 0 pwl(0 0
++ {1n} 0 {1n+e} {vdd} {1n+w} {vdd} {1n+w+e} 0
++ {11n} 0 {11n+e} {vdd} {11n+w} {vdd} {11n+w+e} 0
++ {21n} 0 {21n+e} {vdd} {21n+w} {vdd} {21n+w+e} 0)
+vsrc1 src1 0 pwl(0 0
 + {1n+s} 0 {1n+s+e} {vdd} {1n+s+w} {vdd} {1n+s+w+e} 0
-+ {1n+2*s} 0 {1n+2*s+e} {vdd} {1n+2*s+w} {vdd} {1n+2*s+w+e} 0
-+ 11n 0 {11n+e} {vdd} {11n+w} {vdd} {11n+w+e} 0
 + {11n+s} 0 {11n+s+e} {vdd} {11n+s+w} {vdd} {11n+s+w+e} 0
++ {21n+s} 0 {21n+s+e} {vdd} {21n+s+w} {vdd} {21n+s+w+e} 0)
+vsrc2 src2 0 pwl(0 0
++ {1n+2*s} 0 {1n+2*s+e} {vdd} {1n+2*s+w} {vdd} {1n+2*s+w+e} 0
 + {11n+2*s} 0 {11n+2*s+e} {vdd} {11n+2*s+w} {vdd} {11n+2*s+w+e} 0
-+ 21n 0 {21n+e} {vdd} {21n+w} {vdd} {21n+w+e} 0
-+ {21n+s} 0 {21n+s+e} {vdd} {21n+s+w} {vdd} {21n+s+w+e} 0
 + {21n+2*s} 0 {21n+2*s+e} {vdd} {21n+2*s+w} {vdd} {21n+2*s+w+e} 0)
-rsrc src srcin 200
-xshape bench 0 srcin pulse_b bench_inv
-xmerge bench 0 pulse_b bench bench pulse bench_nand3
-* PULSE wire, estimated as in the combiner
-cwire pulse 0 2f
+rsrc0 src0 in0 200
+rsrc1 src1 in1 200
+rsrc2 src2 in2 200
+xshape0 bench 0 in0 pair0 bench_inv
+xshape1 bench 0 in1 pair1 bench_inv
+xshape2 bench 0 in2 pair2 bench_inv
+xout0 bench 0 pair0 pulse0 bench_out
+xout1 bench 0 pair1 pulse1 bench_out
+xout2 bench 0 pair2 pulse2 bench_out
 
 * Driver under test and antenna
-xdut vdd 0 pulse ant driver
+xdut vdd 0 pulse0 pulse1 pulse2 ant driver
 rant ant 0 50
 cpad ant 0 0.1p
 
-* Idle copy with PULSE held low for leakage
-xidle vddidle 0 idlein antidle driver
-rin idlein 0 200
+* Idle copy with every input held low for leakage
+xidle vddidle 0 idle0 idle1 idle2 antidle driver
+rin0 idle0 0 200
+rin1 idle1 0 200
+rin2 idle2 0 200
 rantidle antidle 0 50
 cpadidle antidle 0 0.1p
 
 * Static copies for Rdrv, probed by a 1 A AC current into ANT
-* The output stage pulls up while PULSE is low and pulls down while it is high.
-xpullup bench 0 lowin probeup driver
-rlow lowin 0 200
-xpulldown bench 0 highin probedown driver
-rhigh highin bench 200
+* The output stage pulls up while every input is low and pulls down while one is high.
+xpullup bench 0 low0 low1 low2 probeup driver
+rlow0 low0 0 200
+rlow1 low1 0 200
+rlow2 low2 0 200
+xpulldown bench 0 high0 high1 high2 probedown driver
+rhigh0 high0 bench 200
+rhigh1 high1 0 200
+rhigh2 high2 0 200
 iprobeup 0 probeup dc 0 ac 1
 iprobedown 0 probedown dc 0 ac 1
 rbiasup probeup 0 1meg
 rbiasdown probedown 0 1meg
 
-.save v(pulse) v(ant) i(vdd) i(vidle) v(probeup) v(probedown)
+.save v(pulse0) v(pulse1) v(pulse2) v(ant) i(vdd) i(vidle) v(probeup) v(probedown)
 .csparam vdd={vdd}
 
 .control
@@ -82,17 +91,17 @@ let pulse_rise = -1
 let pulse_pitch = -1
 let vmax = 0
 let vmin = 0
-let ivdd = -1
-let iidle = -1
+let ivdd = 1
+let iidle = 1
 
-* Check the pulses that reach PULSE
-echo checking PULSE
+* Check the pulses on the inputs
+echo checking the inputs
 let half = vdd/2
 let low = 0.2*vdd
 let high = 0.8*vdd
-meas tran pulse_width trig v(pulse) val=$&half rise=1 targ v(pulse) val=$&half fall=1
-meas tran pulse_rise trig v(pulse) val=$&low rise=1 targ v(pulse) val=$&high rise=1
-meas tran pulse_pitch trig v(pulse) val=$&half rise=1 targ v(pulse) val=$&half rise=2
+meas tran pulse_width trig v(pulse1) val=$&half rise=1 targ v(pulse1) val=$&half fall=1
+meas tran pulse_rise trig v(pulse1) val=$&low rise=1 targ v(pulse1) val=$&high rise=1
+meas tran pulse_pitch trig v(pulse0) val=$&half rise=1 targ v(pulse1) val=$&half rise=1
 let pulse_width_ps = pulse_width*1e12
 let pulse_pitch_ps = pulse_pitch*1e12
 let pulse_rise_ps = pulse_rise*1e12
@@ -106,8 +115,8 @@ meas tran iidle avg i(vidle) from=20n to=120n
 let vpp_mv = (vmax - vmin)*1e3
 let idd_avg_ma = -ivdd*1e3
 let energy_pj = -ivdd*vdd*10n*1e12
-let idle_ua = -iidle*1e6
-print pulse_width_ps pulse_pitch_ps pulse_rise_ps vpp_mv idd_avg_ma energy_pj idle_ua
+let idle_na = -iidle*1e9
+print pulse_width_ps pulse_pitch_ps pulse_rise_ps vpp_mv idd_avg_ma energy_pj idle_na
 
 * Take the spectrum of the last burst alone
 echo taking the spectrum

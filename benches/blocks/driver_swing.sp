@@ -6,13 +6,10 @@
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
-.subckt bench_nand3 vdd vss a b c y
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.9 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xna y a n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Copy of the combiner's output inverter, 7 um pfet and 2.5 um lvt nfet
+.subckt bench_out vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends
 
 * Supplies
@@ -20,33 +17,51 @@ vdd supply 0 {vdd}
 rdd supply vdd 1
 vbench bench 0 {vdd}
 
-* Three pulses 125 ps wide and 250 ps apart, 50 ps source edges through 200 ohm
-* A copy of the combiner's merge NAND3 gives PULSE the edges that it has in the macro.
-.param w=125p s=250p e=50p t0=1n
-vsrc src 0 pwl(0 0
-+ {t0} 0 {t0+e} {vdd} {t0+w} {vdd} {t0+w+e} 0
-+ {t0+s} 0 {t0+s+e} {vdd} {t0+s+w} {vdd} {t0+s+w+e} 0
-+ {t0+2*s} 0 {t0+2*s+e} {vdd} {t0+2*s+w} {vdd} {t0+2*s+w+e} 0)
-rsrc src srcin 200
-xshape bench 0 srcin pulse_b bench_inv
-xmerge bench 0 pulse_b bench bench pulse bench_nand3
+* One pulse on each input in turn, 250 ps apart, 50 ps source edges through 200 ohm
+* Two bench inverters give each input the edges of the combiner's output inverter
+* and widen the 112 ps source pulse to about 125 ps.
+.param w=112p s=250p e=50p t0=1n
+vsrc0 src0 0 pwl(0 0 {t0} 0 {t0+e} {vdd} {t0+w} {vdd} {t0+w+e} 0)
+vsrc1 src1 0 pwl(0 0 {t0+s} 0 {t0+s+e} {vdd} {t0+s+w} {vdd} {t0+s+w+e} 0)
+vsrc2 src2 0 pwl(0 0 {t0+2*s} 0 {t0+2*s+e} {vdd} {t0+2*s+w} {vdd} {t0+2*s+w+e} 0)
+rsrc0 src0 in0 200
+rsrc1 src1 in1 200
+rsrc2 src2 in2 200
+xshape0 bench 0 in0 pair0 bench_inv
+xshape1 bench 0 in1 pair1 bench_inv
+xshape2 bench 0 in2 pair2 bench_inv
+xout0 bench 0 pair0 pulse0 bench_out
+xout1 bench 0 pair1 pulse1 bench_out
+xout2 bench 0 pair2 pulse2 bench_out
 
 * Driver and antenna
-xdut vdd 0 pulse ant driver
+xdut vdd 0 pulse0 pulse1 pulse2 ant driver
 rant ant 0 50
 cpad ant 0 0.1p
 
-.save v(pulse) v(ant)
+.save v(pulse0) v(pulse1) v(pulse2) v(ant)
+.csparam vdd={vdd}
 
 .control
 set num_threads=1
 echo running one burst
 tran 2p 4n
+
+* Preset every figure to a failing value, which a failed meas leaves in place
 let vmax = 0
 let vmin = 0
+let rise = -1e-12
+let width = -1e-12
 meas tran vmax max v(ant) from=0.8n to=3n
 meas tran vmin min v(ant) from=0.8n to=3n
+let low = 0.2*vdd
+let high = 0.8*vdd
+meas tran rise trig v(pulse1) val=$&low rise=1 targ v(pulse1) val=$&high rise=1
+let half = vdd/2
+meas tran width trig v(pulse1) val=$&half rise=1 targ v(pulse1) val=$&half fall=1
+let rise_ps = rise*1e12
+let width_ps = width*1e12
 let swing_mv = (vmax - vmin)*1e3
-print swing_mv
+print width_ps rise_ps swing_mv
 .endc
 .end

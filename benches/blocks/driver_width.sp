@@ -10,13 +10,10 @@
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
-.subckt bench_nand3 vdd vss a b c y
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.16 W=2.8 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.16 W=3.1 nf=2 ad=0.4495 as=0.899 pd=3.68 ps=7.36
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 L=0.16 W=3.6 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xna y a n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* Copy of the combiner's output inverter, 7 um pfet and 2.5 um lvt nfet
+.subckt bench_out vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends
 
 * Supplies
@@ -26,31 +23,37 @@ vidle idlesupply 0 {vdd}
 rid idlesupply vddidle 1
 vbench bench 0 {vdd}
 
-* Three pulses 244 ps apart at 1, 11 and 21 ns, their width set by w
-* A copy of the combiner's merge NAND3 resharpens the 50 ps source edges to about 40 ps.
-.param w=123p s=244p e=50p
-vsrc src 0 pwl(0 0
-+ 1n 0 {1n+e} {vdd} {1n+w} {vdd} {1n+w+e} 0
+* One pulse on each input in turn, 244 ps apart, in bursts at 1, 11 and 21 ns, their width set by w
+* Two bench inverters give each input the edges of the combiner's output inverter.
+.param w=110p s=244p e=50p
+vsrc0 src0 0 pwl(0 0
++ {1n} 0 {1n+e} {vdd} {1n+w} {vdd} {1n+w+e} 0
++ {11n} 0 {11n+e} {vdd} {11n+w} {vdd} {11n+w+e} 0
++ {21n} 0 {21n+e} {vdd} {21n+w} {vdd} {21n+w+e} 0)
+vsrc1 src1 0 pwl(0 0
 + {1n+s} 0 {1n+s+e} {vdd} {1n+s+w} {vdd} {1n+s+w+e} 0
-+ {1n+2*s} 0 {1n+2*s+e} {vdd} {1n+2*s+w} {vdd} {1n+2*s+w+e} 0
-+ 11n 0 {11n+e} {vdd} {11n+w} {vdd} {11n+w+e} 0
 + {11n+s} 0 {11n+s+e} {vdd} {11n+s+w} {vdd} {11n+s+w+e} 0
++ {21n+s} 0 {21n+s+e} {vdd} {21n+s+w} {vdd} {21n+s+w+e} 0)
+vsrc2 src2 0 pwl(0 0
++ {1n+2*s} 0 {1n+2*s+e} {vdd} {1n+2*s+w} {vdd} {1n+2*s+w+e} 0
 + {11n+2*s} 0 {11n+2*s+e} {vdd} {11n+2*s+w} {vdd} {11n+2*s+w+e} 0
-+ 21n 0 {21n+e} {vdd} {21n+w} {vdd} {21n+w+e} 0
-+ {21n+s} 0 {21n+s+e} {vdd} {21n+s+w} {vdd} {21n+s+w+e} 0
 + {21n+2*s} 0 {21n+2*s+e} {vdd} {21n+2*s+w} {vdd} {21n+2*s+w+e} 0)
-rsrc src srcin 200
-xshape bench 0 srcin pulse_b bench_inv
-xmerge bench 0 pulse_b bench bench pulse bench_nand3
-* PULSE wire, estimated as in the combiner
-cwire pulse 0 2f
+rsrc0 src0 in0 200
+rsrc1 src1 in1 200
+rsrc2 src2 in2 200
+xshape0 bench 0 in0 pair0 bench_inv
+xshape1 bench 0 in1 pair1 bench_inv
+xshape2 bench 0 in2 pair2 bench_inv
+xout0 bench 0 pair0 pulse0 bench_out
+xout1 bench 0 pair1 pulse1 bench_out
+xout2 bench 0 pair2 pulse2 bench_out
 
 * Driver under test and antenna
-xdut vdd 0 pulse ant driver
+xdut vdd 0 pulse0 pulse1 pulse2 ant driver
 rant ant 0 50
 cpad ant 0 0.1p
 
-.save v(pulse) v(ant)
+.save v(pulse0) v(pulse1) v(pulse2) v(ant)
 .csparam vdd={vdd}
 
 .control
@@ -58,11 +61,11 @@ set num_threads=1
 set specwindow=none
 let half = vdd/2
 
-* Source widths that give about 110, 122 and 134 ps at PULSE
+* Source widths that give about 110, 122 and 134 ps at each input
 let widths = vector(3)
-let widths[0] = 111p
-let widths[1] = 123p
-let widths[2] = 135p
+let widths[0] = 103p
+let widths[1] = 110p
+let widths[2] = 122p
 set names = ( narrow nominal wide )
 let index = 0
 foreach name $names
@@ -77,7 +80,7 @@ foreach name $names
   let pulse_width = -1
   let vmax = 0
   let vmin = 0
-  meas tran pulse_width trig v(pulse) val=$&half rise=1 targ v(pulse) val=$&half fall=1
+  meas tran pulse_width trig v(pulse1) val=$&half rise=1 targ v(pulse1) val=$&half fall=1
   meas tran vmax max v(ant) from=20n to=30n
   meas tran vmin min v(ant) from=20n to=30n
 

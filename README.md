@@ -158,7 +158,7 @@ over supply and temperature. The benches do the same search at every corner with
 | mirror_bank | `xschem/mirror_bank.sch` | Starving biases VSN and VSP; TRIM decoded to seven legs, each sized for an even carrier step |
 | delay_line | `xschem/delay_line.sch` | Input buffer, starved stage 0 and six separate starved stages with buffered taps |
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, dummy NAND2 on T6, NAND3 merge to PULSE |
-| driver | `xschem/driver.sch` | Two inverters into an lvt nfet against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
+| driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
 | barzel_tx | `spice/barzel_tx.spice` | Top level, with EN made from PD until the controller exists |
 
