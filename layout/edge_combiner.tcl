@@ -7,8 +7,8 @@ set early_n {nfet_01v8_lvt 3.0 0.15}
 set holder_p {pfet_01v8 1.5 0.15}
 set late_p {pfet_01v8 2.5 0.15}
 set late_n {nfet_01v8_lvt 2.5 0.15}
-set merge_p {{pfet_01v8 2.7 0.16} {pfet_01v8 2.8 0.16} {pfet_01v8 2.9 0.16}}
-set merge_n {nfet_01v8_lvt 1.5 0.15}
+set output_p {pfet_01v8 3.5 0.15}
+set output_n {nfet_01v8_lvt 1.25 0.15}
 
 source [file join [file dirname [info script]] common.tcl]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -17,9 +17,8 @@ load edge_combiner
 # Rows and gap tracks, bottom up
 # The nfets stand below the gap and the pfets hang above it, so the tap inputs
 # cross only the nfet row on their way in from the bottom edge.
-set nmax [expr {max([lindex $early_n 1], [lindex $late_n 1], [lindex $merge_n 1])}]
-set pmax [lindex $late_p 1]
-foreach p $merge_p {set pmax [expr {max($pmax, [lindex $p 1])}]}
+set nmax [expr {max([lindex $early_n 1], [lindex $late_n 1], [lindex $output_n 1])}]
+set pmax [expr {max([lindex $late_p 1], [lindex $output_p 1])}]
 set yvss 0.5
 set ngap [snapum [expr {$yvss + 0.96 + $nmax}]]
 set pgap [expr {$ngap + 1.9}]
@@ -27,8 +26,6 @@ set yin [expr {$ngap + 0.4}]
 set yhop [expr {$ngap + 0.95}]
 set ypulse [expr {$ngap + 1.5}]
 set ystack [expr {$ngap - 1.0}]
-set ymerge_a [expr {$ngap - 0.4}]
-set ymerge_b [expr {$ngap - 1.15}]
 set yvdd [snapum [expr {$pgap + $pmax + 0.96}]]
 set ytop [expr {$yvdd + 0.6}]
 
@@ -76,8 +73,8 @@ proc to_vss {name} {
     wire m1 0.23 [dev $name source] [dev $name ylo] [dev $name source] $yvss
 }
 
-# Four NAND2 gates drawn alike, each followed by the merge input it drives
-# The dummy gate on T6 comes first so that PULSE ends at the last merge input.
+# Four NAND2 gates drawn alike, each real one followed by its inverter
+# The dummy gate on T6 comes first, so the outputs leave from the right.
 set taps {{T0 T1} {T2 T3} {T4 T5} {T6 VDD}}
 foreach k {3 0 1 2} {
     set ea early${k}a
@@ -121,42 +118,37 @@ foreach k {3 0 1 2} {
     to_vss ${la}N
     foreach device [list ${eb}P ${la}P ${lb}P] {to_vdd $device}
 
-    # Merge gate k next to its pair, both fingers on the output track
+    # Inverter k next to its pair, both fingers on the pair's track
     if {$k < 3} {
-        set via [expr {$k == 0 ? 1 : 100}]
+        set drains {}
         foreach finger {a b} {
-            column merge${k}$finger $merge_n [lindex $merge_p $k] $via
-            set xg [gate merge${k}$finger N $yhop]
-            to_vdd merge${k}${finger}P
+            set name out${k}$finger
+            column $name $output_n $output_p 1
+            set xg [gate $name N $yhop]
+            set xd [dev ${name}N drain]
+            wire m1 0.23 $xd [drain_end ${name}N] $xd [drain_end ${name}P]
+            via1 $xd $ypulse
+            lappend drains $xd
+            to_vdd ${name}P
+            to_vss ${name}N
         }
         wire m2 0.2 $xb $yhop $xg $yhop
+        wire m2 0.2 [lindex $drains 0] $ypulse [lindex $drains 1] $ypulse
+        set outputs($k) [lindex $drains 1]
     }
 }
 set xright [snapum [expr {$x + 1.2}]]
 
-# PULSE on m2 across the merge pull-ups and the top pull-downs
-set x0 [dev merge0aN drain]
-foreach finger {a b} {
-    set xd [dev merge0${finger}N drain]
-    wire m1 0.23 $xd [drain_end merge0${finger}N] $xd [drain_end merge0${finger}P]
-    via1 $xd $ypulse
+# Outputs on m3 to the right edge, one track each
+# A later output's track runs lower, so no track crosses an earlier riser.
+foreach k {0 1 2} {
+    set y [expr {$ypulse + 0.75 * (2 - $k)}]
+    set xd $outputs($k)
+    via2 $xd $ypulse
+    wire m3 0.3 $xd $ypulse $xd $y
+    wire m3 0.3 $xd $y $xright $y
+    pin PULSE$k m3 [expr {$xright - 0.4}] [expr {$y - 0.15}] $xright [expr {$y + 0.15}]
 }
-foreach k {1 2} {
-    foreach finger {a b} {drop merge${k}${finger}P $ypulse}
-}
-wire m2 0.2 $x0 $ypulse $xright $ypulse
-pin PULSE m2 [expr {$xright - 0.4}] [expr {$ypulse - 0.16}] $xright [expr {$ypulse + 0.16}]
-
-# Pull-down stack of the merge on m3 across the pairs between its devices
-foreach upper {merge0 merge1} lower {merge1 merge2} y [list $ymerge_a $ymerge_b] {
-    set points {}
-    foreach finger {a b} {
-        lappend points [dev ${upper}${finger}N source] [dev ${lower}${finger}N drain]
-    }
-    foreach point $points {stack $point $y m3}
-    wire m3 0.3 [tcl::mathfunc::min {*}$points] $y [tcl::mathfunc::max {*}$points] $y
-}
-foreach finger {a b} {to_vss merge2${finger}N}
 
 # Supply rails with their taps
 rect nwell 0 [expr {$pgap - 0.6}] $xright [expr {$yvdd + 0.6}]

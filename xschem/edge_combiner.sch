@@ -13,7 +13,9 @@ C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=T3}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=T4}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=T5}
 C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=T6}
-C {devices/opin.sym} 0 360 0 0 {name=p10 lab=PULSE}
+C {devices/opin.sym} 0 360 0 0 {name=p10 lab=PULSE0}
+C {devices/opin.sym} 0 400 0 0 {name=p11 lab=PULSE1}
+C {devices/opin.sym} 0 440 0 0 {name=p12 lab=PULSE2}
 T {NAND T0 T1} 360 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MPA0 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l1 lab=T0}
@@ -130,42 +132,54 @@ C {devices/capa.sym} 3400 450 0 0 {name=CN3 m=1 value=3.6f lvs_ignore=open}
 C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
-T {NAND3 merge} 3960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPM0 W=5.4 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 -200 0 0 {name=l73 lab=pair0}
-C {devices/lab_pin.sym} 4020 -230 0 1 {name=l74 lab=VDD}
-C {devices/lab_pin.sym} 4020 -170 0 1 {name=l75 lab=PULSE}
-C {devices/lab_pin.sym} 4020 -200 0 1 {name=l76 lab=VDD}
-T {off at rest, L 0.16 um leaks a quarter of 0.15 um at fast, wide for the drawn PULSE load} 4060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=MPM1 W=5.6 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4280 -200 0 0 {name=l77 lab=pair1}
-C {devices/lab_pin.sym} 4320 -230 0 1 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 4320 -170 0 1 {name=l79 lab=PULSE}
-C {devices/lab_pin.sym} 4320 -200 0 1 {name=l80 lab=VDD}
-T {wider than MPM0 because it also charges merge_a} 4360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=MPM2 W=5.8 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4580 -200 0 0 {name=l81 lab=pair2}
-C {devices/lab_pin.sym} 4620 -230 0 1 {name=l82 lab=VDD}
-C {devices/lab_pin.sym} 4620 -170 0 1 {name=l83 lab=PULSE}
-C {devices/lab_pin.sym} 4620 -200 0 1 {name=l84 lab=VDD}
-T {widest, it also charges merge_a and merge_b} 4660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 100 0 0 {name=MNM0 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3980 100 0 0 {name=l85 lab=pair0}
-C {devices/lab_pin.sym} 4020 70 0 1 {name=l86 lab=PULSE}
-C {devices/lab_pin.sym} 4020 130 0 1 {name=l87 lab=merge_a}
-C {devices/lab_pin.sym} 4020 100 0 1 {name=l88 lab=VSS}
-T {three in series, lvt and two fingers keep the PULSE fall as fast as its rise} 4060 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 300 0 0 {name=MNM1 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3980 300 0 0 {name=l89 lab=pair1}
-C {devices/lab_pin.sym} 4020 270 0 1 {name=l90 lab=merge_a}
-C {devices/lab_pin.sym} 4020 330 0 1 {name=l91 lab=merge_b}
-C {devices/lab_pin.sym} 4020 300 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 500 0 0 {name=MNM2 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3980 500 0 0 {name=l93 lab=pair2}
-C {devices/lab_pin.sym} 4020 470 0 1 {name=l94 lab=merge_b}
-C {devices/lab_pin.sym} 4020 530 0 1 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 4020 500 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 4600 500 0 0 {name=CP m=1 value=6.8f lvs_ignore=open}
-C {devices/lab_pin.sym} 4600 470 0 1 {name=l97 lab=PULSE}
-C {devices/lab_pin.sym} 4600 530 0 1 {name=l98 lab=VSS}
-T {estimated wire load} 4630 490 0 0 0.2 0.2 {}
+T {inverter, pair 0 to PULSE0} 3920 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPI0 W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3980 -200 0 0 {name=l101 lab=pair0}
+C {devices/lab_pin.sym} 4020 -230 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 4020 -170 0 1 {name=l103 lab=PULSE0}
+C {devices/lab_pin.sym} 4020 -200 0 1 {name=l104 lab=VDD}
+T {lifts PULSE0 and the 16 um output nfet gate within one stage at ss, where the pfet gives a third of the lvt drive} 4060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 100 0 0 {name=MNI0 W=2.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3980 100 0 0 {name=l105 lab=pair0}
+C {devices/lab_pin.sym} 4020 70 0 1 {name=l106 lab=PULSE0}
+C {devices/lab_pin.sym} 4020 130 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 4020 100 0 1 {name=l108 lab=VSS}
+T {matches the fall of PULSE0 to its rise, small to keep the pair node light} 4060 80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4300 450 0 0 {name=CP0 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 4300 420 0 1 {name=l109 lab=PULSE0}
+C {devices/lab_pin.sym} 4300 480 0 1 {name=l110 lab=VSS}
+T {estimated wire load} 4330 440 0 0 0.2 0.2 {}
+T {inverter, pair 1 to PULSE1} 4820 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -200 0 0 {name=MPI1 W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4880 -200 0 0 {name=l111 lab=pair1}
+C {devices/lab_pin.sym} 4920 -230 0 1 {name=l112 lab=VDD}
+C {devices/lab_pin.sym} 4920 -170 0 1 {name=l113 lab=PULSE1}
+C {devices/lab_pin.sym} 4920 -200 0 1 {name=l114 lab=VDD}
+T {lifts PULSE1 and the 16 um output nfet gate within one stage at ss, where the pfet gives a third of the lvt drive} 4960 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4900 100 0 0 {name=MNI1 W=2.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4880 100 0 0 {name=l115 lab=pair1}
+C {devices/lab_pin.sym} 4920 70 0 1 {name=l116 lab=PULSE1}
+C {devices/lab_pin.sym} 4920 130 0 1 {name=l117 lab=VSS}
+C {devices/lab_pin.sym} 4920 100 0 1 {name=l118 lab=VSS}
+T {matches the fall of PULSE1 to its rise, small to keep the pair node light} 4960 80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5200 450 0 0 {name=CP1 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 5200 420 0 1 {name=l119 lab=PULSE1}
+C {devices/lab_pin.sym} 5200 480 0 1 {name=l120 lab=VSS}
+T {estimated wire load} 5230 440 0 0 0.2 0.2 {}
+T {inverter, pair 2 to PULSE2} 5720 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -200 0 0 {name=MPI2 W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5780 -200 0 0 {name=l121 lab=pair2}
+C {devices/lab_pin.sym} 5820 -230 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 5820 -170 0 1 {name=l123 lab=PULSE2}
+C {devices/lab_pin.sym} 5820 -200 0 1 {name=l124 lab=VDD}
+T {lifts PULSE2 and the 16 um output nfet gate within one stage at ss, where the pfet gives a third of the lvt drive} 5860 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 100 0 0 {name=MNI2 W=2.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5780 100 0 0 {name=l125 lab=pair2}
+C {devices/lab_pin.sym} 5820 70 0 1 {name=l126 lab=PULSE2}
+C {devices/lab_pin.sym} 5820 130 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 5820 100 0 1 {name=l128 lab=VSS}
+T {matches the fall of PULSE2 to its rise, small to keep the pair node light} 5860 80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6100 450 0 0 {name=CP2 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 6100 420 0 1 {name=l129 lab=PULSE2}
+C {devices/lab_pin.sym} 6100 480 0 1 {name=l130 lab=VSS}
+T {estimated wire load} 6130 440 0 0 0.2 0.2 {}

@@ -25,44 +25,42 @@ xln2 in launch_bar 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 
 * Line under test, loaded by the combiner
 xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 delay_line
-xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse edge_combiner
-cpulse pulse 0 5f
+xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse0 pulse1 pulse2 edge_combiner
+cpulse0 pulse0 0 5f
+cpulse1 pulse1 0 5f
+cpulse2 pulse2 0 5f
 
 .csparam vdd={vdd}
-.save v(pulse)
+.save v(pulse0) v(pulse1) v(pulse2)
 
 .control
 set num_threads=1
 echo running a rising and a falling launch
 tran 1p 7n
-linearize v(pulse)
 let half = vdd/2
-let p = v(pulse)
-let t = time
-let n = length(t)
 
-* Count PULSE crossings of mid-rail going up, after each launch
-let rising_pulses = 0
-let falling_pulses = 0
-let above = 0
-let i = 0
-while i < n
-  if p[i] > half
-    if above = 0
-      if t[i] < 4n
-        let rising_pulses = rising_pulses + 1
-      else
-        let falling_pulses = falling_pulses + 1
-      end
-    end
-    let above = 1
-  else
-    let above = 0
-  end
-  let i = i + 1
+* Peak of each output after each launch
+let rising_peak = 10
+let falling_peak = -10
+let k = 0
+while k < 3
+  let peak_up = -1
+  let peak_down = 10
+  meas tran peak_up max v(pulse$&k) from=1n to=4n
+  meas tran peak_down max v(pulse$&k) from=4n to=7n
+  echo "pulse$&k peak after the rising launch $&peak_up V, after the falling launch $&peak_down V"
+  let rising_peak = min(rising_peak, peak_up)
+  let falling_peak = max(falling_peak, peak_down)
+  let k = k + 1
 end
-let pulse_peak_v = 0
-meas tran pulse_peak_v max v(pulse) from=1n to=4n
-print rising_pulses falling_pulses pulse_peak_v
+
+* Largest excursion above mid-rail in mV after the falling launch
+* A rising launch that leaves an output below mid-rail means the bench did not run.
+let falling_pulses = 1e3*max(0, falling_peak - half)
+if rising_peak < half
+  let falling_pulses = 999
+end
+echo "rising_peak_v = $&rising_peak"
+echo "falling_pulses = $&falling_pulses"
 .endc
 .end
