@@ -1,10 +1,22 @@
-* Drawn edge combiner and driver over the stage delay, extracted netlists
+* Drawn edge combiner over the stage delay, extracted netlists
 .include models.spice
 .include corner.spice
 .include ../../extracted/delay_line.spice
 .include ../../extracted/edge_combiner.spice
-.include ../../extracted/driver.spice
 .option num_threads=1 noinit
+
+* Stand-in for the driver's output stage
+* One 16 um lvt nfet for each pulse on a shared node against the kit's 150 ohm pull-up,
+* coupled into the antenna through the kit's 11 x 11 um MIM capacitor.
+.subckt driver_standin VDD VSS PULSE0 PULSE1 PULSE2 ANT
+xout0 drive PULSE0 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 m=1
+xout1 drive PULSE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 m=1
+xout2 drive PULSE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 m=1
+xpullup drive VDD sky130_fd_pr__res_generic_po W=4 L=12.5 m=1
+xcouple ANT drive sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+* estimated wire load of the output node
+cdrive drive VSS 15f
+.ends driver_standin
 
 * Starving current in uA
 .param iu=20
@@ -30,17 +42,17 @@ xln2 in launch_bar 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 
 * Blocks and antenna
 xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 delay_line
-xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse edge_combiner
-xdrv vdd 0 pulse ant driver
+xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse0 pulse1 pulse2 edge_combiner
+xdrv vdd 0 pulse0 pulse1 pulse2 ant driver_standin
 rant ant 0 50
 cpad ant 0 0.1p
 
 .control
 set num_threads=1
-save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(pulse) v(ant) v(sup)
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(pulse0) v(pulse1) v(pulse2) v(ant) v(sup)
 
-* Starving currents that span about 75 to 240 ps a stage at tt and slow
-compose currents values 11 15 20 27 36 48 64 90 120
+* Starving currents that span about 70 to 240 ps a stage at tt and slow
+compose currents values 11 15 20 27 36 48 64 90 120 160
 let count = length(currents)
 let failed_points = 0
 let range_points = 0
@@ -53,6 +65,7 @@ while k lt count
   let iu_now = currents[k]
   alterparam iu=$&iu_now
   reset
+  echo running point $&k at $&iu_now uA
   tran 2p 10n
   let half = v(sup)[0]/2
 
@@ -74,48 +87,52 @@ while k lt count
     let stage = -1
   end
 
-  * Time the three pulses against their tap intervals
-  let pr1 = -1
-  let pr2 = -1
-  let pr3 = -1
-  let pr4 = -1
-  let pf1 = -1
-  let pf2 = -1
-  let pf3 = -1
-  meas tran pr1 when v(pulse)=$&half rise=1 from=1n to=6n
-  meas tran pr2 when v(pulse)=$&half rise=2 from=1n to=6n
-  meas tran pr3 when v(pulse)=$&half rise=3 from=1n to=6n
-  meas tran pr4 when v(pulse)=$&half rise=4 from=1n to=6n
-  meas tran pf1 when v(pulse)=$&half fall=1 from=1n to=6n
-  meas tran pf2 when v(pulse)=$&half fall=2 from=1n to=6n
-  meas tran pf3 when v(pulse)=$&half fall=3 from=1n to=6n
+  * Time each pulse against its pair's tap interval
+  let ra0 = -1
+  let ra1 = -1
+  let ra2 = -1
+  let rb0 = -1
+  let rb1 = -1
+  let rb2 = -1
+  let fa0 = -1
+  let fa1 = -1
+  let fa2 = -1
+  meas tran ra0 when v(pulse0)=$&half rise=1 from=1n to=6n
+  meas tran ra1 when v(pulse1)=$&half rise=1 from=1n to=6n
+  meas tran ra2 when v(pulse2)=$&half rise=1 from=1n to=6n
+  meas tran rb0 when v(pulse0)=$&half rise=2 from=1n to=6n
+  meas tran rb1 when v(pulse1)=$&half rise=2 from=1n to=6n
+  meas tran rb2 when v(pulse2)=$&half rise=2 from=1n to=6n
+  meas tran fa0 when v(pulse0)=$&half fall=1 from=1n to=6n
+  meas tran fa1 when v(pulse1)=$&half fall=1 from=1n to=6n
+  meas tran fa2 when v(pulse2)=$&half fall=1 from=1n to=6n
   let width_error = 100
+  let w0 = -1
   let w1 = -1
   let w2 = -1
-  let w3 = -1
-  if stage gt 0 and pr1 gt 0 and pr2 gt 0 and pr3 gt 0 and pr4 lt 0 and pf1 gt pr1 and pf2 gt pr2 and pf3 gt pr3
-    let w1 = 1e12*(pf1 - pr1)
-    let w2 = 1e12*(pf2 - pr2)
-    let w3 = 1e12*(pf3 - pr3)
-    let e1 = abs(pf1 - pr1 - (tf1 - tr0))/(tf1 - tr0)
-    let e2 = abs(pf2 - pr2 - (tf3 - tr2))/(tf3 - tr2)
-    let e3 = abs(pf3 - pr3 - (tf5 - tr4))/(tf5 - tr4)
-    let width_error = 100*max(max(e1, e2), e3)
+  let i0 = 1e12*(tf1 - tr0)
+  let i1 = 1e12*(tf3 - tr2)
+  let i2 = 1e12*(tf5 - tr4)
+  if stage gt 0 and ra0 gt 0 and ra1 gt 0 and ra2 gt 0 and rb0 lt 0 and rb1 lt 0 and rb2 lt 0 and fa0 gt ra0 and fa1 gt ra1 and fa2 gt ra2
+    let w0 = 1e12*(fa0 - ra0)
+    let w1 = 1e12*(fa1 - ra1)
+    let w2 = 1e12*(fa2 - ra2)
+    let width_error = 100*max(max(abs(w0 - i0)/i0, abs(w1 - i1)/i1), abs(w2 - i2)/i2)
   end
 
   * Take the peak of each pulse
+  let peak0 = 0
   let peak1 = 0
   let peak2 = 0
-  let peak3 = 0
   if stage gt 0
-    let stop1 = tr0 + 2e-12*stage
-    let stop2 = tr2 + 2e-12*stage
-    let stop3 = tr4 + 2e-12*stage
-    meas tran peak1 max v(pulse) from=$&tr0 to=$&stop1
-    meas tran peak2 max v(pulse) from=$&tr2 to=$&stop2
-    meas tran peak3 max v(pulse) from=$&tr4 to=$&stop3
+    let stop0 = tr0 + 2e-12*stage
+    let stop1 = tr2 + 2e-12*stage
+    let stop2 = tr4 + 2e-12*stage
+    meas tran peak0 max v(pulse0) from=$&tr0 to=$&stop0
+    meas tran peak1 max v(pulse1) from=$&tr2 to=$&stop1
+    meas tran peak2 max v(pulse2) from=$&tr4 to=$&stop2
   end
-  let peak = min(min(peak1, peak2), peak3)
+  let peak = min(min(peak0, peak1), peak2)
 
   * Count the lobes at ANT with the hysteresis of the cycle test
   let amax = 0
@@ -174,16 +191,21 @@ while k lt count
     end
   end
 
-  * A falling launch must leave PULSE low and ANT quiet
-  let fall_pulse = 10
+  * A falling launch must leave every output low and ANT quiet
+  let fall0 = 10
+  let fall1 = 10
+  let fall2 = 10
   let fall_max = 10
   let fall_min = -10
-  meas tran fall_pulse max v(pulse) from=6n to=10n
+  meas tran fall0 max v(pulse0) from=6n to=10n
+  meas tran fall1 max v(pulse1) from=6n to=10n
+  meas tran fall2 max v(pulse2) from=6n to=10n
   meas tran fall_max max v(ant) from=6.5n to=10n
   meas tran fall_min min v(ant) from=6.5n to=10n
+  let fall_pulse = max(max(fall0, fall1), fall2)
   let fall_quiet = (fall_pulse lt half) and (fall_max lt 0.025) and (fall_min gt -0.025)
 
-  echo "point $&k iu_ua $&iu_now stage_ps $&stage widths_ps $&w1 $&w2 $&w3 width_error_pct $&width_error pulse_peak_v $&peak"
+  echo "point $&k iu_ua $&iu_now stage_ps $&stage widths_ps $&w0 $&w1 $&w2 intervals_ps $&i0 $&i1 $&i2 width_error_pct $&width_error pulse_peak_v $&peak"
   echo "point $&k cycles $&cycles halves_ps $&h1 $&h2 $&h3 $&h4 half_error_pct $&half_error vpp_mv $&vpp falling_quiet $&fall_quiet"
 
   * Judge the points inside the design range of 75 to 190 ps
