@@ -7,7 +7,7 @@ set early_n {nfet_01v8_lvt 3.0 0.15}
 set holder_p {pfet_01v8 1.5 0.15}
 set late_p {pfet_01v8 2.5 0.15}
 set late_n {nfet_01v8_lvt 2.5 0.15}
-set output_p {pfet_01v8 3.5 0.15}
+set output_p {pfet_01v8 5.0 0.15}
 set output_n {nfet_01v8_lvt 1.25 0.15}
 
 source [file join [file dirname [info script]] common.tcl]

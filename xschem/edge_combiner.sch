@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l14 lab=stack0}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l16 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 460 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=5.0f lvs_ignore=open}
+C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=5.1f lvs_ignore=open}
 C {devices/lab_pin.sym} 700 420 0 1 {name=l17 lab=pair0}
 C {devices/lab_pin.sym} 700 480 0 1 {name=l18 lab=VSS}
 T {estimated wire load} 730 440 0 0 0.2 0.2 {}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l32 lab=stack1}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l34 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 1360 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=5.2f lvs_ignore=open}
+C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=5.3f lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 420 0 1 {name=l35 lab=pair1}
 C {devices/lab_pin.sym} 1600 480 0 1 {name=l36 lab=VSS}
 T {estimated wire load} 1630 440 0 0 0.2 0.2 {}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 2220 270 0 1 {name=l50 lab=stack2}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l52 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 2260 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=5.2f lvs_ignore=open}
+C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=5.3f lvs_ignore=open}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l53 lab=pair2}
 C {devices/lab_pin.sym} 2500 480 0 1 {name=l54 lab=VSS}
 T {estimated wire load} 2530 440 0 0 0.2 0.2 {}
@@ -133,53 +133,53 @@ C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
 C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
 T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
 T {inverter, pair 0 to PULSE0} 3920 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPI0 W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPI0 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 -200 0 0 {name=l101 lab=pair0}
 C {devices/lab_pin.sym} 4020 -230 0 1 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 4020 -170 0 1 {name=l103 lab=PULSE0}
 C {devices/lab_pin.sym} 4020 -200 0 1 {name=l104 lab=VDD}
-T {lifts PULSE0 and the 16 um output nfet gate within one stage at ss, where the pfet gives a third of the lvt drive} 4060 -220 0 0 0.2 0.2 {}
+T {lifts PULSE0 and the output nfet gate at ss, 10 um keeps the ANT half periods within 9% at ss and ff} 4060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 100 0 0 {name=MNI0 W=2.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3980 100 0 0 {name=l105 lab=pair0}
 C {devices/lab_pin.sym} 4020 70 0 1 {name=l106 lab=PULSE0}
 C {devices/lab_pin.sym} 4020 130 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 4020 100 0 1 {name=l108 lab=VSS}
 T {matches the fall of PULSE0 to its rise, small to keep the pair node light} 4060 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4300 450 0 0 {name=CP0 m=1 value=4.6f lvs_ignore=open}
+C {devices/capa.sym} 4300 450 0 0 {name=CP0 m=1 value=5.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 4300 420 0 1 {name=l109 lab=PULSE0}
 C {devices/lab_pin.sym} 4300 480 0 1 {name=l110 lab=VSS}
 T {estimated wire load} 4330 440 0 0 0.2 0.2 {}
 T {inverter, pair 1 to PULSE1} 4820 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 -200 0 0 {name=MPI1 W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -200 0 0 {name=MPI1 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4880 -200 0 0 {name=l111 lab=pair1}
 C {devices/lab_pin.sym} 4920 -230 0 1 {name=l112 lab=VDD}
 C {devices/lab_pin.sym} 4920 -170 0 1 {name=l113 lab=PULSE1}
 C {devices/lab_pin.sym} 4920 -200 0 1 {name=l114 lab=VDD}
-T {lifts PULSE1 and the 16 um output nfet gate within one stage at ss, where the pfet gives a third of the lvt drive} 4960 -220 0 0 0.2 0.2 {}
+T {lifts PULSE1 and the output nfet gate at ss, 10 um keeps the ANT half periods within 9% at ss and ff} 4960 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4900 100 0 0 {name=MNI1 W=2.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4880 100 0 0 {name=l115 lab=pair1}
 C {devices/lab_pin.sym} 4920 70 0 1 {name=l116 lab=PULSE1}
 C {devices/lab_pin.sym} 4920 130 0 1 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 4920 100 0 1 {name=l118 lab=VSS}
 T {matches the fall of PULSE1 to its rise, small to keep the pair node light} 4960 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5200 450 0 0 {name=CP1 m=1 value=3.9f lvs_ignore=open}
+C {devices/capa.sym} 5200 450 0 0 {name=CP1 m=1 value=4.4f lvs_ignore=open}
 C {devices/lab_pin.sym} 5200 420 0 1 {name=l119 lab=PULSE1}
 C {devices/lab_pin.sym} 5200 480 0 1 {name=l120 lab=VSS}
 T {estimated wire load} 5230 440 0 0 0.2 0.2 {}
 T {inverter, pair 2 to PULSE2} 5720 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 -200 0 0 {name=MPI2 W=7 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -200 0 0 {name=MPI2 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5780 -200 0 0 {name=l121 lab=pair2}
 C {devices/lab_pin.sym} 5820 -230 0 1 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 5820 -170 0 1 {name=l123 lab=PULSE2}
 C {devices/lab_pin.sym} 5820 -200 0 1 {name=l124 lab=VDD}
-T {lifts PULSE2 and the 16 um output nfet gate within one stage at ss, where the pfet gives a third of the lvt drive} 5860 -220 0 0 0.2 0.2 {}
+T {lifts PULSE2 and the output nfet gate at ss, 10 um keeps the ANT half periods within 9% at ss and ff} 5860 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 100 0 0 {name=MNI2 W=2.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5780 100 0 0 {name=l125 lab=pair2}
 C {devices/lab_pin.sym} 5820 70 0 1 {name=l126 lab=PULSE2}
 C {devices/lab_pin.sym} 5820 130 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 5820 100 0 1 {name=l128 lab=VSS}
 T {matches the fall of PULSE2 to its rise, small to keep the pair node light} 5860 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6100 450 0 0 {name=CP2 m=1 value=2.8f lvs_ignore=open}
+C {devices/capa.sym} 6100 450 0 0 {name=CP2 m=1 value=3.3f lvs_ignore=open}
 C {devices/lab_pin.sym} 6100 420 0 1 {name=l129 lab=PULSE2}
 C {devices/lab_pin.sym} 6100 480 0 1 {name=l130 lab=VSS}
 T {estimated wire load} 6130 440 0 0 0.2 0.2 {}

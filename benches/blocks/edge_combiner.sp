@@ -59,7 +59,7 @@ let range_points = 0
 let worst_width_error = 0
 let worst_half_error = 0
 let least_peak = 10
-let least_vpp = 10
+let least_vpp = 1e6
 let k = 0
 while k lt count
   let iu_now = currents[k]
@@ -225,6 +225,7 @@ end
 * A run with no point in range fails
 if range_points eq 0
   let failed_points = 99
+  let least_vpp = 0
 end
 echo "range_points = $&range_points"
 echo "failed_points = $&failed_points"
