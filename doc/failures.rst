@@ -148,6 +148,28 @@ PULSE at 1.06 V from a 127 ps stage with the drawn wiring
    loads as the schematic's estimates. Open: the same sizes widen PULSE by 10 to 25% at
    ss, 70 C, 1.71 V (see the driver note below).
 
+Pulses lost below a 90 ps stage at ss, 0 C with 7 um inverter pfets
+   The NAND3 is gone, and each pair drives its own inverter to PULSE0, PULSE1 or PULSE2,
+   each of which drives its own 16 um output nfet in the driver. With the first inverter
+   sizes (7 um pfet_01v8, 2.5 um nfet_01v8_lvt) the ``edge_combiner_extracted`` block bench
+   at ss, 0 C, 1.71 V, high passives, with a 16 um nfet on each output into a shared 150 ohm
+   node, gave half periods 13% off the stage from a 127 ps stage, 106 mV at ANT and a
+   1.06 V PULSE from an 89 ps stage, and lost the pulses from an 81 ps stage. Cause: the
+   pfet (132 uA/um at ss, 0 C) lifts PULSE and the output gate too slowly. Fix: a 10 um
+   pfet. On the same bench with the drawn 10 um inverters, half periods stay within 9.5%
+   of the stage from 124 to 130 ps stages at ss (0, 27 and 70 C) and at ff, 70 C, 1.89 V,
+   low passives, over 52 to 270 ps. A 13 um pfet gave 11% at ff and still lost an 82 ps
+   stage at ss, 0 C, and a 4 um nfet gave back the loss at ss. Open: the pulses are 25 to
+   40% wider than the tap interval from T0 rising to T1 falling, because the pair's slow
+   rise ends them, and the output stage takes the excess back. At ss, 0 C the pulses are
+   still lost from an 81 ps stage (PULSE at 0.75 V), and at ss, 27 C, 1.8 V a 76 ps stage
+   leaves half periods 19% off with 142 mV.
+
+Smallest swing at ANT always read 10 mV
+   Cause: the ``edge_combiner`` block benches started the smallest peak-to-peak swing at 10
+   while the swings are in mV, so the summary never showed less than 10 mV. Fix: start it at
+   1e6 and print 0 when no point falls in the design range.
+
 Driver and launcher
 -------------------
 
