@@ -10,7 +10,7 @@ DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists lvs-netlists layout layout-png test unit signoff block crossings samples clean
+.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit signoff block crossings samples clean
 .SECONDARY:
 
 all: pattern
@@ -87,15 +87,23 @@ block: netlists
 	printf '$(corner_op_$(CORNER))\n' > $(RUN)/corner.spice
 	cd $(RUN) && ngspice -b $(ROOT)/benches/blocks/$(BENCH).sp > run.log 2>&1; status=$$?; cat run.log; exit $$status
 
+# Extract the drawn blocks for the project's own runs
+extracted: netlists lvs-netlists layout
+	signoff extract signoff/barzel.toml $(DRAWN)
+
 # Run every block bench and the trimmed spectrum and pulses benches at the crossings of
 # process, passives, supply and temperature, outside CI, and write doc/crossings.rst
-crossings: $(BUILD)/tt/cells.spice
-	tclsh benches/crossings.tcl "The runs were made by make crossings on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
+# The drawn blocks are simulated extracted. JOBS runs go at once (four at most), and
+# CROSSINGS="--case NAME --bench NAME" runs a few alone and leaves the record as it was.
+JOBS ?= 4
+crossings: extracted
+	tclsh benches/crossings.tcl --jobs $(JOBS) $(CROSSINGS) "The runs were made by make crossings on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
 
-# Run 200 mismatch samples of the ten-pulse bench at typical, outside CI, and write
+# Run COUNT mismatch samples of the ten-pulse bench at typical, outside CI, and write
 # doc/mismatch.rst
-samples: $(BUILD)/tt/cells.spice
-	tclsh benches/samples.tcl 200 "The runs were made by make samples on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
+COUNT ?= 200
+samples: extracted
+	tclsh benches/samples.tcl --jobs $(JOBS) $(COUNT) "The runs were made by make samples on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
 
 # Tests of the project's own measurements
 unit:

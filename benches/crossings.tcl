@@ -5,7 +5,12 @@ namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
     variable continuous $::env(PDK_ROOT)/sky130A/libs.tech/combined/continuous
-    variable jobs 6
+    variable jobs 4
+    variable jobs_most 4
+
+    # Leaf cells, the drawn ones simulated from their extracted layouts
+    variable cells {bias_ref mirror_bank delay_line edge_combiner driver launcher}
+    variable drawn {delay_line edge_combiner driver}
 
     # Process with its passives, then supply and temperature
     variable cases {}
@@ -65,6 +70,58 @@ proc crossings::write {path lines} {
     close $channel
 }
 
+# Netlist of one leaf cell: the extraction of a drawn cell, else the schematic
+proc crossings::netlist {cell} {
+    variable root
+    variable drawn
+    if {$cell in $drawn} {
+        set path [file join $root build extracted $cell.spice]
+        set layout [file join $root build layout $cell.gds]
+        if {![file readable $path]} {
+            error "no extracted netlist $path: run signoff extract on signoff/barzel.toml"
+        }
+        if {[file exists $layout] && [file mtime $layout] > [file mtime $path]} {
+            error "$path is older than $layout: run signoff extract on signoff/barzel.toml"
+        }
+    } else {
+        set path [file join $root build subckt $cell.spice]
+        if {![file readable $path]} {
+            error "no netlist $path: run make netlists"
+        }
+    }
+    return $path
+}
+
+# Write every leaf cell into one netlist for the whole-macro benches
+proc crossings::cells {path} {
+    variable cells
+    set lines {}
+    foreach cell $cells {
+        set channel [open [crossings::netlist $cell] r]
+        lappend lines [string trimright [read $channel]]
+        close $channel
+    }
+    crossings::write $path $lines
+    return $path
+}
+
+# Copy a block bench into its run folder, with the drawn cells' extracted netlists in place
+# of their schematics
+proc crossings::block_deck {bench folder} {
+    variable root
+    set channel [open [file join $root benches blocks $bench.sp] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+\.\./\.\./subckt/([A-Za-z0-9_]+)\.spice\s*$} $line -> cell]} {
+            set line ".include [crossings::netlist $cell]"
+        }
+        lappend result $line
+    }
+    crossings::write [file join $folder run.sp] $result
+}
+
 # Command line of one run, in its own folder under build/crossings
 proc crossings::prepare {case bench} {
     variable root
@@ -78,14 +135,15 @@ proc crossings::prepare {case bench} {
     if {[dict exists $blocks $bench]} {
         crossings::write $folder/models.spice [crossings::library $case]
         crossings::write $folder/corner.spice $operating
-        return [list $folder "ngspice -b [file join $root benches blocks $bench.sp]"]
+        crossings::block_deck $bench $folder
+        return [list $folder "ngspice -b run.sp"]
     }
     set header $folder/header.spice
     crossings::write $header [concat [list "* crossing [crossings::name $case]"] \
         [crossings::library $case] $operating]
     set deck [dict get $macros $bench deck]
     set analysis [dict get $macros $bench analysis]
-    set environment "SIGNOFF_HEADER='$header' SIGNOFF_NETLIST='$root/build/tt/cells.spice' SIGNOFF_DIR='$folder'"
+    set environment "SIGNOFF_HEADER='$header' SIGNOFF_NETLIST='$root/build/crossings/cells.spice' SIGNOFF_DIR='$folder'"
     return [list $folder "cd '$root' && $environment tclsh benches/trimmed.tcl $deck $analysis"]
 }
 
@@ -188,7 +246,9 @@ proc crossings::report {path label} {
     lappend lines "The whole-macro benches search the trim code at the case's process and passives, 27 C and"
     lappend lines "1.8 V, and then run at the case's own supply and temperature. The block benches run at the"
     lappend lines "case as they are. A case fails when a run fails, a judged figure is missing, or a figure"
-    lappend lines "lies outside the bounds named in the last column's heading. $label"
+    lappend lines "lies outside the bounds named in the last column's heading. The delay line, edge combiner"
+    lappend lines "and driver are simulated from their extracted layouts (capacitance only) in every bench."
+    lappend lines "$label"
     lappend lines ""
     lappend lines "Whole macro"
     lappend lines "-----------"
@@ -272,24 +332,91 @@ proc crossings::report {path label} {
     return $failures
 }
 
-# Run every case, or only write the table from the runs already in build/crossings
+# Take the label and the options: --jobs N, --case NAME and --bench NAME (either may repeat)
+# to run a few runs alone, and --report-only
+proc crossings::options {arguments} {
+    variable jobs
+    variable jobs_most
+    set options [dict create label "" cases {} benches {} report_only 0]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --jobs {
+                set arguments [lassign $arguments jobs]
+                if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > $jobs_most} {
+                    error "--jobs takes 1 to $jobs_most"
+                }
+            }
+            --case { set arguments [lassign $arguments value]; dict lappend options cases $value }
+            --bench { set arguments [lassign $arguments value]; dict lappend options benches $value }
+            --report-only { dict set options report_only 1 }
+            default {
+                if {[string match --* $word]} {
+                    error "unknown option $word"
+                }
+                dict set options label $word
+            }
+        }
+    }
+    return $options
+}
+
+# Run every case and write the table, or run a few runs and print their figures
 proc crossings::main {arguments} {
     variable root
     variable cases
     variable blocks
     variable macros
-    set label [lindex $arguments 0]
-    if {[lsearch -exact $arguments --report-only] < 0} {
-        set runs {}
-        foreach case $cases {
-            foreach bench [concat [dict keys $macros] [dict keys $blocks]] {
-                lappend runs [crossings::prepare $case $bench]
-            }
+    variable jobs
+    set options [crossings::options $arguments]
+    set chosen_cases [dict get $options cases]
+    set chosen_benches [dict get $options benches]
+    set names [lmap case $cases {crossings::name $case}]
+    set benches [concat [dict keys $macros] [dict keys $blocks]]
+    foreach name $chosen_cases {
+        if {$name ni $names} { error "unknown case $name, not one of: $names" }
+    }
+    foreach bench $chosen_benches {
+        if {$bench ni $benches} { error "unknown bench $bench, not one of: $benches" }
+    }
+    set subset [expr {[llength $chosen_cases] > 0 || [llength $chosen_benches] > 0}]
+
+    # Pick the runs
+    set folders {}
+    foreach case $cases {
+        if {[llength $chosen_cases] > 0 && [crossings::name $case] ni $chosen_cases} { continue }
+        foreach bench $benches {
+            if {[llength $chosen_benches] > 0 && $bench ni $chosen_benches} { continue }
+            lappend folders [list $case $bench]
         }
-        puts "crossings: [llength $runs] runs of [llength $cases] cases"
+    }
+
+    # Run them, a few at a time
+    if {![dict get $options report_only]} {
+        crossings::cells [file join $root build crossings cells.spice]
+        set runs [lmap item $folders {crossings::prepare {*}$item}]
+        puts "crossings: [llength $runs] runs, $jobs at a time"
         crossings::run_all $runs
     }
-    set failures [crossings::report [file join $root doc crossings.rst] $label]
+
+    # Print the runs of a subset without touching the record
+    if {$subset} {
+        set missed 0
+        foreach item $folders {
+            lassign $item case bench
+            set figures [crossings::figures [file join $root build crossings [crossings::name $case]-$bench]]
+            set checks [expr {[dict exists $macros $bench] ? [dict get $macros $bench checks] : [dict get $blocks $bench]}]
+            set misses [crossings::judge $figures $checks]
+            if {[llength $misses] > 0} { incr missed }
+            set shown [lmap name [dict keys $checks] {
+                format "%s %s" $name [crossings::cell $figures $name %.4g]
+            }]
+            puts "crossings: [crossings::name $case] $bench: [join $shown {, }]; misses: [expr {[llength $misses] ? [join $misses {, }] : {none}}]"
+        }
+        puts "crossings: $missed of [llength $folders] runs with a miss, doc/crossings.rst left as it was"
+        return
+    }
+    set failures [crossings::report [file join $root doc crossings.rst] [dict get $options label]]
     puts "crossings: $failures case tables with a miss, written to doc/crossings.rst"
 }
 

@@ -30,14 +30,23 @@ proc samples::header {path seed} {
 # Search the code once on nominal devices, then run the ten-pulse bench for every seed
 proc samples::main {arguments} {
     variable root
+    set jobs [lsearch -exact $arguments --jobs]
+    if {$jobs >= 0} {
+        set count [lindex $arguments [expr {$jobs + 1}]]
+        if {![string is integer -strict $count] || $count < 1 || $count > $crossings::jobs_most} {
+            error "--jobs takes 1 to $crossings::jobs_most"
+        }
+        set crossings::jobs $count
+        set arguments [lreplace $arguments $jobs [expr {$jobs + 1}]]
+    }
     lassign $arguments count label
     if {![string is integer -strict $count] || $count < 1} {
-        error "usage: tclsh benches/samples.tcl COUNT LABEL"
+        error "usage: tclsh benches/samples.tcl ?--jobs N? COUNT LABEL"
     }
     set work [file join $root build samples]
     file delete -force $work
     file mkdir $work
-    set netlist [file join $root build tt cells.spice]
+    set netlist [crossings::cells [file join $work cells.spice]]
 
     # Search at typical with mismatch off
     samples::header $work/search_header.spice 1
@@ -55,6 +64,7 @@ proc samples::main {arguments} {
         set environment "SIGNOFF_HEADER='$folder/header.spice' SIGNOFF_NETLIST='$netlist' SIGNOFF_DIR='$folder'"
         lappend runs [list $folder "cd '$root' && $environment tclsh benches/trimmed.tcl benches/mismatch.sp --code $code bits=10"]
     }
+    puts "samples: $count runs, $crossings::jobs at a time"
     crossings::run_all $runs
 
     # Count the failing samples, and every sample that could not be judged
@@ -81,7 +91,8 @@ proc samples::main {arguments} {
     lappend lines ""
     lappend lines "The ten-pulse mismatch bench ran at typical (tt, 1.8 V, 27 C) with trim code $code, searched"
     lappend lines "once on nominal devices, for seeds 1 to $count of the kit's mismatch models. Seeds 1 to 20"
-    lappend lines "are the samples that the sign-off run draws. $label"
+    lappend lines "are the samples that the sign-off run draws. The delay line, edge combiner and driver"
+    lappend lines "are simulated from their extracted layouts (capacitance only). $label"
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
