@@ -76,14 +76,15 @@ proc trimmed::simulate {folder title extra body} {
     return $text
 }
 
-# Peak of one code at the search conditions. A code whose burst is missing or broken reads
-# as infinitely fast, so that the search moves to lower codes: pulses too narrow for the
-# combiner and driver are what breaks a burst at the trim conditions.
+# Peak of one code at the search conditions, as a list of the peak that steers the search and
+# the peak measured. A code whose burst is missing or broken steers as infinitely fast, so
+# that the search moves to lower codes: pulses too narrow for the combiner and driver are what
+# breaks a burst at the trim conditions. A missing burst measures as infinite too.
 proc trimmed::peak {work code} {
     set window [trimmed::probe $work $code]
     if {$window eq ""} {
         puts [format "trim search: code %d sends no burst" $code]
-        return Inf
+        return {Inf Inf}
     }
     set names [dict get $window names]
     set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
@@ -92,10 +93,10 @@ proc trimmed::peak {work code} {
     if {![trimmed::clean $verdict]} {
         puts [format "trim search: code %d sends a broken burst (%d cycles, peak %.3f GHz)" \
             $code [dict get $verdict cycles] $peak]
-        return Inf
+        return [list Inf $peak]
     }
     puts [format "trim search: code %d peaks at %.3f GHz" $code $peak]
-    return $peak
+    return [list $peak $peak]
 }
 
 # Simulate one code at the search conditions and return its window, empty when quiet
@@ -115,23 +116,33 @@ proc trimmed::probe {work code} {
 # Pick the code whose spectral peak is nearest the target. The peak rises with the code, so
 # a binary search for the first code at or above the target takes at most four simulations
 # of eight codes, and it has simulated both codes beside the target when it ends.
+# When every code simulated sends a broken burst, the one nearest the target is taken all the
+# same, so that the row deck runs and its own figures fail instead of the bench.
 proc trimmed::search {work} {
     variable codes
     variable target_ghz
     set peaks [dict create]
+    set measured [dict create]
     set low 0
     set high [llength $codes]
     while {$low < $high} {
         set middle [expr {($low + $high) / 2}]
         set code [lindex $codes $middle]
-        dict set peaks $code [trimmed::peak $work $code]
-        if {[dict get $peaks $code] >= $target_ghz} {
+        lassign [trimmed::peak $work $code] steer peak
+        dict set peaks $code $steer
+        dict set measured $code $peak
+        if {$steer >= $target_ghz} {
             set high $middle
         } else {
             set low [expr {$middle + 1}]
         }
     }
-    return [trimmed::nearest $peaks]
+    if {[catch {trimmed::nearest $peaks} result]} {
+        set result [trimmed::nearest $measured]
+        puts [format "trim search: no code simulated sends a clean burst, broken code %d taken" \
+            [dict get $result trim_code]]
+    }
+    return $result
 }
 
 # Nearest code of those simulated. Codes that read infinitely fast are never chosen.
@@ -150,7 +161,7 @@ proc trimmed::nearest {peaks} {
         }
     }
     if {$best eq ""} {
-        error "no code simulated sends a clean burst"
+        error "no code simulated sends a burst"
     }
     return [dict create trim_code $best trim_peak_ghz [dict get $peaks $best]]
 }

@@ -261,14 +261,16 @@ test sweep-largest-step {the largest trim step is found wherever it lies} -body 
         [format %.2f [dict get $early trim_span]]
 } -result {20.0 20.0 1.33}
 
-# Stand-in for the simulated peak of each code, recording the codes asked for
+# Stand-in for the simulated peak of each code, recording the codes asked for. A code's entry
+# is its peak, or a broken burst as {Inf measured}.
 proc fake_search {peaks} {
     set ::asked {}
     set ::fake_peaks $peaks
     rename ::trimmed::peak ::trimmed::real_peak
     proc ::trimmed::peak {work code} {
         lappend ::asked $code
-        return [dict get $::fake_peaks $code]
+        set peak [dict get $::fake_peaks $code]
+        return [expr {[llength $peak] == 2 ? $peak : [list $peak $peak]}]
     }
     try {
         return [trimmed::search unused]
@@ -307,7 +309,16 @@ test search-skips-broken-codes {broken high codes send the search down to the ne
         lappend results [dict get $result trim_code] [expr {[llength $::asked] <= 4}]
     }
     lappend results [catch {fake_search {0 Inf 1 Inf 2 Inf 3 Inf 4 Inf 5 Inf 6 Inf 7 Inf}} message] $message
-} -result {2 1 2 1 1 {no code simulated sends a clean burst}}
+} -result {2 1 2 1 1 {no code simulated sends a burst}}
+
+test search-all-broken {with every code broken the nearest broken code is taken, so the row deck judges it} -body {
+    set broken {}
+    foreach code {0 1 2 3 4 5 6 7} {
+        lappend broken $code [list Inf [expr {3.3 + 0.15 * $code}]]
+    }
+    set result [fake_search $broken]
+    list [dict get $result trim_code] [format %.2f [dict get $result trim_peak_ghz]] [llength $::asked]
+} -result {4 3.90 4}
 
 test broken-codes {a code with a broken burst or a peak that does not rise is counted} -body {
     list [trimmed::broken_codes {0 3.0 1 3.3 2 3.6} {0 1 1 1 2 1}] \
