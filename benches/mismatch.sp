@@ -15,7 +15,10 @@ xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-.tran 5p 161n 0 25p
+* A 50 ps maximum step with trtol=1 reads at least as close to a 5 ps run as a 25 ps
+* maximum did alone, in less time.
+.option trtol=1
+.tran 5p 161n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

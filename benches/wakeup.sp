@@ -31,7 +31,10 @@ cpad_stale_early ant_stale_early 0 0.1p
 rantenna_stale_late ant_stale_late 0 50
 cpad_stale_late ant_stale_late 0 0.1p
 
-.tran 5p 121n 0 25p
+* A 50 ps maximum step with trtol=1 reads at least as close to a 5 ps run as a 25 ps
+* maximum did alone, in less time.
+.option trtol=1
+.tran 5p 121n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -181,7 +181,7 @@ test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft
     set channel [open [file join $root benches spectrum.sp] r]
     set lines [split [read $channel] \n]
     close $channel
-    set tail [lrange $lines [lsearch -regexp $lines {^\.tran}] end]
+    set tail [lrange $lines [lsearch -regexp $lines {^\.option}] end]
     set results {}
     foreach frequency {4e9 2e9} {
         set folder [file join $scratch spectrum_$frequency]
@@ -190,6 +190,8 @@ test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft
         puts $channel "* synthetic burst"
         puts $channel "bant ant 0 v = (time >= 30n && time < 30n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-30n)) : 0"
         puts $channel "rload ant 0 50"
+        # Load the pad as the bench does, so that the truncation error bounds the step
+        puts $channel "cpad ant 0 0.1p"
         puts $channel [join $tail \n]
         puts $channel ".end"
         close $channel

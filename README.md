@@ -120,8 +120,13 @@ Longer runs are make targets whose results are recorded in `doc/`:
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | Every block bench and the trimmed spectrum and pulses benches at each process with the four supply and temperature extremes, and at ss with low and ff with high passives | `doc/crossings.rst` |
-| `make samples` | 200 mismatch samples of the ten-pulse bench at typical | `doc/mismatch.rst` |
+| `make samples` | 200 mismatch samples of the ten-pulse bench at typical (`COUNT=N` for fewer) | `doc/mismatch.rst` |
 | `make layout-png` | The picture of the drawn blocks | `doc/layout.png` |
+
+The crossings and samples targets simulate the delay line, edge combiner and driver from their
+extracted layouts (`make extracted` runs `signoff extract` on them), and run `JOBS` simulations
+at once, four at most (default 4). `make crossings CROSSINGS="--case ss-high-1.71V-0C --bench spectrum"` runs the
+named cases and benches alone and prints their figures without touching `doc/crossings.rst`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not
 part of this repository. It simulates the project's benches at the corners of the locked
