@@ -28,7 +28,7 @@ rantenna ant 0 50
 cpad ant 0 0.1p
 
 * A 50 ps maximum step with trtol=1 reads at least as close to a 5 ps run as a 25 ps
-* maximum did alone, in less time.
+* maximum did alone, in less time. Without trtol=1, 50 ps lost the first lobe at slow.
 .option trtol=1
 .tran 5p 1061n 0 50p
 .control
