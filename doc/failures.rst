@@ -576,6 +576,18 @@ Trim span and step both missed
    sweep bench on commit a14f87b reads spans of 1.76, 1.71 and 1.82 at tt, slow and fast.
    The largest step at fast is still 9.7% (limit 9%).
 
+Span at slow fell to 1.68 on the extracted blocks
+   Cause: with the drawn blocks simulated extracted and the pulses merged at the driver's
+   output, the sweep bench at slow on commit bf9a834 read
+   3.02 to 5.06 GHz, a span of 1.6755 with steps of 7.4 to 8.1%, while tt and fast read
+   1.73 and 1.79. The steps are smallest at ss. Fix: legs 2 to 7 widened (0.92, 1.11, 1.30,
+   1.57, 2.20 and 3.06 um against 0.89, 1.03, 1.22, 1.46, 1.91 and 2.84 um). Two smaller
+   raises read 1.6854 and 1.6954. The sweep bench now reads spans of 1.761, 1.702 and 1.822
+   at tt, slow and fast, with the largest steps 8.84% at tt and 8.39% at slow. At fast the
+   first step stays 9.36% and the sixth grows to 9.16%, both against 9%: any leg law that
+   lifts the span at ss lifts the steps at ff, whose line follows its current more
+   closely.
+
 Codes 5 to 7 gave no carrier at tt once the range was centred
    Cause: the range now puts tt at code 2, so codes 5 to 7 run the line at 94 to 80 ps a
    stage. PULSE still carries three pulses (89 and 85 ps wide and apart at code 5 in

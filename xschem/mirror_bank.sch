@@ -696,16 +696,18 @@ T {parks the leg gate at VSS} 940 4400 0 0 0.15 0.15 {}
 C {devices/code_shown.sym} -1400 0 0 0 {name=s1 only_toplevel=false value="* trim leg widths at L = 1
 * Each leg is sized for its own carrier step of about 8.5%. The line's carrier
 * follows less than its current at high codes, so the legs grow faster than
-* geometrically. Seven base fingers of 0.90 um give 1.58 times the VBN diode, which
+* geometrically. Legs 2 to 7 are a few percent wider than even steps at tt
+* would need, because the steps are smallest at ss and the span must reach
+* 1.7 there. Seven base fingers of 0.90 um give 1.58 times the VBN diode, which
 * centres the codes on the line with its extracted wire loads.
 .param width_0 = 0.90
 .param width_1 = 0.80
-.param width_2 = 0.89
-.param width_3 = 1.03
-.param width_4 = 1.22
-.param width_5 = 1.46
-.param width_6 = 1.91
-.param width_7 = 2.84
+.param width_2 = 0.92
+.param width_3 = 1.11
+.param width_4 = 1.30
+.param width_5 = 1.57
+.param width_6 = 2.20
+.param width_7 = 3.06
 "}
 C {devices/capa.sym} -400 -700 0 0 {name=CW1 m=1 value=12f}
 C {devices/lab_pin.sym} -400 -730 0 1 {name=lw1a lab=VSN}

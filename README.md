@@ -2,12 +2,13 @@
 
 Barzel is an impulse-radio UWB transmitter macro on SKY130 for a high-channel-count neural
 recording implant. It sends on-off-keyed data at 100 Mb/s. Each one bit launches a single
-rising edge down a six-stage current-starved delay line, and an edge combiner turns the taps
-into three pulses one stage delay wide and two stage delays apart. A short driver, whose output
-nfet pulls against a poly resistor, sends them through an on-chip MIM capacitor into the 50 ohm
-antenna as a three-cycle burst near 4 GHz. There is no oscillator, so the macro draws only bias
-current between bursts and leakage in power-down. It runs from the implant's 1.71 to 1.89 V
-LDO rail over 0 to 70 C.
+rising edge down a six-stage current-starved delay line, and an edge combiner turns each pair
+of taps into a pulse one stage delay wide, the three pulses two stage delays apart. The driver
+has one output nfet for each pulse, and the three pull a shared node against a poly resistor,
+so the pulses merge only at the output and each passes two gates after it is formed. An on-chip
+MIM capacitor couples that node into the 50 ohm antenna as a three-cycle burst near 4 GHz.
+There is no oscillator, so the macro draws only bias current between bursts and leakage in
+power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 
 ```
                                       TRIM[2:0]
@@ -19,9 +20,9 @@ LDO rail over 0 to 70 C.
        |      +------+  EN                                      |
        +----->| ctrl |-------+  (ctrl not built: EN = not PD)   v
  CLK -------->+------+       v
- DATA -------------->  +----------+ LAUNCH +------------+ T0..T6 +---------------+ PULSE +--------+  ANT
- CLK, PD ----------->  | launcher |------->| delay_line |------->| edge_combiner |------>| driver |------> 50 ohm
-                       +----------+        +------------+        +---------------+       +--------+
+ DATA -------------->  +----------+ LAUNCH +------------+ T0..T6 +---------------+ PULSE0..2 +--------+  ANT
+ CLK, PD ----------->  | launcher |------->| delay_line |------->| edge_combiner |---------->| driver |------> 50 ohm
+                       +----------+        +------------+        +---------------+           +--------+
 ```
 
 ## Results
@@ -162,7 +163,7 @@ over supply and temperature. The benches do the same search at every corner with
 | bias_ref | `xschem/bias_ref.sch` | Constant-gm beta multiplier with res_high_po, start-up kick, power-down clamps |
 | mirror_bank | `xschem/mirror_bank.sch` | Starving biases VSN and VSP; TRIM decoded to seven legs, each sized for an even carrier step |
 | delay_line | `xschem/delay_line.sch` | Input buffer, starved stage 0 and six separate starved stages with buffered taps |
-| edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, dummy NAND2 on T6, NAND3 merge to PULSE |
+| edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
 | barzel_tx | `spice/barzel_tx.spice` | Top level, with EN made from PD until the controller exists |
