@@ -25,7 +25,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(BUILD)/xschem $<
 	@test -s $@
 
-# Netlist the drawn cells again for LVS, leaving out their estimated wire loads (lvs_ignore)
+# Netlist the drawn cells again for LVS, with any part marked lvs_ignore left out
 lvs-netlists: $(foreach c,$(DRAWN),$(BUILD)/lvs/$(c).spice)
 
 $(BUILD)/lvs/%.spice: xschem/%.sch

@@ -156,10 +156,10 @@ code held from 27 C and 1.8 V. Each case below was shown by simulation.
      - The trim range had no room for layout. At slow code 7 peaked only 8% above 4.0 GHz, so
        30% more stage and tap capacitance would leave slow near 3.3 GHz.
      - Blocks carrier_peak and cycles at slow, extracted
-     - The schematic carries the wire loads extracted from the drawn line (3 fF on each
-       stage node, 3.2 fF on each tap), and the legs are centred on it.
-     - spectrum bench on the extracted netlists, with the chosen code printed (trim_code):
-       codes 3, 3 and 2 at tt, slow and fast on the extracted blocks of commit bb77d55
+     - The legs are centred on the extracted line, which every whole-circuit bench now
+       simulates.
+     - every trimmed bench on the extracted netlists prints the chosen code (trim_code);
+       the README gives it for each corner
    * - 14
      - Trim steps shrank from about 10% to 3.4% over the codes, because every leg added the
        same current while the carrier's sensitivity to current fell.

@@ -66,10 +66,6 @@ C {devices/lab_pin.sym} 1120 270 0 1 {name=l30 lab=rail_n0}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l32 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 1160 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 550 0 0 {name=CS0 m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 520 0 1 {name=l33 lab=stage0}
-C {devices/lab_pin.sym} 1000 580 0 1 {name=l34 lab=VSS}
-T {estimated wire load} 1030 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MTP0 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l35 lab=stage0}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l36 lab=VDD}
@@ -94,10 +90,6 @@ C {devices/lab_pin.sym} 1120 1070 0 1 {name=l48 lab=T0}
 C {devices/lab_pin.sym} 1120 1130 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1120 1100 0 1 {name=l50 lab=VSS}
 T {sharp tap edge for one NAND input} 1160 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1300 0 0 {name=CW0 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 1300 1270 0 1 {name=l51 lab=T0}
-C {devices/lab_pin.sym} 1300 1330 0 1 {name=l52 lab=VSS}
-T {estimated wire load} 1330 1290 0 0 0.2 0.2 {}
 T {stage 1} 1660 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MSP1 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l53 lab=VSP}
@@ -135,10 +127,6 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l74 lab=rail_n1}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l76 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 2060 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 550 0 0 {name=CS1 m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 1900 520 0 1 {name=l77 lab=stage1}
-C {devices/lab_pin.sym} 1900 580 0 1 {name=l78 lab=VSS}
-T {estimated wire load} 1930 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MTP1 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l79 lab=stage1}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=l80 lab=VDD}
@@ -163,10 +151,6 @@ C {devices/lab_pin.sym} 2020 1070 0 1 {name=l92 lab=T1}
 C {devices/lab_pin.sym} 2020 1130 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 2020 1100 0 1 {name=l94 lab=VSS}
 T {sharp tap edge for one NAND input} 2060 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1300 0 0 {name=CW1 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 2200 1270 0 1 {name=l95 lab=T1}
-C {devices/lab_pin.sym} 2200 1330 0 1 {name=l96 lab=VSS}
-T {estimated wire load} 2230 1290 0 0 0.2 0.2 {}
 T {stage 2} 2560 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MSP2 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l97 lab=VSP}
@@ -204,10 +188,6 @@ C {devices/lab_pin.sym} 2920 270 0 1 {name=l118 lab=rail_n2}
 C {devices/lab_pin.sym} 2920 330 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 2920 300 0 1 {name=l120 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 2960 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 550 0 0 {name=CS2 m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 2800 520 0 1 {name=l121 lab=stage2}
-C {devices/lab_pin.sym} 2800 580 0 1 {name=l122 lab=VSS}
-T {estimated wire load} 2830 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 800 0 0 {name=MTP2 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l123 lab=stage2}
 C {devices/lab_pin.sym} 2620 770 0 1 {name=l124 lab=VDD}
@@ -232,10 +212,6 @@ C {devices/lab_pin.sym} 2920 1070 0 1 {name=l136 lab=T2}
 C {devices/lab_pin.sym} 2920 1130 0 1 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 2920 1100 0 1 {name=l138 lab=VSS}
 T {sharp tap edge for one NAND input} 2960 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3100 1300 0 0 {name=CW2 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 3100 1270 0 1 {name=l139 lab=T2}
-C {devices/lab_pin.sym} 3100 1330 0 1 {name=l140 lab=VSS}
-T {estimated wire load} 3130 1290 0 0 0.2 0.2 {}
 T {stage 3} 3460 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -400 0 0 {name=MSP3 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 -400 0 0 {name=l141 lab=VSP}
@@ -273,10 +249,6 @@ C {devices/lab_pin.sym} 3820 270 0 1 {name=l162 lab=rail_n3}
 C {devices/lab_pin.sym} 3820 330 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 3820 300 0 1 {name=l164 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 3860 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3700 550 0 0 {name=CS3 m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 3700 520 0 1 {name=l165 lab=stage3}
-C {devices/lab_pin.sym} 3700 580 0 1 {name=l166 lab=VSS}
-T {estimated wire load} 3730 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 800 0 0 {name=MTP3 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 800 0 0 {name=l167 lab=stage3}
 C {devices/lab_pin.sym} 3520 770 0 1 {name=l168 lab=VDD}
@@ -301,10 +273,6 @@ C {devices/lab_pin.sym} 3820 1070 0 1 {name=l180 lab=T3}
 C {devices/lab_pin.sym} 3820 1130 0 1 {name=l181 lab=VSS}
 C {devices/lab_pin.sym} 3820 1100 0 1 {name=l182 lab=VSS}
 T {sharp tap edge for one NAND input} 3860 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4000 1300 0 0 {name=CW3 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 4000 1270 0 1 {name=l183 lab=T3}
-C {devices/lab_pin.sym} 4000 1330 0 1 {name=l184 lab=VSS}
-T {estimated wire load} 4030 1290 0 0 0.2 0.2 {}
 T {stage 4} 4360 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=MSP4 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 -400 0 0 {name=l185 lab=VSP}
@@ -342,10 +310,6 @@ C {devices/lab_pin.sym} 4720 270 0 1 {name=l206 lab=rail_n4}
 C {devices/lab_pin.sym} 4720 330 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 4720 300 0 1 {name=l208 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 4760 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 550 0 0 {name=CS4 m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 4600 520 0 1 {name=l209 lab=stage4}
-C {devices/lab_pin.sym} 4600 580 0 1 {name=l210 lab=VSS}
-T {estimated wire load} 4630 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 800 0 0 {name=MTP4 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 800 0 0 {name=l211 lab=stage4}
 C {devices/lab_pin.sym} 4420 770 0 1 {name=l212 lab=VDD}
@@ -370,10 +334,6 @@ C {devices/lab_pin.sym} 4720 1070 0 1 {name=l224 lab=T4}
 C {devices/lab_pin.sym} 4720 1130 0 1 {name=l225 lab=VSS}
 C {devices/lab_pin.sym} 4720 1100 0 1 {name=l226 lab=VSS}
 T {sharp tap edge for one NAND input} 4760 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4900 1300 0 0 {name=CW4 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 4900 1270 0 1 {name=l227 lab=T4}
-C {devices/lab_pin.sym} 4900 1330 0 1 {name=l228 lab=VSS}
-T {estimated wire load} 4930 1290 0 0 0.2 0.2 {}
 T {stage 5} 5260 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 -400 0 0 {name=MSP5 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 -400 0 0 {name=l229 lab=VSP}
@@ -411,10 +371,6 @@ C {devices/lab_pin.sym} 5620 270 0 1 {name=l250 lab=rail_n5}
 C {devices/lab_pin.sym} 5620 330 0 1 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} 5620 300 0 1 {name=l252 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 5660 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5500 550 0 0 {name=CS5 m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 5500 520 0 1 {name=l253 lab=stage5}
-C {devices/lab_pin.sym} 5500 580 0 1 {name=l254 lab=VSS}
-T {estimated wire load} 5530 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 800 0 0 {name=MTP5 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5280 800 0 0 {name=l255 lab=stage5}
 C {devices/lab_pin.sym} 5320 770 0 1 {name=l256 lab=VDD}
@@ -439,10 +395,6 @@ C {devices/lab_pin.sym} 5620 1070 0 1 {name=l268 lab=T5}
 C {devices/lab_pin.sym} 5620 1130 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5620 1100 0 1 {name=l270 lab=VSS}
 T {sharp tap edge for one NAND input} 5660 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5800 1300 0 0 {name=CW5 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 5800 1270 0 1 {name=l271 lab=T5}
-C {devices/lab_pin.sym} 5800 1330 0 1 {name=l272 lab=VSS}
-T {estimated wire load} 5830 1290 0 0 0.2 0.2 {}
 T {stage 6} 6160 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6200 -400 0 0 {name=MSP6 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 -400 0 0 {name=l273 lab=VSP}
@@ -480,10 +432,6 @@ C {devices/lab_pin.sym} 6520 270 0 1 {name=l294 lab=rail_n6}
 C {devices/lab_pin.sym} 6520 330 0 1 {name=l295 lab=VSS}
 C {devices/lab_pin.sym} 6520 300 0 1 {name=l296 lab=VSS}
 T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 6560 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6400 550 0 0 {name=CS6 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 6400 520 0 1 {name=l297 lab=stage6}
-C {devices/lab_pin.sym} 6400 580 0 1 {name=l298 lab=VSS}
-T {estimated wire load} 6430 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6200 800 0 0 {name=MTP6 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6180 800 0 0 {name=l299 lab=stage6}
 C {devices/lab_pin.sym} 6220 770 0 1 {name=l300 lab=VDD}
@@ -508,39 +456,3 @@ C {devices/lab_pin.sym} 6520 1070 0 1 {name=l312 lab=T6}
 C {devices/lab_pin.sym} 6520 1130 0 1 {name=l313 lab=VSS}
 C {devices/lab_pin.sym} 6520 1100 0 1 {name=l314 lab=VSS}
 T {sharp tap edge for one NAND input} 6560 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6700 1300 0 0 {name=CW6 m=1 value=3.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 6700 1270 0 1 {name=l315 lab=T6}
-C {devices/lab_pin.sym} 6700 1330 0 1 {name=l316 lab=VSS}
-T {estimated wire load} 6730 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 550 0 0 {name=CT0 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 1300 520 0 1 {name=l400 lab=tap0}
-C {devices/lab_pin.sym} 1300 580 0 1 {name=l401 lab=VSS}
-T {estimated wire load} 1330 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 550 0 0 {name=CT1 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 2200 520 0 1 {name=l402 lab=tap1}
-C {devices/lab_pin.sym} 2200 580 0 1 {name=l403 lab=VSS}
-T {estimated wire load} 2230 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3100 550 0 0 {name=CT2 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 3100 520 0 1 {name=l404 lab=tap2}
-C {devices/lab_pin.sym} 3100 580 0 1 {name=l405 lab=VSS}
-T {estimated wire load} 3130 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4000 550 0 0 {name=CT3 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 4000 520 0 1 {name=l406 lab=tap3}
-C {devices/lab_pin.sym} 4000 580 0 1 {name=l407 lab=VSS}
-T {estimated wire load} 4030 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4900 550 0 0 {name=CT4 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 4900 520 0 1 {name=l408 lab=tap4}
-C {devices/lab_pin.sym} 4900 580 0 1 {name=l409 lab=VSS}
-T {estimated wire load} 4930 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5800 550 0 0 {name=CT5 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 5800 520 0 1 {name=l410 lab=tap5}
-C {devices/lab_pin.sym} 5800 580 0 1 {name=l411 lab=VSS}
-T {estimated wire load} 5830 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6700 550 0 0 {name=CT6 m=1 value=1.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 6700 520 0 1 {name=l412 lab=tap6}
-C {devices/lab_pin.sym} 6700 580 0 1 {name=l413 lab=VSS}
-T {estimated wire load} 6730 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 550 0 0 {name=CI m=1 value=1.8f lvs_ignore=open}
-C {devices/lab_pin.sym} 500 520 0 1 {name=l414 lab=in_bar}
-C {devices/lab_pin.sym} 500 580 0 1 {name=l415 lab=VSS}
-T {estimated wire load} 530 540 0 0 0.2 0.2 {}

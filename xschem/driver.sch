@@ -28,38 +28,14 @@ C {devices/lab_pin.sym} 1620 -90 0 1 {name=l10 lab=drive}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l12 lab=VSS}
 T {as MN0, so the three half periods match} 1660 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 100 0 0 {name=C0W m=1 value=2.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 400 70 0 1 {name=l13 lab=PULSE0}
-C {devices/lab_pin.sym} 400 130 0 1 {name=l14 lab=VSS}
-T {estimated wire load} 430 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 100 0 0 {name=C1W m=1 value=3.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 70 0 1 {name=l15 lab=PULSE1}
-C {devices/lab_pin.sym} 1000 130 0 1 {name=l16 lab=VSS}
-T {estimated wire load} 1030 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 100 0 0 {name=C2W m=1 value=3.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 1600 70 0 1 {name=l17 lab=PULSE2}
-C {devices/lab_pin.sym} 1600 130 0 1 {name=l18 lab=VSS}
-T {estimated wire load} 1630 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 2200 -240 0 0 {name=RP W=4 L=12.5 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 -270 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 2200 -210 0 1 {name=l20 lab=drive}
 T {150 ohm pull-up, Rdrv under 200 ohm at slow, no gate to drive and nothing to leak} 2260 -250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 100 0 0 {name=C3W m=1 value=16.3f lvs_ignore=open}
-C {devices/lab_pin.sym} 2200 70 0 1 {name=l21 lab=drive}
-C {devices/lab_pin.sym} 2200 130 0 1 {name=l22 lab=VSS}
-T {estimated wire load} 2230 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 100 0 0 {name=CXW m=1 value=11.5f lvs_ignore=open}
-C {devices/lab_pin.sym} 2500 70 0 1 {name=l23 lab=ANT}
-C {devices/lab_pin.sym} 2500 130 0 1 {name=l24 lab=drive}
-T {estimated wire load, top plate wiring over the drive bus} 2530 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -200 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -230 0 1 {name=l25 lab=ANT}
 C {devices/lab_pin.sym} 2800 -170 0 1 {name=l26 lab=drive}
 T {0.25 pF, corner above 2.5 GHz with Rdrv} 2880 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 100 0 0 {name=CAW m=1 value=1.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 2800 70 0 1 {name=l27 lab=ANT}
-C {devices/lab_pin.sym} 2800 130 0 1 {name=l28 lab=VSS}
-T {estimated wire load} 2830 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -200 0 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -230 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 3300 -170 0 1 {name=l30 lab=VSS}

@@ -41,10 +41,6 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l14 lab=stack0}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l16 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 460 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 450 0 0 {name=CN0 m=1 value=5.1f lvs_ignore=open}
-C {devices/lab_pin.sym} 700 420 0 1 {name=l17 lab=pair0}
-C {devices/lab_pin.sym} 700 480 0 1 {name=l18 lab=VSS}
-T {estimated wire load} 730 440 0 0 0.2 0.2 {}
 T {NAND T2 T3} 1260 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPA1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l19 lab=T2}
@@ -70,10 +66,6 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l32 lab=stack1}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l34 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 1360 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 450 0 0 {name=CN1 m=1 value=5.3f lvs_ignore=open}
-C {devices/lab_pin.sym} 1600 420 0 1 {name=l35 lab=pair1}
-C {devices/lab_pin.sym} 1600 480 0 1 {name=l36 lab=VSS}
-T {estimated wire load} 1630 440 0 0 0.2 0.2 {}
 T {NAND T4 T5} 2160 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MPA2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l37 lab=T4}
@@ -99,10 +91,6 @@ C {devices/lab_pin.sym} 2220 270 0 1 {name=l50 lab=stack2}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l52 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 2260 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 450 0 0 {name=CN2 m=1 value=5.3f lvs_ignore=open}
-C {devices/lab_pin.sym} 2500 420 0 1 {name=l53 lab=pair2}
-C {devices/lab_pin.sym} 2500 480 0 1 {name=l54 lab=VSS}
-T {estimated wire load} 2530 440 0 0 0.2 0.2 {}
 T {dummy NAND, gives T6 the load of an even tap} 3060 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=MPA3 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 -200 0 0 {name=l55 lab=T6}
@@ -128,10 +116,6 @@ C {devices/lab_pin.sym} 3120 270 0 1 {name=l68 lab=stack3}
 C {devices/lab_pin.sym} 3120 330 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 3120 300 0 1 {name=l70 lab=VSS}
 T {late tap next to VSS, 2.5 um plus the 5 um pull-up make 7.5 um on each tap} 3160 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 450 0 0 {name=CN3 m=1 value=3.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3400 420 0 1 {name=l71 lab=dummy}
-C {devices/lab_pin.sym} 3400 480 0 1 {name=l72 lab=VSS}
-T {estimated wire load} 3430 440 0 0 0.2 0.2 {}
 T {inverter, pair 0 to PULSE0} 3920 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MPI0 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 -200 0 0 {name=l101 lab=pair0}
@@ -145,10 +129,6 @@ C {devices/lab_pin.sym} 4020 70 0 1 {name=l106 lab=PULSE0}
 C {devices/lab_pin.sym} 4020 130 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 4020 100 0 1 {name=l108 lab=VSS}
 T {matches the fall of PULSE0 to its rise, small to keep the pair node light} 4060 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4300 450 0 0 {name=CP0 m=1 value=5.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 4300 420 0 1 {name=l109 lab=PULSE0}
-C {devices/lab_pin.sym} 4300 480 0 1 {name=l110 lab=VSS}
-T {estimated wire load} 4330 440 0 0 0.2 0.2 {}
 T {inverter, pair 1 to PULSE1} 4820 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 -200 0 0 {name=MPI1 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4880 -200 0 0 {name=l111 lab=pair1}
@@ -162,10 +142,6 @@ C {devices/lab_pin.sym} 4920 70 0 1 {name=l116 lab=PULSE1}
 C {devices/lab_pin.sym} 4920 130 0 1 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 4920 100 0 1 {name=l118 lab=VSS}
 T {matches the fall of PULSE1 to its rise, small to keep the pair node light} 4960 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5200 450 0 0 {name=CP1 m=1 value=4.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 5200 420 0 1 {name=l119 lab=PULSE1}
-C {devices/lab_pin.sym} 5200 480 0 1 {name=l120 lab=VSS}
-T {estimated wire load} 5230 440 0 0 0.2 0.2 {}
 T {inverter, pair 2 to PULSE2} 5720 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 -200 0 0 {name=MPI2 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5780 -200 0 0 {name=l121 lab=pair2}
@@ -179,7 +155,3 @@ C {devices/lab_pin.sym} 5820 70 0 1 {name=l126 lab=PULSE2}
 C {devices/lab_pin.sym} 5820 130 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 5820 100 0 1 {name=l128 lab=VSS}
 T {matches the fall of PULSE2 to its rise, small to keep the pair node light} 5860 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6100 450 0 0 {name=CP2 m=1 value=3.3f lvs_ignore=open}
-C {devices/lab_pin.sym} 6100 420 0 1 {name=l129 lab=PULSE2}
-C {devices/lab_pin.sym} 6100 480 0 1 {name=l130 lab=VSS}
-T {estimated wire load} 6130 440 0 0 0.2 0.2 {}

@@ -169,9 +169,10 @@ over supply and temperature. The benches do the same search at every corner with
 | barzel_tx | `spice/barzel_tx.spice` | Top level, with EN made from PD until the controller exists |
 
 Each leaf cell is an xschem schematic whose devices carry the reason for their size. Every MOS
-has junction areas and perimeters, and each schematic carries estimated wire loads, marked as
-such. The netlists are written by xschem during the build, once for simulation and, for the
-three drawn blocks, once more for LVS without the wire loads.
+has junction areas and perimeters. The schematics of the blocks not yet drawn carry estimated
+wire loads, marked as such. The delay line, edge combiner and driver carry none, because every
+whole-circuit bench simulates their extracted layouts. The netlists are written by xschem
+during the build, once for simulation and, for the three drawn blocks, once more for LVS.
 
 ## Benches
 
