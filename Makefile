@@ -51,14 +51,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py $(BUILD)/layout doc/layout.png
 
-# Typical corner for the project's own runs
+# Typical corner for the project's own runs, with the drawn blocks extracted
 $(BUILD)/tt/header.spice:
 	@mkdir -p $(BUILD)/tt
 	printf '* typical\n.lib $(MODELS) tt\n.temp 27\n.param vdd=1.8\n' > $@
 
-$(BUILD)/tt/cells.spice: netlists
+$(BUILD)/tt/cells.spice: extracted
 	@mkdir -p $(BUILD)/tt
-	cat $(foreach c,$(CELLS),$(BUILD)/subckt/$(c).spice) > $@
+	cat $(foreach c,$(filter-out $(DRAWN),$(CELLS)),$(BUILD)/subckt/$(c).spice) \
+	    $(foreach c,$(DRAWN),$(BUILD)/extracted/$(c).spice) > $@
 
 # Send the 100-bit pattern through the macro at typical and plot one burst
 pattern: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice

@@ -111,7 +111,8 @@ bash .ci/setup && make     # install the packages and run the main job
 bash .ci/run               # install the packages and pass the tests (make test)
 ```
 
-`make` sends the 100-bit pattern through the whole macro at typical (tt, 1.8 V, 27 C), prints
+`make` sends the 100-bit pattern through the whole macro at typical (tt, 1.8 V, 27 C), with
+the delay line, edge combiner and driver extracted from their layouts, prints
 the bit errors and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs
 the unit tests of the project's measurement code, draws the layouts and then runs `signoff run`
 on every configuration in `signoff/`, which is what CI runs.
