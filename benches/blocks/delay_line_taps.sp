@@ -26,7 +26,6 @@ xln2 in launch_bar 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 * Line under test, loaded by the combiner
 xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 delay_line
 xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse0 pulse1 pulse2 edge_combiner
-cpulse pulse 0 5f
 
 .csparam vdd={vdd}
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
