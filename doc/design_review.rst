@@ -137,7 +137,7 @@ code held from 27 C and 1.8 V. Each case below was shown by simulation.
      - Blocks function and cycles at a crossing
      - NAND2 and NAND3 resized together so PULSE reaches the rails, and a three-stage driver
        whose output nfet pulls against a 150 ohm poly resistor, which carries a lone first
-       pulse at ss and 70 C.
+       pulse at ss and 70 C. On the extracted blocks this chain failed again, see 18.
      - own row crossing_cycles (the spectrum bench's burst at the four supply and temperature
        extremes of every corner); pulses bench at every crossing in ``doc/crossings.rst``
    * - 12
@@ -173,7 +173,8 @@ code held from 27 C and 1.8 V. Each case below was shown by simulation.
      - Blocks carrier_peak where the search lands high
      - A standard-vt tap-buffer pull-up keeps the gap above the pulse width at every code,
        and the three-stage driver carries pulses down to about 80 ps at tt and 100 ps at ss.
-       The search chooses among the codes that send a clean burst.
+       The search chooses among the codes that send a clean burst. On the extracted blocks the
+       pulse chain of 18 carries every code.
      - sweep bench, own row trim_codes (codes without a clean burst or with a peak that does
        not rise, at most 0) at every corner
    * - 16

@@ -27,53 +27,63 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 
 ## Results
 
-The figures below come from the schematics, with the trim applied: each trimmed bench searches
-the code whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the
-corner's process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The
-delay line, edge combiner and driver carry estimated wire loads taken from their drawn
-layouts. The run is `signoff run signoff/barzel.toml` on 2026-12-21 on the circuits of commit
-a14f87b, which the final tree keeps unchanged, and the CI run of commit 67cbaf1 gave the same
-figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
+The figures below come from the whole macro with the delay line, edge combiner and driver
+simulated from their extracted layouts (capacitance only) and the bias reference, mirror bank
+and launcher from their schematics, with the trim applied: each trimmed bench searches the code
+whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the corner's
+process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The run is
+the CI run of commit 23d0a69 on 2026-12-21 (`signoff run signoff/barzel.toml`), whose circuits
+and whole-circuit benches the final tree keeps. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
 0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
 
 ![Burst at ANT](doc/burst_tt.png)
 
 The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` from `make`
-(the pattern bench at tt, code 3) on the circuits of commit a14f87b.
+(the pattern bench at tt, code 3, drawn blocks extracted) on commit 83007b0.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Bit errors in the 100-bit pattern | 0 | 0 | 0 | 0 | pattern |
 | Trim code chosen | | 3 | 4 | 2 | every trimmed bench |
-| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.03 GHz | 3.79 GHz | 4.11 GHz | spectrum |
-| -10 dB bandwidth | at least 500 MHz | 2045 MHz | 1951 MHz | 2079 MHz | spectrum |
-| Least peak-to-peak swing of 100 pulses | at least 150 mV | 362 mV | 306 mV | 383 mV | pulses |
+| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.05 GHz | 3.79 GHz | 4.12 GHz | spectrum |
+| -10 dB bandwidth | at least 500 MHz | 2056 MHz | 1932 MHz | 2085 MHz | spectrum |
+| Least peak-to-peak swing of 100 pulses | at least 150 mV | 319 mV | 280 mV | 340 mV | pulses |
 | Missing or merged cycles in 100 pulses | 0 | 0 | 0 | 0 | pulses |
-| Largest half-period error (aim 35%, gates nothing) | | 14.2% | 30.6% | 10.8% | pulses |
-| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.60 to 4.49 GHz, half-period error up to 25.1%) | | | mismatch |
-| Power-down release to the first good burst | at most 40 ns | 15.5 ns | 16.9 ns | 15.4 ns | wakeup |
-| Reference settling after a supply ramp and release | at most 40 ns | 10.3 ns | 10.0 ns | 7.7 ns | startup |
-| Power-down current | at most 2 uA at fast | | | 1.03 uA | sleep |
-| Average supply current, all ones | at most 1.6 mA at typical | 0.50 mA | 0.38 mA | 0.59 mA | pulses |
-| Energy per pulse (stretch) | at most 8 pJ at typical | 9.06 pJ (missed) | 6.55 pJ | 11.18 pJ | pulses |
-| Output below 960 MHz under the peak (stretch) | at least 25 dB | 11.3 dB (missed) | 11.7 dB | 11.4 dB | spectrum |
+| Largest half-period error (aim 35%, gates nothing) | | 8.7% | 10.0% | 13.9% | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.71 to 4.61 GHz, half-period error up to 17.3%) | | | mismatch |
+| Power-down release to the first good burst | at most 40 ns | 15.4 ns | 16.8 ns | 15.3 ns | wakeup |
+| Reference settling after a supply ramp and release | at most 40 ns | 11.0 ns | 9.7 ns | 9.1 ns | startup |
+| Power-down current | at most 2 uA at fast | | | 1.31 uA | sleep |
+| Average supply current, all ones | at most 1.6 mA at typical | 0.52 mA | 0.44 mA | 0.60 mA | pulses |
+| Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
+| Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
 | Model carrier against the transistors | within 3% | not built | | | model |
 | Controller bench, reset test and flow | 0 failures, no negative slack | not built | | | logic, flow |
+
+At slow one bit sent before the first good burst after release is malformed (the wakeup
+bench's wake_bit_errors reads 1), which the row allows: the first good burst comes 16.8 ns
+after release.
 
 The configuration adds rows of its own:
 
 | Own row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| trim_span, peak of code 7 over code 0 | at least 1.7 | 1.76 | 1.71 | 1.82 | sweep |
-| trim_step, largest step between codes | at most 9% | 8.8% | 8.4% | 9.7% (open) | sweep |
+| trim_span, peak of code 7 over code 0 | at least 1.7 | 1.76 | 1.70 | 1.82 | sweep |
+| trim_step, largest step between codes | at most 9% | 8.8% | 8.4% | 9.4% (open) | sweep |
 | trim_codes, codes without a clean burst or a rising peak | 0 | 0 | 0 | 0 | sweep |
-| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.3% (open) | 4.4% | spectrum |
+| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.4% (open) | 7.6% (open) | 4.4% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
 | stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
 and every miss lies at 1.71 V and 0 C. The open rows stand in `signoff/pending` with their
 reasons, so the verdict is SIGNOFF OPEN.
+
+Outside CI, `make crossings` ran every block bench and the trimmed spectrum and pulses benches
+at all 14 crossings (`doc/crossings.rst`): every case passes except the carrier drift at
+1.71 V and 0 C at tt and ss, the carrier_drift row above. `make samples` ran 200 mismatch
+samples at tt with none failing, cycle rate 3.63 to 4.78 GHz (`doc/mismatch.rst`). Both ran on
+the extracted blocks of commit 2980f7e, whose layouts and circuits the final tree keeps.
 
 ## Layout
 
@@ -84,23 +94,21 @@ row on the extracted netlist (capacitance only) at tt, slow and fast:
 
 | Block | Own row | Limit | Typical | Slow | Fast | Area |
 |---|---|---|---|---|---|---|
-| delay_line | tap_spread, spread of the two-stage tap intervals | at most 3% | 0.97% | 0.52% | 1.61% | 1461 um2 |
-| edge_combiner | falling_pulses, pulses after a falling launch | 0 | 0 | 0 | 0 | 254 um2 |
-| driver | swing into 50 ohm and 0.1 pF from three 125 ps pulses | at least 150 mV | 390 mV | 361 mV | 410 mV | 1354 um2 |
+| delay_line | tap_spread, spread of the two-stage tap intervals | at most 3% | 0.68% | 0.54% | 1.34% | 1461 um2 |
+| edge_combiner | falling_pulses, pulses after a falling launch | 0 | 0 | 0 | 0 | 315 um2 |
+| driver | swing into 50 ohm and 0.1 pF from three 125 ps pulses | at least 150 mV | 307 mV | 266 mV | 334 mV | 1414 um2 |
 
-The three blocks take 0.0031 mm2 together. The figures are from the signoff runs of commit
-bb77d55 on 2026-12-21. The delay line's row takes the intervals over two stages, because each
+The three blocks take 0.0032 mm2 together. The figures are from the signoff runs of commit
+83007b0 on 2026-12-21. The delay line's row takes the intervals over two stages, because each
 single interval alternates between a rising and a falling edge, and stage 6 drives only its tap
 buffer, so its interval is about half of the others even on the schematic. The planted fault
 `tests/faults/tap_long_way.patch` routes T3 round the block and fails tap_spread at every
-corner (17.4 to 17.7%).
+corner (17.4 to 17.6%).
 
 ![Drawn core](doc/layout.png)
 
-The whole-circuit benches still simulate the schematics of these blocks. On the extracted
-netlists the macro passes at tt and fast but loses every bit at slow (`signoff/pending`,
-item layout_in_macro), so the layout keys are not yet in `signoff/barzel.toml`. The
-schematics' estimated wire loads are left out of the LVS netlists by xschem's lvs_ignore.
+Every whole-circuit bench simulates these three blocks from their extracted layouts, through
+their layout keys in `signoff/barzel.toml`. Their schematics carry no estimated wire loads.
 
 ## Getting started
 
@@ -112,10 +120,10 @@ bash .ci/run               # install the packages and pass the tests (make test)
 ```
 
 `make` sends the 100-bit pattern through the whole macro at typical (tt, 1.8 V, 27 C), with
-the delay line, edge combiner and driver extracted from their layouts, prints
-the bit errors and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs
-the unit tests of the project's measurement code, draws the layouts and then runs `signoff run`
-on every configuration in `signoff/`, which is what CI runs.
+the delay line, edge combiner and driver extracted from their layouts, prints the bit errors
+and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs the unit tests
+of the project's measurement code, draws the layouts and then runs `signoff run` on every
+configuration in `signoff/`, which is what CI runs.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
@@ -199,6 +207,6 @@ Block benches for each cell are in `benches/blocks` and run with
 
 - `doc/design_review.rst`: the findings of the design reviews and the test that covers each.
 - `doc/failures.rst`: each design failure met, with its cause and fix.
-- `doc/crossings.rst`: the table of the crossing runs, generated by `make crossings`. The last
-  run stopped after 65 of its 98 runs, and the table marks the cases that were not run.
+- `doc/crossings.rst`: the table of the crossing runs, generated by `make crossings`.
+- `doc/mismatch.rst`: the 200 mismatch samples, generated by `make samples`.
 - `signoff/pending`: every row not yet met and every part not yet built, with the reason.
