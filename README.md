@@ -33,7 +33,8 @@ and launcher from their schematics, with the trim applied: each trimmed bench se
 whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the corner's
 process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The run is
 the CI run of commit 23d0a69 on 2026-12-21 (`signoff run signoff/barzel.toml`), whose circuits
-and whole-circuit benches the final tree keeps. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
+and whole-circuit benches the final tree keeps, and the CI run of commit bd7b50d gave the same
+figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
 0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
 
 ![Burst at ANT](doc/burst_tt.png)
@@ -123,7 +124,8 @@ bash .ci/run               # install the packages and pass the tests (make test)
 the delay line, edge combiner and driver extracted from their layouts, prints the bit errors
 and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs the unit tests
 of the project's measurement code, draws the layouts and then runs `signoff run` on every
-configuration in `signoff/`, which is what CI runs.
+configuration in `signoff/`, which is what CI runs. On a clean clone of commit bd7b50d with an empty HOME,
+`.ci/run` took 20.6 minutes and 106 CPU minutes (user time) on 8 cores.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
