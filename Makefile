@@ -10,7 +10,7 @@ DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit signoff block crossings samples clean
+.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit logic flow signoff block crossings samples clean
 .SECONDARY:
 
 all: pattern
@@ -110,6 +110,14 @@ samples: extracted
 unit:
 	@mkdir -p $(BUILD)
 	tclsh tests/run.tcl > $(BUILD)/unit.log 2>&1; status=$$?; cat $(BUILD)/unit.log; exit $$status
+
+# Controller reset test and testbench in Icarus
+logic:
+	bash tests/logic/run.sh
+
+# Controller place and route with the stock flow
+flow:
+	bash flow/run.sh
 
 # Sign-off on every configuration
 signoff: netlists lvs-netlists layout

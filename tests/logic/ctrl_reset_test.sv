@@ -1,0 +1,62 @@
+// Controller reset test
+
+`timescale 1ns / 1ps
+
+module ctrl_reset_test;
+
+    logic       clock = 1'b0;
+    logic       power_down;
+    logic [2:0] trim = 3'b101;
+    logic       enable;
+    logic [2:0] trim_held;
+    int         unknowns = 0;
+    int         samples = 0;
+
+    ctrl dut (
+        .CLK    (clock),
+        .PD     (power_down),
+        .TRIM   (trim),
+        .EN     (enable),
+        .TRIM_Q (trim_held)
+    );
+
+    always #5 clock = ~clock;
+
+    // Count unknown outputs at one instant
+    task automatic sample(input string phase);
+        samples++;
+        // Icarus misreads $isunknown on a concatenation, so reduce the bits instead
+        if ((^{enable, trim_held}) === 1'bx) begin
+            unknowns++;
+            $display("unknown output in %s at %0t: EN=%b TRIM_Q=%b", phase, $time, enable, trim_held);
+        end
+    endtask
+
+    initial begin
+        // Power up asleep
+        // PD is unknown until the supply is up, so the reset sees a rising edge as on silicon.
+        $timeformat(-9, 1, " ns", 0);
+        #0.5 power_down = 1'b1;
+        #0.5;
+        $display("power-up with PD high");
+        repeat (4) begin
+            #7 sample("power-down");
+        end
+
+        // Release and run
+        power_down = 1'b0;
+        $display("PD released at %0t", $time);
+        repeat (8) begin
+            #3 sample("wake-up");
+        end
+
+        // Sleep again
+        power_down = 1'b1;
+        #1 sample("return to power-down");
+
+        $display("samples = %0d", samples);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
