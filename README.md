@@ -59,7 +59,7 @@ The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` 
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
 | Model carrier against the transistors | within 3% | not built | | | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | not built | | | logic, flow |
+| Controller bench, reset test and flow | 0 failures, no negative slack | built, not yet in the recorded run | | | logic, flow |
 
 At slow one bit sent before the first good burst after release is malformed (the wakeup
 bench's wake_bit_errors reads 1), which the row allows: the first good burst comes 16.8 ns
@@ -177,6 +177,7 @@ over supply and temperature. The benches do the same search at every corner with
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
+| ctrl | `rtl/ctrl.sv` | Synthesisable controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Not yet wired into the top level |
 | barzel_tx | `spice/barzel_tx.spice` | Top level, with EN made from PD until the controller exists |
 
 Each leaf cell is an xschem schematic whose devices carry the reason for their size. Every MOS
@@ -197,6 +198,8 @@ during the build, once for simulation and, for the three drawn blocks, once more
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
 | startup | Supply ramped from 0 V in 10 us with PD high, then released | settle_ns |
 | sleep | PD high with CLK and DATA running, at fast | idd_ua |
+| logic | Reset test and self-checking testbench of `rtl/ctrl.sv` in Icarus (`make logic`), releases at ten clock phases | reset_unknowns, failures |
+| flow | The stock OpenROAD flow on ctrl for sky130hd, timed alone at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`make flow`) | violations, setup_slack_ns, hold_slack_ns |
 
 Every bench feeds VDD through 1 ohm, drives CLK, DATA, PD and TRIM through 200 ohm with 100 ps
 edges, and loads ANT with 50 ohm and 0.1 pF. Cycles are counted at ANT by `benches/burst.tcl`:
