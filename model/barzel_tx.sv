@@ -1,0 +1,21 @@
+// Barzel transmitter model
+`timescale 1fs / 1fs
+
+module barzel_tx (
+    input  logic       clk,
+    input  logic       data,
+    input  logic       pd,
+    input  logic [2:0] trim,
+    output real        ant
+);
+    real        current;
+    logic       launch;
+    logic [6:0] taps;
+    logic [2:0] pulses;
+
+    barzel_bias          bias     (.pd(pd), .trim(trim), .current(current));
+    barzel_launcher      launcher (.clk(clk), .data(data), .pd(pd), .launch(launch));
+    barzel_delay_line    line     (.current(current), .launch(launch), .taps(taps));
+    barzel_edge_combiner combiner (.taps(taps), .pulses(pulses));
+    barzel_driver        driver   (.pulses(pulses), .ant(ant));
+endmodule
