@@ -10,7 +10,7 @@ DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit signoff block crossings samples clean
+.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit signoff block crossings samples model-prbs clean
 .SECONDARY:
 
 all: pattern
@@ -105,6 +105,13 @@ crossings: extracted
 COUNT ?= 200
 samples: extracted
 	tclsh benches/samples.tcl --jobs $(JOBS) $(COUNT) "The runs were made by make samples on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
+
+# Fit the model at typical from the extracted blocks and send BITS of PRBS through it, outside CI
+BITS ?= 1000
+model-prbs: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
+	rm -rf $(BUILD)/model-prbs
+	SIGNOFF_HEADER=$(BUILD)/tt/header.spice SIGNOFF_NETLIST=$(BUILD)/tt/cells.spice \
+	SIGNOFF_DIR=$(BUILD)/model-prbs SIGNOFF_VDD=1.8 tclsh benches/model.tcl --prbs $(BITS)
 
 # Tests of the project's own measurements
 unit:

@@ -58,8 +58,10 @@ The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` 
 | Average supply current, all ones | at most 1.6 mA at typical | 0.52 mA | 0.44 mA | 0.60 mA | pulses |
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
-| Model carrier against the transistors | within 3% | not built | | | model |
+| Model carrier against the transistors | within 3% | 1.73% | 2.11% | 0.73% | model |
 | Controller bench, reset test and flow | 0 failures, no negative slack | not built | | | logic, flow |
+
+The model row comes from `signoff sim signoff/barzel.toml model` at each corner on commit 3fefe61, not from the CI run above. The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
 
 At slow one bit sent before the first good burst after release is malformed (the wakeup
 bench's wake_bit_errors reads 1), which the row allows: the first good burst comes 16.8 ns
