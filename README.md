@@ -33,8 +33,8 @@ and launcher from their schematics, with the trim applied: each trimmed bench se
 whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the corner's
 process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The run is
 the CI run of commit 23d0a69 on 2026-12-21 (`signoff run signoff/barzel.toml`), whose circuits
-and whole-circuit benches the final tree keeps, and the CI run of commit bd7b50d gave the same
-figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
+and whole-circuit benches the final tree keeps, and the CI runs of commits bd7b50d and e619592
+gave the same figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
 0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
 
 ![Burst at ANT](doc/burst_tt.png)
@@ -59,9 +59,9 @@ The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` 
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
 | Model carrier against the transistors | within 3% | 1.73% | 2.11% | 0.73% | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | built, not yet in the recorded run | | | logic, flow |
+| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (ctrl alone, not yet in the macro) | | | logic, flow |
 
-The model row comes from `signoff sim signoff/barzel.toml model` at each corner on commit 3fefe61, not from the CI run above. The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
+The model row comes from the CI run of commit e619592 (1.73, 2.11 and 0.73%). The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
 
 At slow one bit sent before the first good burst after release is malformed (the wakeup
 bench's wake_bit_errors reads 1), which the row allows: the first good burst comes 16.8 ns
@@ -126,8 +126,8 @@ bash .ci/run               # install the packages and pass the tests (make test)
 the delay line, edge combiner and driver extracted from their layouts, prints the bit errors
 and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs the unit tests
 of the project's measurement code, draws the layouts and then runs `signoff run` on every
-configuration in `signoff/`, which is what CI runs. On a clean clone of commit bd7b50d with an empty HOME,
-`.ci/run` took 20.6 minutes and 106 CPU minutes (user time) on 8 cores.
+configuration in `signoff/`, which is what CI runs. On a clean clone of commit e619592 with an empty HOME,
+`.ci/run` took 21.9 minutes and 124 CPU minutes (user time) on 8 cores.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
