@@ -3,20 +3,8 @@
 .include corner.spice
 .include ../../subckt/delay_line.spice
 .include ../../subckt/edge_combiner.spice
+.include ../../subckt/driver.spice
 .option num_threads=1 noinit
-
-* Stand-in for the driver's output stage
-* One 16 um lvt nfet for each pulse on a shared node against the kit's 150 ohm pull-up,
-* coupled into the antenna through the kit's 11 x 11 um MIM capacitor.
-.subckt driver_standin VDD VSS PULSE0 PULSE1 PULSE2 ANT
-xout0 drive PULSE0 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 m=1
-xout1 drive PULSE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 m=1
-xout2 drive PULSE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 m=1
-xpullup drive VDD sky130_fd_pr__res_generic_po W=4 L=12.5 m=1
-xcouple ANT drive sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-* estimated wire load of the output node
-cdrive drive VSS 15f
-.ends driver_standin
 
 * Starving current in uA
 .param iu=20
@@ -43,7 +31,7 @@ xln2 in launch_bar 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 * Blocks and antenna
 xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 delay_line
 xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse0 pulse1 pulse2 edge_combiner
-xdrv vdd 0 pulse0 pulse1 pulse2 ant driver_standin
+xdrv vdd 0 pulse0 pulse1 pulse2 ant driver
 rant ant 0 50
 cpad ant 0 0.1p
 
