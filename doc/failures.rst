@@ -38,6 +38,12 @@ Power-down leakage of 0.81 uA at fast in the delay line
    Cause: L = 0.15 um pfet_01v8 in series with keepers that are on in power-down. Fix:
    pfet_01v8_hvt pull-ups, 0.58 nA at fast.
 
+Tap-spread bench refused after the combiner got three outputs
+   Cause: ``delay_line_taps`` kept its load capacitor on the old PULSE node, which nothing
+   drove any more, and the delay line's sign-off (CI run of commit 23d0a69) refused the
+   bench. Fix: the stale load is gone, and the other line benches load each of PULSE0,
+   PULSE1 and PULSE2 with an output nfet as the driver does.
+
 Drift bench ran every case at the corner's own temperature
    Cause: ``set temp`` in the control block never reached the circuit, and ``reset``
    reloads the deck's ``.temp`` card, so the 0 C and 70 C rows of ``delay_line_drift`` were
