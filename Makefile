@@ -10,7 +10,7 @@ DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit logic flow signoff block crossings samples model-prbs clean
+.PHONY: all pattern netlists ctrl lvs-netlists layout layout-png extracted test unit logic flow signoff block crossings samples model-prbs clean
 .SECONDARY:
 
 all: pattern
@@ -24,6 +24,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(BUILD)/xschem $<
 	@test -s $@
+
+# Synthesise the controller onto the kit's cells and write its transistor netlist
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ctrl: $(BUILD)/ctrl/ctrl.spice
+
+$(BUILD)/ctrl/ctrl.v: rtl/ctrl.sv flow/ctrl_synth.tcl flow/ctrl_gate.v
+	@mkdir -p $(BUILD)/ctrl
+	yosys -q -l $(BUILD)/ctrl/yosys.log -c flow/ctrl_synth.tcl || { rm -f $@; exit 1; }
+	@cat $(BUILD)/ctrl/cells.txt
+
+$(BUILD)/ctrl/ctrl.spice: $(BUILD)/ctrl/ctrl.v flow/ctrl_spice.tcl
+	tclsh flow/ctrl_spice.tcl $< $(CELL_SPICE) $@
 
 # Netlist the drawn cells again for LVS, with any part marked lvs_ignore left out
 lvs-netlists: $(foreach c,$(DRAWN),$(BUILD)/lvs/$(c).spice)
@@ -56,10 +68,10 @@ $(BUILD)/tt/header.spice:
 	@mkdir -p $(BUILD)/tt
 	printf '* typical\n.lib $(MODELS) tt\n.temp 27\n.param vdd=1.8\n' > $@
 
-$(BUILD)/tt/cells.spice: extracted
+$(BUILD)/tt/cells.spice: extracted ctrl
 	@mkdir -p $(BUILD)/tt
 	cat $(foreach c,$(filter-out $(DRAWN),$(CELLS)),$(BUILD)/subckt/$(c).spice) \
-	    $(foreach c,$(DRAWN),$(BUILD)/extracted/$(c).spice) > $@
+	    $(foreach c,$(DRAWN),$(BUILD)/extracted/$(c).spice) $(BUILD)/ctrl/ctrl.spice > $@
 
 # Send the 100-bit pattern through the macro at typical and plot one burst
 pattern: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
@@ -81,7 +93,7 @@ corner_op_slow  := .param vdd=1.71\n.temp 0
 corner_op_fast  := .param vdd=1.89\n.temp 70
 RUN := $(BUILD)/blocks/$(BENCH)-$(CORNER)
 
-block: netlists
+block: netlists ctrl
 	@test -n "$(corner_lib_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
 	@mkdir -p $(RUN)
 	printf '$(corner_lib_$(CORNER))\n' > $(RUN)/models.spice
@@ -97,13 +109,13 @@ extracted: netlists lvs-netlists layout
 # The drawn blocks are simulated extracted. JOBS runs go at once (four at most), and
 # CROSSINGS="--case NAME --bench NAME" runs a few alone and leaves the record as it was.
 JOBS ?= 4
-crossings: extracted
+crossings: extracted ctrl
 	tclsh benches/crossings.tcl --jobs $(JOBS) $(CROSSINGS) "The runs were made by make crossings on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
 
 # Run COUNT mismatch samples of the ten-pulse bench at typical, outside CI, and write
 # doc/mismatch.rst
 COUNT ?= 200
-samples: extracted
+samples: extracted ctrl
 	tclsh benches/samples.tcl --jobs $(JOBS) $(COUNT) "The runs were made by make samples on $$(date -u +%F) from the tree of commit $$(git rev-parse --short HEAD)."
 
 # Fit the model at typical from the extracted blocks and send BITS of PRBS through it, outside CI
@@ -127,7 +139,7 @@ flow:
 	bash flow/run.sh
 
 # Sign-off on every configuration
-signoff: netlists lvs-netlists layout
+signoff: netlists ctrl lvs-netlists layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
