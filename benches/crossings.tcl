@@ -8,8 +8,9 @@ namespace eval crossings {
     variable jobs 4
     variable jobs_most 4
 
-    # Leaf cells, the drawn ones simulated from their extracted layouts
-    variable cells {bias_ref mirror_bank delay_line edge_combiner driver launcher}
+    # Leaf cells, the drawn ones simulated from their extracted layouts, and the controller's
+    # gate-level netlist
+    variable cells {bias_ref mirror_bank delay_line edge_combiner driver launcher ctrl}
     variable drawn {delay_line edge_combiner driver}
 
     # Process with its passives, then supply and temperature
@@ -70,11 +71,17 @@ proc crossings::write {path lines} {
     close $channel
 }
 
-# Netlist of one leaf cell: the extraction of a drawn cell, else the schematic
+# Netlist of one leaf cell: the extraction of a drawn cell, the controller's gates, else the
+# schematic
 proc crossings::netlist {cell} {
     variable root
     variable drawn
-    if {$cell in $drawn} {
+    if {$cell eq "ctrl"} {
+        set path [file join $root build ctrl ctrl.spice]
+        if {![file readable $path]} {
+            error "no netlist $path: run make ctrl"
+        }
+    } elseif {$cell in $drawn} {
         set path [file join $root build extracted $cell.spice]
         set layout [file join $root build layout $cell.gds]
         if {![file readable $path]} {

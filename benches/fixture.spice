@@ -9,4 +9,6 @@ vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclock clock_source clk 200
 
 * Trim pins
+* TRIM is steady from t = 0 and every deck holds PD high until at least 2 ns, so the
+* controller's latches, transparent while PD is high, hold the code at release.
 .include benches/trim_pins.spice

@@ -100,6 +100,7 @@ proc trimmed::peak {work code} {
 }
 
 # Simulate one code at the search conditions and return its window, empty when quiet
+# Each code is a run of its own from t = 0, so TRIM never changes while PD is low.
 proc trimmed::probe {work code} {
     variable search_deck
     variable search_lines

@@ -15,12 +15,15 @@ file mkdir $scratch
 # Build a fake project tree with every leaf netlist and one block bench
 proc fake_tree {path} {
     file delete -force $path
-    foreach folder {build/subckt build/extracted build/layout benches/blocks} {
+    foreach folder {build/subckt build/extracted build/layout build/ctrl benches/blocks} {
         file mkdir [file join $path $folder]
     }
     foreach cell $crossings::cells {
-        crossings::write [file join $path build subckt $cell.spice] [list "* $cell schematic"]
+        if {$cell ne "ctrl"} {
+            crossings::write [file join $path build subckt $cell.spice] [list "* $cell schematic"]
+        }
     }
+    crossings::write [file join $path build ctrl ctrl.spice] [list "* ctrl gates"]
     foreach cell $crossings::drawn {
         crossings::write [file join $path build layout $cell.gds] [list layout]
         crossings::write [file join $path build extracted $cell.spice] [list "* $cell extracted"]
@@ -46,6 +49,17 @@ test netlist-drawn-extracted {a drawn cell takes its extracted netlist, the othe
         [file tail [file dirname [crossings::netlist launcher]]]
 } -result {extracted subckt}
 
+test netlist-ctrl-gates {the controller takes its gate-level netlist} -body {
+    set crossings::root [fake_tree [file join $scratch tree]]
+    file join {*}[lrange [file split [crossings::netlist ctrl]] end-1 end]
+} -result ctrl/ctrl.spice
+
+test netlist-missing-ctrl {the controller without its gate-level netlist fails} -body {
+    set crossings::root [fake_tree [file join $scratch tree]]
+    file delete [file join $crossings::root build ctrl ctrl.spice]
+    crossings::netlist ctrl
+} -returnCodes error -match glob -result {no netlist*make ctrl}
+
 test netlist-missing-extraction {a drawn cell without its extraction fails} -body {
     set crossings::root [fake_tree [file join $scratch tree]]
     file delete [file join $crossings::root build extracted edge_combiner.spice]
@@ -58,11 +72,11 @@ test netlist-stale-extraction {an extraction older than its layout fails} -body 
     crossings::netlist delay_line
 } -returnCodes error -match glob -result {*older than*}
 
-test cells-macro-netlist {the macro netlist holds every leaf cell, the drawn ones extracted} -body {
+test cells-macro-netlist {the macro netlist holds every leaf cell, the drawn ones extracted and the controller as gates} -body {
     set crossings::root [fake_tree [file join $scratch tree]]
     set text [read_file [crossings::cells [file join $crossings::root build crossings cells.spice]]]
-    list [regexp -all {schematic} $text] [regexp -all {extracted} $text]
-} -result {3 3}
+    list [regexp -all {schematic} $text] [regexp -all {extracted} $text] [regexp -all {gates} $text]
+} -result {3 3 1}
 
 test block-deck-includes {a block bench is copied with the drawn cells' extractions included} -body {
     set crossings::root [fake_tree [file join $scratch tree]]
