@@ -40,16 +40,18 @@ Findings of the first review
      - Blocks wakeup
      - Wake-up is counted in clock edges: EN at the synchroniser's second falling edge, the
        first launch after the third.
-     - wakeup bench at both release phases at every corner (with the controller's netlist
-       once it exists, pending)
+     - wakeup bench at both release phases at every corner, with the controller's gate-level
+       netlist in the macro
    * - 4
      - A synchroniser clocked in power-down costs about 2.4 uA a flip-flop at fast, which
        alone breaks the 2 uA sleep row.
      - Blocks sleep_current
      - A static gate on the raw PD pin stops CLK ahead of every flip-flop, and every
        flip-flop is held in reset by PD.
-     - sleep bench at fast with clock and data running (with the controller once it exists,
-       pending)
+     - sleep bench at fast with clock and data running, with the controller's gate-level
+       netlist in the macro; the ``ctrl_power`` block bench, which counts the edges of the
+       controller's gated clock, its flip-flop outputs and the launcher's gated clock in
+       power-down and measures the two blocks' currents
    * - 5
      - The start-up row measured settling against the final value, so a reference stuck at
        zero settled at once and passed.
@@ -103,7 +105,9 @@ Cases of the second review
      - Blocks trim in the controller
      - TRIM is held in latches transparent while PD is high and without reset. PD must be
        high at power-up and for any change of TRIM (pin table in the README).
-     - the controller's bench (pending, ``ctrl``)
+     - the logic bench on the RTL (TRIM_Q follows TRIM in power-down and holds while awake);
+       the ``ctrl_power`` block bench on the gate-level latches (trim_errors); every
+       whole-circuit bench sets TRIM before it releases PD
    * - 10
      - A base leg with binary legs 1-2-4 gives equal current steps. Over a 1.7 to 1 carrier
        span the first step is at least 10% of current, and a partly starved stage moves

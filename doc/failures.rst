@@ -528,6 +528,18 @@ Carrier steps shrank from 10% to 3.4% over the codes
    slow, and 10.6, 7.6 and 7.7% over codes 0 to 3 at fast, so the first step at fast is
    still open.
 
+Controller
+----------
+
+Controller drew 0.39 uA in power-down at fast with the clock running
+   Cause: abc mapped the clock gate CLK and not PD onto nor2b_1, whose input inverter sits on
+   B_N, so with CLK on B_N a node inside the gate swung on every clock edge while PD was high,
+   although the gated clock itself stayed low. ``ctrl_power`` at fast read 0.386 uA for the
+   controller and 0.52 uA with the launcher, against 0.3 uA for the two. Fix: the synthesis
+   script maps the gate by hand onto and2b_1 with PD on A_N and CLK on B, the bottom of its
+   NAND stack, and checks that structure after mapping. The same bench now reads 0.004 uA for
+   the controller and 0.138 uA with the launcher.
+
 Whole macro
 -----------
 

@@ -11,15 +11,16 @@ There is no oscillator, so the macro draws only bias current between bursts and 
 power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 
 ```
-                                      TRIM[2:0]
-                                          |
- PD ---+                                  v
-       |      +----------+  VBN/VBP  +-------------+  VSN/VSP
-       +----->| bias_ref |---------->| mirror_bank |-----------+
-       |      +----------+           +-------------+           |
-       |      +------+  EN                                      |
-       +----->| ctrl |-------+  (ctrl not built: EN = not PD)   v
- CLK -------->+------+       v
+                     TRIM[2:0]
+                         |
+                         v
+ PD ---+------------->+------+  TRIM_Q[2:0]  +-------------+
+       |   CLK ------>| ctrl |-------------->| mirror_bank |<-----+
+       |              +------+               +-------------+      | VBN/VBP
+       |                 |                     | VSN/VSP    +----------+
+       +-----------------|---------------------|----------->| bias_ref |
+                         | EN                  |            +----------+
+                         v                     v
  DATA -------------->  +----------+ LAUNCH +------------+ T0..T6 +---------------+ PULSE0..2 +--------+  ANT
  CLK, PD ----------->  | launcher |------->| delay_line |------->| edge_combiner |---------->| driver |------> 50 ohm
                        +----------+        +------------+        +---------------+           +--------+
@@ -37,6 +38,12 @@ and whole-circuit benches the final tree keeps, and the CI runs of commits bd7b5
 gave the same figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
 0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
 
+Those runs had EN made from PD by an inverter and TRIM wired straight to the mirror bank. The
+controller's gate-level netlist then took their place, and with it in the macro the wakeup bench
+was run at every corner, the sleep bench at fast and the pattern bench at typical, each by
+`signoff sim signoff/barzel.toml BENCH --corner CORNER`. Those rows give the new figures below.
+The other rows have not been run again with the controller in place.
+
 ![Burst at ANT](doc/burst_tt.png)
 
 The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` from `make`
@@ -52,20 +59,24 @@ The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` 
 | Missing or merged cycles in 100 pulses | 0 | 0 | 0 | 0 | pulses |
 | Largest half-period error (aim 35%, gates nothing) | | 8.7% | 10.0% | 13.9% | pulses |
 | Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.71 to 4.61 GHz, half-period error up to 17.3%) | | | mismatch |
-| Power-down release to the first good burst | at most 40 ns | 15.4 ns | 16.8 ns | 15.3 ns | wakeup |
+| Power-down release to the first good burst, with the controller | at most 40 ns | 35.4 ns | 35.6 ns | 35.3 ns | wakeup |
 | Reference settling after a supply ramp and release | at most 40 ns | 11.0 ns | 9.7 ns | 9.1 ns | startup |
-| Power-down current | at most 2 uA at fast | | | 1.31 uA | sleep |
+| Power-down current, with the controller | at most 2 uA at fast | | | 1.29 uA | sleep |
 | Average supply current, all ones | at most 1.6 mA at typical | 0.52 mA | 0.44 mA | 0.60 mA | pulses |
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
 | Model carrier against the transistors | within 3% | 1.73% | 2.11% | 0.73% | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (ctrl alone, not yet in the macro) | | | logic, flow |
+| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (the RTL in Icarus, and the flow's own synthesis) | | | logic, flow |
 
 The model row comes from the CI run of commit e619592 (1.73, 2.11 and 0.73%). The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
 
-At slow one bit sent before the first good burst after release is malformed (the wakeup
-bench's wake_bit_errors reads 1), which the row allows: the first good burst comes 16.8 ns
-after release.
+With the controller in the macro the pattern bench at typical still counts no bit error
+(code 3, least swing 318 mV, half periods within 8.6%). The wakeup bench's first good burst
+comes 26.6, 26.8 and 26.5 ns after the early release and 35.4, 35.6 and 35.3 ns after the late
+one at tt, slow and fast, where the plan expects 25 and 35 ns plus the flight through the line.
+Its wake_bit_errors reads 4 at every corner: at each phase the ones sampled at the first two
+falling edges after release send nothing while EN is still low, as intended. stale_launch
+stays 0.
 
 The configuration adds rows of its own:
 
@@ -76,7 +87,7 @@ The configuration adds rows of its own:
 | trim_codes, codes without a clean burst or a rising peak | 0 | 0 | 0 | 0 | sweep |
 | carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.4% (open) | 7.6% (open) | 4.4% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
-| stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
+| stale_launch, bursts for a zero after release, with the controller | 0 | 0 | 0 | 0 | wakeup |
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
 and every miss lies at 1.71 V and 0 C. The open rows stand in `signoff/pending` with their
@@ -161,8 +172,16 @@ While any item stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 The launcher samples DATA on the falling edge of CLK and passes the next high half of CLK to
 the delay line, so a one bit launches its burst on the rising edge half a period later. CLK is
-stopped at a static gate on PD before any flip-flop. The launcher's flip-flop is cleared while
-PD is high, so the first burst after release always comes from a bit sampled after release.
+stopped at a static gate on PD before any flip-flop, both in the launcher and in the controller.
+The launcher's flip-flop is cleared while PD is high, so the first burst after release always
+comes from a bit sampled after release.
+
+The controller raises EN at the second falling CLK edge after release, and the launcher samples
+it at the third, so the first burst leaves on the rising edge after the third falling edge: 25 ns
+after release at the earliest phase and 35 ns at the latest. Bits sampled at the first two
+falling edges send nothing. TRIM passes through latches that are transparent while PD is high
+and hold the code while the macro is awake, so you must set TRIM with PD high and keep PD high
+until the latches have taken it.
 
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
@@ -179,14 +198,56 @@ over supply and temperature. The benches do the same search at every corner with
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
-| ctrl | `rtl/ctrl.sv` | Synthesisable controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Not yet wired into the top level |
-| barzel_tx | `spice/barzel_tx.spice` | Top level, with EN made from PD until the controller exists |
+| ctrl | `rtl/ctrl.sv` | Controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
+| barzel_tx | `spice/barzel_tx.spice` | Top level |
 
-Each leaf cell is an xschem schematic whose devices carry the reason for their size. Every MOS
-has junction areas and perimeters. The schematics of the blocks not yet drawn carry estimated
-wire loads, marked as such. The delay line, edge combiner and driver carry none, because every
-whole-circuit bench simulates their extracted layouts. The netlists are written by xschem
+Each analog leaf cell is an xschem schematic whose devices carry the reason for their size.
+Every MOS has junction areas and perimeters. The schematics of the blocks not yet drawn carry
+estimated wire loads, marked as such. The delay line, edge combiner and driver carry none,
+because every whole-circuit bench simulates their extracted layouts. The netlists are written by xschem
 during the build, once for simulation and, for the three drawn blocks, once more for LVS.
+
+The controller is simulated as gates. `make ctrl` synthesises `rtl/ctrl.sv` with Yosys onto
+the kit's sky130_fd_sc_hd cells (typical Liberty) into `build/ctrl/ctrl.v`, and
+`flow/ctrl_spice.tcl` turns that netlist into `build/ctrl/ctrl.spice`, the subcircuit
+`ctrl VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN TRIM_Q2 TRIM_Q1 TRIM_Q0` followed by the kit's own
+transistor netlists of the cells used. The kit's cell netlists carry no junction areas, so the
+converter adds them to every MOS by the formulas of the kit's xschem MOS symbols, and it puts an
+estimated wire load of 2 fF on every net a cell drives. The build stops when a generic cell is
+left unmapped or when the clock path is not the one described below.
+
+| Cell | Count | Use |
+|---|---|---|
+| sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not PD |
+| sky130_fd_sc_hd__clkinv_1 | 1 | PD inverted for the flip-flops' RESET_B |
+| sky130_fd_sc_hd__dfrtn_1 | 2 | Falling-edge synchroniser, reset by PD |
+| sky130_fd_sc_hd__dlxtp_1 | 3 | TRIM latches, transparent while PD is high |
+| sky130_fd_sc_hd__conb_1 | 1 | Tie-high for the first flip-flop's D |
+
+The clock gate is mapped to and2b_1 by hand with PD on A_N and CLK on B, the bottom of its NAND
+stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on every
+clock edge in power-down (`doc/failures.rst`). The stock flow in `flow/` synthesises the RTL on
+its own, so its routed netlist is not the one that the benches simulate.
+
+The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
+models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
+switches in 63 ps falling and 69 ps rising. The block bench `ctrl_power` runs the controller and
+the launcher on their own supplies, 20 clock periods awake with all ones and 20 asleep with CLK
+and DATA running, and counts the edges of the controller's gated clock, its flip-flop outputs
+and the launcher's gated clock from 1 ns after PD rises. Over the awake window the same count
+finds the gated clock's 40 edges.
+
+| ctrl_power figure | Budget | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Controller awake (uA) | | 4.02 | 3.64 | 4.36 |
+| Launcher awake (uA) | | 5.27 | 4.94 | 5.98 |
+| Both awake (mA) | 0.03 at typical | 0.0093 | 0.0086 | 0.0103 |
+| Controller asleep (uA) | | 0.0019 | 0.0015 | 0.0040 |
+| Launcher asleep (uA) | | 0.0046 | 0.0025 | 0.134 |
+| Both asleep (uA) | 0.3 at fast | 0.0065 | 0.0040 | 0.138 |
+| Edges asleep: gated clock, flip-flops, launcher clock | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Release to EN (ns) | | 13.4 | 13.6 | 13.3 |
+| TRIM_Q differing from TRIM[2:0] = 5 | 0 | 0 | 0 | 0 |
 
 ## Benches
 
