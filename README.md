@@ -33,7 +33,7 @@ simulated from their extracted layouts (capacitance only) and the bias reference
 and launcher from their schematics, with the trim applied: each trimmed bench searches the code
 whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the corner's
 process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The run is
-the CI run of commit 23d0a69 on 2026-12-21 (`signoff run signoff/barzel.toml`), whose circuits
+the CI run of commit 23d0a69 on 2026-12-21 (`signoff run signoff/barzel.toml`), whose analog blocks
 and whole-circuit benches the final tree keeps, and the CI runs of commits bd7b50d and e619592
 gave the same figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
 0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
