@@ -31,7 +31,7 @@ ctrl: $(BUILD)/ctrl/ctrl.spice
 
 $(BUILD)/ctrl/ctrl.v: rtl/ctrl.sv flow/ctrl_synth.tcl flow/ctrl_gate.v
 	@mkdir -p $(BUILD)/ctrl
-	yosys -q -l $(BUILD)/ctrl/yosys.log -c flow/ctrl_synth.tcl || { rm -f $@; exit 1; }
+	yosys -q -l $(BUILD)/ctrl/yosys.log -c flow/ctrl_synth.tcl || { rm -f $@ $(BUILD)/ctrl/ctrl_flow.v; exit 1; }
 	@cat $(BUILD)/ctrl/cells.txt
 
 $(BUILD)/ctrl/ctrl.spice: $(BUILD)/ctrl/ctrl.v flow/ctrl_spice.tcl

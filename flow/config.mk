@@ -5,8 +5,9 @@ export DESIGN_NICKNAME = ctrl
 export PLATFORM        = sky130hd
 export NUM_CORES       = 2
 
-export VERILOG_FILES      = $(CTRL_ROOT)/rtl/ctrl.sv
-export SYNTH_HDL_FRONTEND = slang
+# Route the build's own netlist, the one that the transistor benches simulate
+export VERILOG_FILES       = $(CTRL_ROOT)/rtl/ctrl.sv
+export SYNTH_NETLIST_FILES = $(CTRL_ROOT)/build/ctrl/ctrl_flow.v
 export SDC_FILE           = $(CTRL_ROOT)/flow/ctrl.sdc
 export CTRL_SDC           = $(CTRL_ROOT)/flow/ctrl.sdc
 

@@ -23,7 +23,6 @@ opt -purge
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-splitnets -ports
 opt_clean -purge
 
 # Refuse any generic cell that was left unmapped
@@ -41,6 +40,11 @@ select -assert-count 2 {w:clock_gated} {%co1:+[CLK_N]} {t:sky130_fd_sc_hd__dfrtn
 # Check that PD opens the trim latches directly
 select -assert-count 3 {w:PD} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}
 
-# Write the cell count and the netlist
+# Write the cell count and the netlist that the flow routes, with its buses whole
 tee -o build/ctrl/cells.txt stat -liberty $liberty
+write_verilog -noattr -noexpr build/ctrl/ctrl_flow.v
+
+# Write the same netlist with one port a bit for the transistor netlist
+splitnets -ports
+opt_clean -purge
 write_verilog -noattr -noexpr $netlist

@@ -13,6 +13,14 @@ export CTRL_ROOT=$root
 rm -rf "$work"
 mkdir -p "$work"
 
+# Synthesise the netlist that the transistor benches simulate
+echo "flow: synthesising build/ctrl/ctrl.v"
+make -s ctrl > "$work/synth.log" 2>&1 || {
+    cat "$work/synth.log"
+    echo "flow: the controller's synthesis failed"
+    exit 1
+}
+
 # Run the stock flow to the routed layout
 echo "flow: synthesis to routing in $work"
 start=$(date +%s)
@@ -22,7 +30,7 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" fini
     exit 1
 }
 echo "flow: routed in $(( $(date +%s) - start )) s"
-grep -E " cells$" "$reports/synth_stat.txt" | sed "s/^ */flow: synthesis /" || true
+echo "flow: routed cells $(grep -oE "sky130_fd_sc_hd__[a-z0-9_]+" "$results/6_final.v" | grep -cvE "fill|decap|tapvpwr") (fillers, decaps and taps left out)"
 
 # Check the GDS with the flow's KLayout deck on one thread
 sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/drc.lydrc"

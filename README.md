@@ -66,7 +66,7 @@ The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` 
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
 | Model carrier against the transistors | within 3% | 1.73% | 2.11% | 0.73% | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (the RTL in Icarus, and the flow's own synthesis) | | | logic, flow |
+| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (the RTL in Icarus; the flow routes the synthesised netlist) | | | logic, flow |
 
 The model row comes from the CI run of commit e619592 (1.73, 2.11 and 0.73%). The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
 
@@ -226,8 +226,11 @@ left unmapped or when the clock path is not the one described below.
 
 The clock gate is mapped to and2b_1 by hand with PD on A_N and CLK on B, the bottom of its NAND
 stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on every
-clock edge in power-down (`doc/failures.rst`). The stock flow in `flow/` synthesises the RTL on
-its own, so its routed netlist is not the one that the benches simulate.
+clock edge in power-down (`doc/failures.rst`). The stock flow in `flow/` places and routes this
+same netlist (`build/ctrl/ctrl_flow.v`, the same cells with TRIM and TRIM_Q kept as buses), so
+it skips its own synthesis, which had picked nor2b_1. Placement and routing add three clkbuf_8
+after the clock gate, one hold buffer after the first flip-flop and buffers on PD, TRIM, EN
+and TRIM_Q, never on CLK. The transistor benches simulate the netlist without those buffers.
 
 The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
 models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
