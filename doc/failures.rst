@@ -540,6 +540,17 @@ Controller drew 0.39 uA in power-down at fast with the clock running
    NAND stack, and checks that structure after mapping. The same bench now reads 0.004 uA for
    the controller and 0.138 uA with the launcher.
 
+Routed controller still carried the nor2b_1 clock gate
+   Cause: the stock flow ran its own Yosys synthesis of the RTL, which again mapped the clock
+   gate onto nor2b_1 with CLK on B_N (read in the routed netlist 6_final.v of the flow run of
+   commit e619592), so the routed layout was not the netlist that the benches simulate. Fix:
+   the flow skips its synthesis and routes the build's netlist through SYNTH_NETLIST_FILES.
+   The SDC names the TRIM and TRIM_Q buses, which OpenSTA refused on the netlist with one port
+   a bit, so the synthesis script writes the flow's copy before it splits the ports. The
+   routed netlist now has the and2b_1 gate with CLK on B and nothing else on CLK, with 0
+   violations, setup slack 5.815 ns and hold slack 0.409 ns (``flow/run.sh`` on the tree of
+   commit 4f01089).
+
 Whole macro
 -----------
 
