@@ -549,7 +549,7 @@ Routed controller still carried the nor2b_1 clock gate
    a bit, so the synthesis script writes the flow's copy before it splits the ports. The
    routed netlist now has the and2b_1 gate with CLK on B and nothing else on CLK, with 0
    violations, setup slack 5.815 ns and hold slack 0.409 ns (``flow/run.sh`` on the tree of
-   commit 4f01089).
+   commit 4f01089 before its last edit, which changed only the script's cell-count line).
 
 Whole macro
 -----------
