@@ -10,7 +10,7 @@ DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit logic flow signoff block crossings samples model-prbs clean
+.PHONY: all pattern netlists lvs-netlists layout layout-png extracted test unit logic flow signoff datasheet block crossings samples model-prbs clean
 .SECONDARY:
 
 all: pattern
@@ -133,11 +133,19 @@ signoff: netlists lvs-netlists layout
 	  signoff run $$config || exit 1; \
 	done
 
+# Write the datasheet's tables and curves from the last signoff run, which RUN names
+RUN ?= the signoff run of the tree of commit $$(git rev-parse --short HEAD)
+datasheet:
+	tclsh doc/datasheet.tcl $(BUILD)/signoff doc/datasheet.rst $(BUILD)/datasheet doc "$(RUN)"
+
 # Everything that CI runs
+# The datasheet's tables and curves are written once more into build/ from this run's figures.
 test:
-	@mkdir -p $(BUILD)
+	@mkdir -p $(BUILD)/datasheet
 	$(MAKE) unit
 	$(MAKE) signoff
+	cp doc/datasheet.rst $(BUILD)/datasheet/datasheet.rst
+	tclsh doc/datasheet.tcl $(BUILD)/signoff $(BUILD)/datasheet/datasheet.rst $(BUILD)/datasheet $(BUILD)/datasheet "this run"
 	@tail -n 1 $(BUILD)/unit.log
 
 clean:
