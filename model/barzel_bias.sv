@@ -25,20 +25,21 @@ module barzel_bias (
         step = 10e-12;
         released_at = 0.0;
         current = 0.0;
+
+        // settle as a dead time and one pole after release
+        // The loop starts once the parameters are read, so that a missing one stops the run.
+        forever begin
+            #(step * 1e15);
+            if (pd !== 1'b0) begin
+                current = 0.0;
+            end else begin
+                real age;
+                age = $realtime * 1e-15 - released_at - dead_time;
+                current = age <= 0.0 ? 0.0 : code_current[trim] * (1.0 - $exp(-age / settle_tau));
+            end
+        end
     end
 
     // note the release of power-down
     always @(negedge pd) released_at = $realtime * 1e-15;
-
-    // settle as a dead time and one pole after release
-    always begin
-        #(step * 1e15);
-        if (pd !== 1'b0) begin
-            current = 0.0;
-        end else begin
-            real age;
-            age = $realtime * 1e-15 - released_at - dead_time;
-            current = age <= 0.0 ? 0.0 : code_current[trim] * (1.0 - $exp(-age / settle_tau));
-        end
-    end
 endmodule

@@ -6,23 +6,26 @@ module barzel_launcher #(
 ) (
     input  logic clk,
     input  logic data,
+    input  logic enable,
     input  logic pd,
     output logic launch
 );
     logic bit_held;
+    logic gate;
 
     initial begin
         bit_held = 1'b0;
         launch = 1'b0;
     end
 
-    // sample on the falling clock edge and launch on the next rising edge
-    always @(negedge clk) begin
-        bit_held = data === 1'b1 && pd === 1'b0;
-        launch <= #(DELAY * 1e15) 1'b0;
+    // Sample DATA and EN on the falling edge of the gated clock, cleared while PD is high
+    always @(negedge clk or posedge pd) begin
+        if (pd !== 1'b0) bit_held <= 1'b0;
+        else bit_held <= data === 1'b1 && enable === 1'b1;
     end
 
-    always @(posedge clk) begin
-        if (bit_held && pd === 1'b0) launch <= #(DELAY * 1e15) 1'b1;
-    end
+    // Pass the high half of the gated clock while the sampled bit is one
+    assign gate = bit_held && clk === 1'b1 && pd === 1'b0;
+
+    always @(gate) launch <= #(DELAY * 1e15) gate;
 endmodule
