@@ -329,6 +329,7 @@ proc model::main {arguments} {
                 [dict get $window [lindex $names 1]] 1]
             dict set figures model_code_${other}_ghz [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
             dict set figures model_code_${other}_cycles [dict get $verdict cycles]
+            dict set figures model_code_${other}_clean [trimmed::clean $verdict]
         }
     }
 

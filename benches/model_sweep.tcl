@@ -52,6 +52,36 @@ proc sweep::model_run {process passives vdd temp code netlist} {
     return [list $folder "cd '$root' && $environment tclsh benches/model.tcl --code $code --codes"]
 }
 
+# Command line of the transistors' spectrum bench at one case and code
+proc sweep::recheck_run {process passives vdd temp code netlist} {
+    variable root
+    set folder [file join $root build model-sweep [sweep::name $process $passives $vdd $temp]-code$code-transistors]
+    file delete -force $folder
+    file mkdir $folder
+    set header [sweep::header $folder $process $passives $vdd $temp]
+    set environment "SIGNOFF_HEADER='$header' SIGNOFF_NETLIST='$netlist' SIGNOFF_DIR='$folder/run'"
+    return [list $folder "cd '$root' && $environment tclsh benches/trimmed.tcl benches/spectrum.sp --code $code spectrum"]
+}
+
+# Codes at which the model's burst is not clean, or its peak no higher than the code below
+proc sweep::suspect_codes {figures} {
+    variable codes
+    set suspects {}
+    set previous ""
+    foreach code $codes {
+        if {![dict exists $figures model_code_${code}_ghz]} {
+            continue
+        }
+        set peak [dict get $figures model_code_${code}_ghz]
+        set broken [expr {[dict exists $figures model_code_${code}_clean] && ![dict get $figures model_code_${code}_clean]}]
+        if {$broken || ($previous ne "" && $peak <= $previous)} {
+            lappend suspects $code
+        }
+        set previous $peak
+    }
+    return $suspects
+}
+
 # Peaks of each code that the transistors' sweep printed, or nothing for a code it never reached
 proc sweep::transistor_peaks {folder} {
     set peaks [dict create]
@@ -73,6 +103,13 @@ proc sweep::transistor_peaks {folder} {
 
 proc sweep::cell {figures name format} {
     return [crossings::cell $figures $name $format]
+}
+
+proc sweep::number {value format} {
+    if {$value eq ""} {
+        return "none"
+    }
+    return [format $format $value]
 }
 
 # Distance of the model's carrier from the transistors', in percent, or nothing
@@ -140,8 +177,9 @@ proc sweep::report {path label codes_held} {
     lappend lines "Model carrier at every code"
     lappend lines "---------------------------"
     lappend lines ""
-    lappend lines "Each figure is the spectral peak at ANT in GHz. A code whose burst does not hold exactly"
-    lappend lines "three cycles is marked with its cycle count."
+    lappend lines "Each figure is the spectral peak at ANT in GHz. A code whose burst is not clean (exactly"
+    lappend lines "three cycles, each half period within 50% to 150% of their mean) is marked with its cycle"
+    lappend lines "count."
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
@@ -158,8 +196,8 @@ proc sweep::report {path label codes_held} {
             lappend lines "   * - $name"
             foreach code $codes {
                 set value [sweep::cell $figures model_code_${code}_ghz %.3f]
-                if {[dict exists $figures model_code_${code}_cycles] && [dict get $figures model_code_${code}_cycles] != 3} {
-                    append value [format " (%d cycles)" [expr {int([dict get $figures model_code_${code}_cycles])}]]
+                if {[dict exists $figures model_code_${code}_clean] && ![dict get $figures model_code_${code}_clean]} {
+                    append value [format " (broken, %d cycles)" [expr {int([dict get $figures model_code_${code}_cycles])}]]
                 }
                 lappend lines "     - $value"
             }
@@ -196,14 +234,67 @@ proc sweep::report {path label codes_held} {
                     append shown [format " (broken, %d cycles)" $cycles]
                 }
             }
-            set model [expr {[dict exists $figures model_code_${code}_ghz] ? [dict get $figures model_code_${code}_ghz] : ""}]
-            set error [sweep::error_pct $model $transistor]
+            set model ""
+            if {[dict exists $figures model_code_${code}_ghz]} {
+                set model [dict get $figures model_code_${code}_ghz]
+            }
             lappend lines "   * - $process-$passives"
             lappend lines "     - $code"
             lappend lines "     - $shown"
-            lappend lines "     - [expr {$model eq {} ? {none} : [format %.3f $model]}]"
-            lappend lines "     - [expr {$error eq {} ? {none} : [format %.2f $error]}]"
+            lappend lines "     - [sweep::number $model %.3f]"
+            lappend lines "     - [sweep::number [sweep::error_pct $model $transistor] %.2f]"
         }
+    }
+    lappend lines ""
+
+    # Transistors where the model's burst broke
+    lappend lines "Codes rechecked on the transistors"
+    lappend lines "----------------------------------"
+    lappend lines ""
+    lappend lines "Where the model's burst at a code is not clean (three cycles, each half period within 50%"
+    lappend lines "to 150% of their mean), or its peak is no higher than the code below, the transistors'"
+    lappend lines "spectrum bench runs at the same case and code. Their bad cycles are judged against 125 ps."
+    lappend lines ""
+    set shown 0
+    set table [list ".. list-table::" "   :header-rows: 1" "" "   * - Case" "     - Code" \
+        "     - Model (GHz)" "     - Model clean (1 or 0)" "     - Transistors (GHz)" "     - Transistors' bad cycles" \
+        "     - Misses (the transistors' burst is whole while the model's is not clean or more than [format %g $limit_pct]% off)"]
+    foreach {process passives} $processes {
+        foreach condition $conditions {
+            lassign $condition vdd temp
+            set name [sweep::name $process $passives $vdd $temp]
+            set figures [crossings::figures [file join $root build model-sweep $name-model]]
+            foreach code [sweep::suspect_codes $figures] {
+                set transistor [crossings::figures [file join $root build model-sweep $name-code$code-transistors]]
+                set code_misses [crossings::judge $transistor {peak_ghz {"" ""} burst_bad_cycles {"" ""}}]
+                foreach needed {peak_ghz burst_bad_cycles} {
+                    if {![dict exists $transistor $needed]} {
+                        lappend code_misses "no $needed"
+                    }
+                }
+                if {[llength $code_misses] == 0 && [dict get $transistor burst_bad_cycles] == 0} {
+                    set error [sweep::error_pct [dict get $figures model_code_${code}_ghz] [dict get $transistor peak_ghz]]
+                    if {![dict exists $figures model_code_${code}_clean] || ![dict get $figures model_code_${code}_clean]} {
+                        lappend code_misses "model broken"
+                    } elseif {$error > $limit_pct} {
+                        lappend code_misses [format "model %.1f%% off" $error]
+                    }
+                }
+                if {[llength $code_misses] > 0} { incr misses }
+                lappend table "   * - $name" "     - $code" \
+                    "     - [sweep::cell $figures model_code_${code}_ghz %.3f]" \
+                    "     - [sweep::cell $figures model_code_${code}_clean %.0f]" \
+                    "     - [sweep::cell $transistor peak_ghz %.3f]" \
+                    "     - [sweep::cell $transistor burst_bad_cycles %.0f]" \
+                    "     - [expr {[llength $code_misses] ? [join $code_misses {, }] : {none}}]"
+                incr shown
+            }
+        }
+    }
+    if {$shown > 0} {
+        lappend lines {*}$table
+    } else {
+        lappend lines "The model's burst was clean and its peak rose with the code at every case."
     }
     lappend lines ""
     crossings::write $path $lines
@@ -232,6 +323,7 @@ proc sweep::main {arguments} {
     }
     set crossings::jobs $jobs
     set work [file join $root build model-sweep]
+    file delete -force $work
     file mkdir $work
     set netlist [crossings::cells [file join $work cells.spice]]
 
@@ -267,6 +359,20 @@ proc sweep::main {arguments} {
         }
     }
     puts "model sweep: [llength $runs] model runs, $jobs at a time"
+    crossings::run_all $runs
+
+    # Run the transistors wherever the model's burst broke or its peak fell
+    set runs {}
+    foreach {process passives} $processes {
+        foreach condition $conditions {
+            lassign $condition vdd temp
+            set figures [crossings::figures [file join $work [sweep::name $process $passives $vdd $temp]-model]]
+            foreach code [sweep::suspect_codes $figures] {
+                lappend runs [sweep::recheck_run $process $passives $vdd $temp $code $netlist]
+            }
+        }
+    }
+    puts "model sweep: [llength $runs] codes rechecked on the transistors, $jobs at a time"
     crossings::run_all $runs
 
     set misses [sweep::report [file join $root doc model_sweep.rst] $label $codes_held]
