@@ -603,6 +603,45 @@ Codes 5 to 7 gave no carrier at tt once the range was centred
    Fixed by the resistor pull-up driver and the tap-buffer pull-up: the sweep bench on
    commit a14f87b sends a clean burst at every code at tt, slow and fast.
 
+Model and controller
+--------------------
+
+The model's notes come from the model bench (``benches/model.tcl``) and from the logic bench
+around the model (``tests/logic/run.sh``), which runs Icarus alone.
+
+Model hung at time 0 with a parameter missing
+   Cause: the driver and bias models stepped in ``always`` loops whose step came from a
+   plusarg. When a parameter was missing, ``$fatal`` stopped the reading block before the
+   step was set, and the loop then ran at time 0 with a zero delay, so the simulation never
+   ended. Shown by the logic bench run without its parameter file (``vvp`` printed the
+   fatal message and did not return). Fix: each loop runs in the initial block after the
+   parameters are read, and a driver step that is not positive stops the run.
+
+Model burst collapses at code 7, 1.89 V and 70 C
+   Cause: the line fit takes each stage delay as a charge over the current plus a fixed part
+   from runs at 12, 20 and 32 uA, while code 7 draws 44 to 58 uA, and it keeps the
+   combiner's widening of each pulse (comb_fall less comb_rise) constant at about 39 ps. At
+   tt, 1.89 V, 70 C and code 7 (55 uA) the model's rising stage is 72 ps, where the line
+   deck reads 80 ps at 56 uA, and the line deck's widening falls to 29 ps at 56 uA. The
+   model's gap between pulses shrinks to 33 ps, the driver's edge merges the pulses, and
+   the model's peak falls to 1.07 GHz, while the transistors' spectrum bench reads 5.84 GHz
+   with no bad cycle. ss and ff break alike at 1.89 V and 70 C (0.95 and 1.24 GHz against
+   5.43 and 6.40 GHz). Shown by ``make model-sweep`` on commit c3ef9e3. Attempt: the line
+   fit at 15, 25, 40 and 60 uA gave 5.73 GHz at that point, but moved the held code's error
+   at tt, 1.89 V, 70 C from 1.43% to 2.85%, so it was not adopted. Open: the widening
+   needs its own fit against the current before the model can stand for the top codes at
+   high supply and temperature. At the held codes the model stays within 2.31% at every
+   case of the sweep.
+
+Model half periods split 90 and 143 ps at typical
+   Cause: the model's driver switches at the 50% point of each pulse, and each pulse carries
+   the combiner's fitted widening of about 40 ps, so at tt, code 3 the model's half periods
+   at ANT alternate between about 90 and 143 ps. ``make model-prbs`` on commit b4cf587
+   reads a largest half-period error of 28.1% against 125 ps, where the transistors'
+   pulses bench reads 8.7% at the same corner and code. The spectral peak still agrees
+   within 1.73%, and every half period lies within 50% to 150% of nominal. Open, with the
+   widening above.
+
 Layout
 ------
 

@@ -59,9 +59,13 @@ The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` 
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
 | Model carrier against the transistors | within 3% | 1.73% | 2.11% | 0.73% | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (ctrl alone, not yet in the macro) | | | logic, flow |
+| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (ctrl in the model, not yet in the transistor macro) | | | logic, flow |
 
 The model row comes from the CI run of commit e619592 (1.73, 2.11 and 0.73%). The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
+With the controller's RTL inside the model, the model bench gave the same errors (see Model
+below). The logic figures of 0 failures and 0 unknowns were read again with the testbench
+around the model by `signoff sim signoff/barzel.toml logic` on commit c3ef9e3. The flow
+figures come from the CI run of commit e619592.
 
 At slow one bit sent before the first good burst after release is malformed (the wakeup
 bench's wake_bit_errors reads 1), which the row allows: the first good burst comes 16.8 ns
@@ -87,6 +91,63 @@ at all 14 crossings (`doc/crossings.rst`): every case passes except the carrier 
 1.71 V and 0 C at tt and ss, the carrier_drift row above. `make samples` ran 200 mismatch
 samples at tt with none failing, cycle rate 3.63 to 4.78 GHz (`doc/mismatch.rst`). Both ran on
 the extracted blocks of commit 2980f7e, whose layouts and circuits the final tree keeps.
+
+## Model
+
+The real-number model in `model/` is timed SystemVerilog that runs in Icarus. The bias, delay
+line, edge combiner and driver take their parameters from block decks at the corner
+(`benches/model/*.sp` and the driver's swing bench), each stage delay as a charge over the
+starving current plus a fixed part. The controller's RTL (`rtl/ctrl.sv`) sits inside the model,
+so EN and the held trim code come from the real logic. The model's launcher samples DATA and EN
+on the falling edge of CLK, is cleared while PD is high, and passes the next high half of CLK.
+The model bench (`benches/model.tcl`) fits the model at each corner, reads its spectral peak by
+the spectrum bench's method at the code that the transistors' trim search chose, and compares
+it with the transistors' peak.
+
+| Model bench figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Trim code | 3 | 4 | 2 |
+| Model carrier | 3.98 GHz | 3.71 GHz | 4.09 GHz |
+| Transistors' carrier | 4.05 GHz | 3.79 GHz | 4.12 GHz |
+| carrier_error_pct (row model_carrier, at most 3%) | 1.73% | 2.11% | 0.73% |
+| Model swing | 318 mV | 278 mV | 342 mV |
+| Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
+
+These come from `signoff sim signoff/barzel.toml model --corner NAME` on commit bc6113e at
+slow and fast and on commit b4cf587 at typical. The wake-up now counts the controller's two
+falling edges and the launcher's third, so it lies near 35 ns, against 15.4 to 16.8 ns on the
+transistors, where EN is still PD inverted.
+
+The logic bench (`tests/logic/ctrl_tb.sv`, run by `tests/logic/run.sh`) drives the model with
+its typical parameters from `tests/cases/model_tt.args`, which `make model-args` writes from the
+extracted blocks. It sends PRBS7 data that runs in power-down too, releases PD at ten phases of
+CLK, writes a new TRIM code in each power-down and changes TRIM at random while the macro is
+awake. Every half period of CLK is judged at ANT: a one sampled at the third falling edge after
+release or later must give exactly three cycles in the high half that follows, each half period
+within 50% to 150% of the nominal half period of the held code, and every other half period must
+be quiet, in power-down and before the first launch allowed after release as well. Each burst
+must keep the mean half period of the first burst of its wake within 4%, and each new code must
+change the mean half period by the ratio of the fitted stage delays within 2%. The controller's
+own checks (EN timing, TRIM_Q transparency, no clocked toggle in power-down) are kept. On commit
+c3ef9e3 (`signoff sim signoff/barzel.toml logic`) it made 2270 checks over 282 judged bits with
+no failure, and the reset test read no unknown output. With the planted fault
+`tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench reads 17
+failures: EN high after the first falling edge at each of the ten releases, and a burst before
+the first allowed launch at seven of them (at the other three the bit sampled at the second
+falling edge was a zero). The parameter file is not refitted in CI, so run `make model-args` and
+commit the file after a change to the blocks or the fit.
+
+Outside CI, `make model-prbs` sent 1000 bits of PRBS7 through the model fitted at typical on
+commit b4cf587 with no bit error and a least swing of 316 mV (`doc/model_prbs.rst`). Its largest
+half-period error is 28.1% against 8.7% on the transistors, an open fault of the model listed in
+`doc/failures.rst`. `make model-sweep` on commit c3ef9e3 fitted the model at each process with
+the four supply and temperature extremes and at the search point, and read its carrier at every
+trim code (`doc/model_sweep.rst`). At the held code the model lies within 0.73 to 2.31% of the
+transistors at all 15 cases, whose transistor peaks are those of `doc/crossings.rst`, and at the
+search point it follows the transistors' sweep within 2.73% at every code. At 1.89 V and 70 C
+the model's burst at code 7 collapses to a peak near 1 GHz at every process, while the
+transistors read 5.43 to 6.40 GHz there with no bad cycle, so the record lists three misses.
+The cause is listed in `doc/failures.rst` and stays open.
 
 ## Layout
 
@@ -129,17 +190,22 @@ of the project's measurement code, draws the layouts and then runs `signoff run`
 configuration in `signoff/`, which is what CI runs. On a clean clone of commit e619592 with an empty HOME,
 `.ci/run` took 21.9 minutes and 124 CPU minutes (user time) on 8 cores.
 
-Longer runs are make targets whose results are recorded in `doc/`:
+Longer runs are make targets whose results are recorded in `doc/`, and the model's parameters
+for the logic bench in `tests/cases/`:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | Every block bench and the trimmed spectrum and pulses benches at each process with the four supply and temperature extremes, and at ss with low and ff with high passives | `doc/crossings.rst` |
 | `make samples` | 200 mismatch samples of the ten-pulse bench at typical (`COUNT=N` for fewer) | `doc/mismatch.rst` |
 | `make layout-png` | The picture of the drawn blocks | `doc/layout.png` |
+| `make model-args` | The model fit at typical, written as plusargs for the logic bench | `tests/cases/model_tt.args` |
+| `make model-prbs` | `BITS` bits of PRBS7 (default 1000) through the model fitted at typical | `doc/model_prbs.rst` |
+| `make model-sweep` | The model fitted at each process with the four supply and temperature extremes and at the search point, its carrier at every trim code, beside the transistors' sweep at the search point and their spectrum at the held code | `doc/model_sweep.rst` |
 
-The crossings and samples targets simulate the delay line, edge combiner and driver from their
-extracted layouts (`make extracted` runs `signoff extract` on them), and run `JOBS` simulations
-at once, four at most (default 4). `make crossings CROSSINGS="--case ss-high-1.71V-0C --bench spectrum"` runs the
+The crossings, samples and model targets simulate the delay line, edge combiner and driver from
+their extracted layouts (`make extracted` runs `signoff extract` on them). The crossings and
+samples targets run `JOBS` simulations at once, four at most (default 4), and `make model-sweep`
+runs `MODEL_JOBS` (default 2). `make crossings CROSSINGS="--case ss-high-1.71V-0C --bench spectrum"` runs the
 named cases and benches alone and prints their figures without touching `doc/crossings.rst`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not
@@ -179,7 +245,7 @@ over supply and temperature. The benches do the same search at every corner with
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
-| ctrl | `rtl/ctrl.sv` | Synthesisable controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Not yet wired into the top level |
+| ctrl | `rtl/ctrl.sv` | Synthesisable controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Placed in the model, not yet wired into the transistor top level |
 | barzel_tx | `spice/barzel_tx.spice` | Top level, with EN made from PD until the controller exists |
 
 Each leaf cell is an xschem schematic whose devices carry the reason for their size. Every MOS
@@ -200,7 +266,8 @@ during the build, once for simulation and, for the three drawn blocks, once more
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
 | startup | Supply ramped from 0 V in 10 us with PD high, then released | settle_ns |
 | sleep | PD high with CLK and DATA running, at fast | idd_ua |
-| logic | Reset test and self-checking testbench of `rtl/ctrl.sv` in Icarus (`make logic`), releases at ten clock phases | reset_unknowns, failures |
+| model | The model fitted from block decks at the corner and run in Icarus, against the transistors' spectral peak at the searched code | carrier_error_pct, model_carrier_ghz, model_swing_mv, model_wakeup_ns |
+| logic | Reset test of `rtl/ctrl.sv`, and a self-checking testbench of ctrl inside the model in Icarus (`make logic`) | reset_unknowns, failures, checks, bits |
 | flow | The stock OpenROAD flow on ctrl for sky130hd, timed alone at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`make flow`) | violations, setup_slack_ns, hold_slack_ns |
 
 Every bench feeds VDD through 1 ohm, drives CLK, DATA, PD and TRIM through 200 ohm with 100 ps
@@ -216,4 +283,7 @@ Block benches for each cell are in `benches/blocks` and run with
 - `doc/failures.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the table of the crossing runs, generated by `make crossings`.
 - `doc/mismatch.rst`: the 200 mismatch samples, generated by `make samples`.
+- `doc/model_prbs.rst`: the long PRBS run on the model, generated by `make model-prbs`.
+- `doc/model_sweep.rst`: the model's carrier at every trim code over supply and temperature,
+  generated by `make model-sweep`.
 - `signoff/pending`: every row not yet met and every part not yet built, with the reason.
