@@ -322,7 +322,11 @@ proc model::main {arguments} {
             model::run $folder spectrum $code_parameters
             set window [burst::read_table [file join $folder window.dat]]
             if {![burst::check_window $window]} {
-                error "the model's spectrum window at code $other holds no burst"
+                puts "model: code $other sends no burst"
+                dict set figures model_code_${other}_ghz -1
+                dict set figures model_code_${other}_cycles 0
+                dict set figures model_code_${other}_clean 0
+                continue
             }
             set names [dict get $window names]
             set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
@@ -331,6 +335,18 @@ proc model::main {arguments} {
             dict set figures model_code_${other}_cycles [dict get $verdict cycles]
             dict set figures model_code_${other}_clean [trimmed::clean $verdict]
         }
+
+        # Pick the model's own code as the search does, nearest the target among clean codes
+        set best -1
+        foreach other {0 1 2 3 4 5 6 7} {
+            if {![dict get $figures model_code_${other}_clean]} { continue }
+            set distance [expr {abs([dict get $figures model_code_${other}_ghz] - $trimmed::target_ghz)}]
+            if {$best < 0 || $distance < $best_distance} {
+                set best $other
+                set best_distance $distance
+            }
+        }
+        dict set figures model_trim_code $best
     }
 
     # Write the parameters for the benches around the model
