@@ -26,7 +26,8 @@ Findings of the first review
      - Carrier means the spectral peak at ANT everywhere. The trim search picks the code
        whose peak, read by the spectrum bench's own fft method, is nearest 4.0 GHz.
      - carrier_peak at every corner; unit test ``spectrum-synthetic-burst`` (the search's
-       peak reading on a synthetic 4 GHz three-cycle burst); model_carrier (pending)
+       peak reading on a synthetic 4 GHz three-cycle burst); model_carrier (the model's
+       peak against the transistors' at every corner)
    * - 2
      - The coupling capacitor's corner was taken with 50 ohm alone. With the driver's
        output resistance, 1 pF and 350 ohm put it at 0.4 GHz and the peak at 0.46 GHz.
@@ -162,8 +163,10 @@ code held from 27 C and 1.8 V. Each case below was shown by simulation.
      - Blocks carrier_peak and cycles at slow, extracted
      - The legs are centred on the extracted line, which every whole-circuit bench now
        simulates.
-     - every trimmed bench on the extracted netlists prints the chosen code (trim_code);
-       the README gives it for each corner
+     - own row trim_headroom (the code chosen on the extracted netlists lies within codes 1
+       to 6 at every corner) and model_trim_headroom (the same for the model's own choice);
+       the planted fault ``tests/faults/mirror_width.patch`` (the VSP unit diode drawn twice
+       as wide, which halves the starving current) moves the choice to code 7
    * - 14
      - Trim steps shrank from about 10% to 3.4% over the codes, because every leg added the
        same current while the carrier's sensitivity to current fell.
