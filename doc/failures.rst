@@ -554,6 +554,15 @@ Routed controller still carried the nor2b_1 clock gate
 Whole macro
 -----------
 
+CI took 31.2 minutes once the controller's gates were in every whole-circuit bench
+   Cause: the 57 kit-cell transistors of the controller add 625 circuit equations to the
+   macro's 1635 and raise the load time of each time point by about 70%, with the same number
+   of time points (pattern deck at tt over 60 ns, ngspice's acct figures), so the pattern,
+   pulses and wakeup rows took 9 to 12 minutes each. The planted combiner fault reran the
+   pattern bench and added 7 minutes of its own (CI run of commit 8f01a5b). Fix: the fault
+   moved to the edge combiner's own row, falling_pulses, whose block bench takes seconds
+   and reads 1.86 V pulses after a falling launch with the fault in place.
+
 Spectral peak moved 0.8% with the step capped at 50 ps
    Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (spectrum
    deck at code 3 and tt on the first-cut netlists: 3.79
