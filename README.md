@@ -28,59 +28,50 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 
 ## Results
 
-The figures below come from the whole macro with the delay line, edge combiner and driver
-simulated from their extracted layouts (capacitance only) and the bias reference, mirror bank
-and launcher from their schematics, with the trim applied: each trimmed bench searches the code
-whose spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the corner's
-process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. The run is
-the CI run of commit 23d0a69 on 2026-12-21 (`signoff run signoff/barzel.toml`), whose analog blocks
-and whole-circuit benches the final tree keeps, and the CI runs of commits bd7b50d and e619592
-gave the same figures. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V,
-0 C with high resistors and capacitors; fast is ff, 1.89 V, 70 C with low ones.
+The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source, and
+describes the pins, the power-down sequence and the trim procedure. The figures below come from
+the CI run of commit f159ae3 on 2026-12-21 (`make test` on a clean clone with an empty HOME),
+which ran `signoff run` on every configuration. Every whole-circuit bench simulates the delay
+line, edge combiner and driver from their extracted layouts (capacitance only), the bias
+reference, mirror bank and launcher from their schematics, and the controller as its
+gate-level netlist of the kit's standard cells. Each trimmed bench searches the code whose
+spectral peak is nearest 4.0 GHz among the codes that send a clean burst, at the corner's
+process, 27 C and 1.8 V, and then runs at the corner's own supply and temperature. Typical is
+tt, 1.8 V, 27 C; slow is ss, 1.71 V, 0 C with high resistors and capacitors; fast is ff,
+1.89 V, 70 C with low ones.
 
-Those runs had EN made from PD by an inverter and TRIM wired straight to the mirror bank. The
-controller's gate-level netlist then took their place, and with it in the macro the wakeup bench
-was run at every corner, the sleep bench at fast and the pattern bench at typical, each by
-`signoff sim signoff/barzel.toml BENCH --corner CORNER`. Those rows give the new figures below.
-The other rows have not been run again with the controller in place.
+![Burst at ANT at each corner](doc/bursts.png)
 
-![Burst at ANT](doc/burst_tt.png)
-
-The plot shows the first one bit of the pattern at ANT, drawn by `doc/burst.gp` from `make`
-(the pattern bench at tt, code 3, drawn blocks extracted) on commit 83007b0.
+The plot shows the first one bit of the pattern at ANT at each corner, drawn by
+`make datasheet` from the same run.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Bit errors in the 100-bit pattern | 0 | 0 | 0 | 0 | pattern |
 | Trim code chosen | | 3 | 4 | 2 | every trimmed bench |
-| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.05 GHz | 3.79 GHz | 4.12 GHz | spectrum |
-| -10 dB bandwidth | at least 500 MHz | 2056 MHz | 1932 MHz | 2085 MHz | spectrum |
+| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.04 GHz | 3.79 GHz | 4.12 GHz | spectrum |
+| -10 dB bandwidth | at least 500 MHz | 2055 MHz | 1930 MHz | 2085 MHz | spectrum |
 | Least peak-to-peak swing of 100 pulses | at least 150 mV | 319 mV | 280 mV | 340 mV | pulses |
 | Missing or merged cycles in 100 pulses | 0 | 0 | 0 | 0 | pulses |
-| Largest half-period error (aim 35%, gates nothing) | | 8.7% | 10.0% | 13.9% | pulses |
-| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.71 to 4.61 GHz, half-period error up to 17.3%) | | | mismatch |
-| Power-down release to the first good burst, with the controller | at most 40 ns | 35.4 ns | 35.6 ns | 35.3 ns | wakeup |
+| Largest half-period error (aim 35%, gates nothing) | | 8.6% | 10.1% | 13.9% | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.86 to 4.54 GHz, half-period error up to 18.5%) | | | mismatch |
+| Power-down release to the first good burst | at most 40 ns | 35.4 ns | 35.6 ns | 35.3 ns | wakeup |
 | Reference settling after a supply ramp and release | at most 40 ns | 11.0 ns | 9.7 ns | 9.1 ns | startup |
-| Power-down current, with the controller | at most 2 uA at fast | | | 1.29 uA | sleep |
-| Average supply current, all ones | at most 1.6 mA at typical | 0.52 mA | 0.44 mA | 0.60 mA | pulses |
-| Energy per pulse (stretch) | at most 8 pJ at typical | 9.39 pJ (missed) | 7.47 pJ | 11.42 pJ | pulses |
+| Power-down current, clock and data running | at most 2 uA at fast | | | 1.29 uA | sleep |
+| Average supply current, all ones | at most 1.6 mA at typical | 0.52 mA | 0.44 mA | 0.61 mA | pulses |
+| Energy per pulse (stretch) | at most 8 pJ at typical | 9.45 pJ (missed) | 7.53 pJ | 11.49 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
-| Model carrier against the transistors | within 3% | 1.73% | 2.11% | 0.73% | model |
-| Controller bench, reset test and flow | 0 failures, no negative slack | 0 failures, 0 unknowns, 0 violations, setup slack 5.88 ns, hold slack 0.41 ns (the RTL in Icarus, in the model; the flow routes the synthesised netlist) | | | logic, flow |
+| Model carrier against the transistors | within 3% | 1.49% | 2.11% | 0.73% | model |
+| Controller testbench around the model | 0 failures | 0 failures in 2270 checks | | | logic |
+| Controller outputs unknown after reset | 0 | 0 | | | logic |
+| Routed controller | no violation, no negative slack | 0 violations, setup slack 5.82 ns, hold slack 0.41 ns | | | flow |
 
-The model row comes from the CI run of commit e619592 (1.73, 2.11 and 0.73%). The model's carriers were 3.98, 3.71 and 4.09 GHz against the transistors' 4.05, 3.79 and 4.12 GHz.
-With the controller's RTL inside the model, the model bench gave the same errors (see Model
-below). The logic figures of 0 failures and 0 unknowns were read again with the testbench
-around the model by `signoff sim signoff/barzel.toml logic` on commit c3ef9e3. The flow
-figures come from the CI run of commit e619592.
-
-With the controller in the macro the pattern bench at typical still counts no bit error
-(code 3, least swing 318 mV, half periods within 8.6%). The wakeup bench's first good burst
-comes 26.6, 26.8 and 26.5 ns after the early release and 35.4, 35.6 and 35.3 ns after the late
-one at tt, slow and fast, where the plan expects 25 and 35 ns plus the flight through the line.
-Its wake_bit_errors reads 4 at every corner: at each phase the ones sampled at the first two
-falling edges after release send nothing while EN is still low, as intended. stale_launch
-stays 0.
+Supply current and energy are rows at typical only, and the slow and fast figures are the
+pulses bench's own at those corners. The wakeup bench releases PD just before and just after a
+falling edge of CLK. The first good burst comes 26.5 to 26.8 ns after the early release and
+35.3 to 35.6 ns after the late one, where the plan expects 25 and 35 ns plus the flight through
+the line. Its wake_bit_errors reads 4 at every corner: at each phase the ones sampled at the
+first two falling edges after release send nothing while EN is still low, as intended.
 
 The configuration adds rows of its own:
 
@@ -89,19 +80,25 @@ The configuration adds rows of its own:
 | trim_span, peak of code 7 over code 0 | at least 1.7 | 1.76 | 1.70 | 1.82 | sweep |
 | trim_step, largest step between codes | at most 9% | 8.8% | 8.4% | 9.4% (open) | sweep |
 | trim_codes, codes without a clean burst or a rising peak | 0 | 0 | 0 | 0 | sweep |
-| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.4% (open) | 7.6% (open) | 4.4% | spectrum |
+| trim_headroom, code chosen, one code of room at each end | 1 to 6 | 3 | 4 | 2 | sweep |
+| model_trim_headroom, the model's own choice of code | 1 to 6 | 3 | 5 | 2 | model |
+| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.8% (open) | 4.4% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
-| stale_launch, bursts for a zero after release, with the controller | 0 | 0 | 0 | 0 | wakeup |
+| stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
-and every miss lies at 1.71 V and 0 C. The open rows stand in `signoff/pending` with their
-reasons, so the verdict is SIGNOFF OPEN.
+and every miss lies at 1.71 V and 0 C. The two open rows stand in `signoff/pending` with their
+best figures and reasons, and their attempts are recorded in `doc/failures.rst`, so the verdict
+of `signoff/barzel.toml` is SIGNOFF OPEN. The delay line, edge combiner and driver
+configurations end SIGNOFF PASS. All five planted faults were caught.
 
 Outside CI, `make crossings` ran every block bench and the trimmed spectrum and pulses benches
 at all 14 crossings (`doc/crossings.rst`): every case passes except the carrier drift at
 1.71 V and 0 C at tt and ss, the carrier_drift row above. `make samples` ran 200 mismatch
 samples at tt with none failing, cycle rate 3.63 to 4.78 GHz (`doc/mismatch.rst`). Both ran on
-the extracted blocks of commit 2980f7e, whose layouts and circuits the final tree keeps.
+the extracted blocks of commit 2980f7e, whose layouts and circuits the final tree keeps, before
+the controller's gates replaced the PD inverter, so they were not run with the controller in
+place.
 
 ## Model
 
@@ -117,17 +114,23 @@ it with the transistors' peak.
 
 | Model bench figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Trim code | 3 | 4 | 2 |
-| Model carrier | 3.98 GHz | 3.71 GHz | 4.09 GHz |
-| Transistors' carrier | 4.05 GHz | 3.79 GHz | 4.12 GHz |
-| carrier_error_pct (row model_carrier, at most 3%) | 1.73% | 2.11% | 0.73% |
+| Trim code of the transistors' search | 3 | 4 | 2 |
+| Model carrier at that code | 3.98 GHz | 3.71 GHz | 4.09 GHz |
+| Transistors' carrier | 4.04 GHz | 3.79 GHz | 4.12 GHz |
+| carrier_error_pct (row model_carrier, at most 3%) | 1.49% | 2.11% | 0.73% |
 | Model swing | 318 mV | 278 mV | 342 mV |
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
+| Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from `signoff sim signoff/barzel.toml model --corner NAME` on commit bc6113e at
-slow and fast and on commit b4cf587 at typical. The wake-up now counts the controller's two
-falling edges and the launcher's third, so it lies near 35 ns, against 15.4 to 16.8 ns on the
-transistors, where EN is still PD inverted.
+These come from the CI run of commit f159ae3. The model also reads its own carrier at every
+code and picks the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above
+the transistors, because its carrier lies 2.1% low. The planted fault
+`tests/faults/mirror_width.patch` draws the mirror bank's VSP unit diode twice as wide, which
+halves the starving current. With it the transistors' search at typical moves to code 7, which
+still peaks at 4.13 GHz, and the model follows within 1.45% and picks code 7 too, so
+model_trim_headroom fails (`signoff sim signoff/barzel.toml model --corner tt` on a copy of
+commit d5a6848 with the patch applied). In the CI run the fault's model bench chose code 7 at
+two corners and code 6 at the third, so the row failed and the fault was caught.
 
 The logic bench (`tests/logic/ctrl_tb.sv`, run by `tests/logic/run.sh`) drives the model with
 its typical parameters from `tests/cases/model_tt.args`, which `make model-args` writes from the
@@ -141,7 +144,8 @@ must keep the mean half period of the first burst of its wake within 4%, and eac
 change the mean half period by the ratio of the fitted stage delays within 2%. The controller's
 own checks (EN timing, TRIM_Q transparency, no clocked toggle in power-down) are kept. On commit
 c3ef9e3 (`signoff sim signoff/barzel.toml logic`) it made 2270 checks over 282 judged bits with
-no failure, and the reset test read no unknown output. With the planted fault
+no failure, and the reset test read no unknown output, and the CI run of commit f159ae3 read
+the same. With the planted fault
 `tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench reads 17
 failures: EN high after the first falling edge at each of the ten releases, and a burst before
 the first allowed launch at seven of them (at the other three the bit sampled at the second
@@ -174,7 +178,7 @@ row on the extracted netlist (capacitance only) at tt, slow and fast:
 | driver | swing into 50 ohm and 0.1 pF from three 125 ps pulses | at least 150 mV | 307 mV | 266 mV | 334 mV | 1414 um2 |
 
 The three blocks take 0.0032 mm2 together. The figures are from the signoff runs of commit
-83007b0 on 2026-12-21. The delay line's row takes the intervals over two stages, because each
+83007b0 on 2026-12-21, and the CI run of commit f159ae3 read the same. The delay line's row takes the intervals over two stages, because each
 single interval alternates between a rising and a falling edge, and stage 6 drives only its tap
 buffer, so its interval is about half of the others even on the schematic. The planted fault
 `tests/faults/tap_long_way.patch` routes T3 round the block and fails tap_spread at every
@@ -197,9 +201,12 @@ bash .ci/run               # install the packages and pass the tests (make test)
 `make` sends the 100-bit pattern through the whole macro at typical (tt, 1.8 V, 27 C), with
 the delay line, edge combiner and driver extracted from their layouts, prints the bit errors
 and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs the unit tests
-of the project's measurement code, draws the layouts and then runs `signoff run` on every
-configuration in `signoff/`, which is what CI runs. On a clean clone of commit e619592 with an empty HOME,
-`.ci/run` took 21.9 minutes and 124 CPU minutes (user time) on 8 cores.
+of the project's measurement code, draws the layouts, synthesises the controller, runs
+`signoff run` on every configuration in `signoff/` and writes the datasheet's tables and curves
+from that run into `build/datasheet/`, which is what CI runs. On a clean clone of commit
+f159ae3 with an empty HOME, `.ci/run` took 28.7 minutes and 178 CPU minutes (user time) on
+8 cores, close to the 30 minutes allowed: the controller's transistors make every whole-circuit
+time point about 70% dearer (`doc/failures.rst`).
 
 Longer runs are make targets whose results are recorded in `doc/`, and the model's parameters
 for the logic bench in `tests/cases/`:
