@@ -16,13 +16,13 @@ cpad_early ant_early 0 0.1p
 rantenna_late ant_late 0 50
 cpad_late ant_late 0 0.1p
 
-* DATA high before sleep, asleep from 51 ns, released around the falling edge at 85 ns,
-* zeros first after release and ones again from the bit sampled at 105 ns
-vdata_stale data_stale_source 0 pwl(0 0 30.3n 0 30.4n {vdd} 80.3n {vdd} 80.4n 0 100.3n 0 100.4n {vdd})
+* DATA high before sleep, asleep from 31 ns, released around the falling edge at 45 ns,
+* zeros first after release and ones again from the bit sampled at 65 ns
+vdata_stale data_stale_source 0 pwl(0 0 20.3n 0 20.4n {vdd} 40.3n {vdd} 40.4n 0 60.3n 0 60.4n {vdd})
 rdata_stale data_stale_source data_stale 200
-vpd_stale_early pd_stale_early_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 51n 0 51.1n {vdd} 84n {vdd} 84.1n 0)
+vpd_stale_early pd_stale_early_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n {vdd} 44n {vdd} 44.1n 0)
 rpd_stale_early pd_stale_early_source pd_stale_early 200
-vpd_stale_late pd_stale_late_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 51n 0 51.1n {vdd} 85.2n {vdd} 85.3n 0)
+vpd_stale_late pd_stale_late_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n {vdd} 45.2n {vdd} 45.3n 0)
 rpd_stale_late pd_stale_late_source pd_stale_late 200
 xstale_early vdd 0 clk data_stale pd_stale_early trim2 trim1 trim0 ant_stale_early barzel_tx
 xstale_late vdd 0 clk data_stale pd_stale_late trim2 trim1 trim0 ant_stale_late barzel_tx
@@ -34,7 +34,7 @@ cpad_stale_late ant_stale_late 0 0.1p
 * A 50 ps maximum step with trtol=1 reads at least as close to a 5 ps run as a 25 ps
 * maximum did alone, in less time. Without trtol=1, 50 ps lost the first lobe at slow.
 .option trtol=1
-.tran 5p 121n 0 50p
+.tran 5p 82n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

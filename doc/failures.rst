@@ -561,7 +561,13 @@ CI took 31.2 minutes once the controller's gates were in every whole-circuit ben
    pulses and wakeup rows took 9 to 12 minutes each. The planted combiner fault reran the
    pattern bench and added 7 minutes of its own (CI run of commit 8f01a5b). Fix: the fault
    moved to the edge combiner's own row, falling_pulses, whose block bench takes seconds
-   and reads 1.86 V pulses after a falling launch with the fault in place.
+   and reads 1.86 V pulses after a falling launch with the fault in place. CI then took
+   28.7 minutes (commit f159ae3), with the wakeup bench last at 9.3 minutes: its four macros
+   ran for 121 ns, because the stale-launch pair slept from 51 to 85 ns. That pair now
+   sleeps from 31 to 45 ns with the same sequence of data and edges, and the deck stops at
+   82 ns. The row ran 319 to 338 s instead of 499 s and read the same figures (first good
+   burst 35.41, 35.56 and 35.32 ns, no stale bit; `signoff sim` of the wakeup bench at every
+   corner).
 
 Spectral peak moved 0.8% with the step capped at 50 ps
    Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (spectrum
