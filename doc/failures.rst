@@ -567,7 +567,7 @@ CI took 31.2 minutes once the controller's gates were in every whole-circuit ben
    sleeps from 31 to 45 ns with the same sequence of data and edges, and the deck stops at
    82 ns. The row ran 319 to 338 s instead of 499 s and read the same figures (first good
    burst 35.41, 35.56 and 35.32 ns, no stale bit; `signoff sim` of the wakeup bench at every
-   corner).
+   corner). CI then took 25.9 minutes and 167 CPU minutes (commit 4cc0fff).
 
 Spectral peak moved 0.8% with the step capped at 50 ps
    Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (spectrum

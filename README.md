@@ -30,7 +30,7 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source, and
 describes the pins, the power-down sequence and the trim procedure. The figures below come from
-the CI run of commit f159ae3 on 2026-12-21 (`make test` on a clean clone with an empty HOME),
+the CI run of commit 4cc0fff on 2026-12-21 (`make test` on a clean clone with an empty HOME),
 which ran `signoff run` on every configuration. Every whole-circuit bench simulates the delay
 line, edge combiner and driver from their extracted layouts (capacitance only), the bias
 reference, mirror bank and launcher from their schematics, and the controller as its
@@ -122,7 +122,7 @@ it with the transistors' peak.
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
 | Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from the CI run of commit f159ae3. The model also reads its own carrier at every
+These come from the CI run of commit 4cc0fff. The model also reads its own carrier at every
 code and picks the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above
 the transistors, because its carrier lies 2.1% low. The planted fault
 `tests/faults/mirror_width.patch` draws the mirror bank's VSP unit diode twice as wide, which
@@ -144,7 +144,7 @@ must keep the mean half period of the first burst of its wake within 4%, and eac
 change the mean half period by the ratio of the fitted stage delays within 2%. The controller's
 own checks (EN timing, TRIM_Q transparency, no clocked toggle in power-down) are kept. On commit
 c3ef9e3 (`signoff sim signoff/barzel.toml logic`) it made 2270 checks over 282 judged bits with
-no failure, and the reset test read no unknown output, and the CI run of commit f159ae3 read
+no failure, and the reset test read no unknown output, and the CI run of commit 4cc0fff read
 the same. With the planted fault
 `tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench reads 17
 failures: EN high after the first falling edge at each of the ten releases, and a burst before
@@ -178,7 +178,7 @@ row on the extracted netlist (capacitance only) at tt, slow and fast:
 | driver | swing into 50 ohm and 0.1 pF from three 125 ps pulses | at least 150 mV | 307 mV | 266 mV | 334 mV | 1414 um2 |
 
 The three blocks take 0.0032 mm2 together. The figures are from the signoff runs of commit
-83007b0 on 2026-12-21, and the CI run of commit f159ae3 read the same. The delay line's row takes the intervals over two stages, because each
+83007b0 on 2026-12-21, and the CI run of commit 4cc0fff read the same. The delay line's row takes the intervals over two stages, because each
 single interval alternates between a rising and a falling edge, and stage 6 drives only its tap
 buffer, so its interval is about half of the others even on the schematic. The planted fault
 `tests/faults/tap_long_way.patch` routes T3 round the block and fails tap_spread at every
@@ -204,9 +204,9 @@ and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs 
 of the project's measurement code, draws the layouts, synthesises the controller, runs
 `signoff run` on every configuration in `signoff/` and writes the datasheet's tables and curves
 from that run into `build/datasheet/`, which is what CI runs. On a clean clone of commit
-f159ae3 with an empty HOME, `.ci/run` took 28.7 minutes and 178 CPU minutes (user time) on
-8 cores, close to the 30 minutes allowed: the controller's transistors make every whole-circuit
-time point about 70% dearer (`doc/failures.rst`).
+4cc0fff with an empty HOME, `.ci/run` took 25.9 minutes and 167 CPU minutes (user time) on
+8 cores. The controller's transistors make every whole-circuit time point about 70% dearer,
+so the margin to the 30 minutes allowed is small (`doc/failures.rst`).
 
 Longer runs are make targets whose results are recorded in `doc/`, and the model's parameters
 for the logic bench in `tests/cases/`:
