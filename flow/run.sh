@@ -14,7 +14,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Synthesise the netlist that the transistor benches simulate
-echo "flow: synthesising build/ctrl/ctrl.v"
+echo "flow: synthesising the controller (make ctrl), whose ctrl_flow.v is routed"
 make -s ctrl > "$work/synth.log" 2>&1 || {
     cat "$work/synth.log"
     echo "flow: the controller's synthesis failed"
