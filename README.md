@@ -326,6 +326,9 @@ finds the gated clock's 40 edges.
 | Release to EN (ns) | | 13.4 | 13.6 | 13.3 |
 | TRIM_Q differing from TRIM[2:0] = 5 | 0 | 0 | 0 | 0 |
 
+The figures of both block benches come from `make block BENCH=ctrl_power CORNER=tt|slow|fast`
+and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
+
 ## Benches
 
 | Bench | What it runs | Figures |
