@@ -129,7 +129,8 @@ bench. The band is shaded and the dashed line marks the 4.0 GHz aim of the trim 
 .. image:: layout.png
    :alt: Drawn core: delay line, edge combiner and driver
 
-The drawn core: the delay line, the edge combiner and the driver, 0.0032 mm2 together.
+The drawn core: the delay line, the edge combiner and the driver, 0.0032 mm2 together (the
+areas of the drawn blocks' own signoff runs of commit 83007b0).
 
 Known limitations
 -----------------
@@ -147,6 +148,10 @@ The real-number model follows the transistors' carrier within 3% at the held tri
 corner, but it is not valid at code 7 with 1.89 V and 70 C, where its burst collapses while the
 transistors' does not, and its half periods alternate more than the transistors' do (28% against
 9% at typical). Use the model for carrier, swing and wake-up at the held codes only.
+
+The figures of this section come from the run named under Electrical characteristics, and the
+model's from the model's own records (`make model-sweep` on commit c3ef9e3 and
+`make model-prbs` on commit b4cf587).
 
 Electrical characteristics
 --------------------------
