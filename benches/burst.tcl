@@ -11,6 +11,9 @@ namespace eval burst {
     variable cycles_per_one 3
     # Quiet margin at each end of a spectrum window, as a share of the window
     variable quiet_share 0.02
+    # Figures of the spectrum deck, each printed once
+    variable spectral_figures {peak_ghz bw10_mhz below_960mhz_db margin_0960_1610_db
+        margin_1610_1990_db margin_1990_3100_db margin_above_10600_db}
 }
 
 # Read a wrdata table (wr_singlescale, wr_vecnames) into a dict of column name to numbers.
@@ -367,134 +370,31 @@ proc burst::first_pulse {table vpp_least} {
         bit_errors $errors found 0]
 }
 
-# Magnitude spectrum of a window sampled on an even grid, padded with zeros to span seconds,
-# from 0 Hz to top. A burst window of about 10 ns then gives the 10 MHz bins of a 100 ns fft
-# without simulating the quiet 90 ns after it.
-proc burst::transform {table {span 100e-9} {top 12e9}} {
-    set names [dict get $table names]
-    if {[llength $names] != 2} {
-        error "window table has columns '$names', not time and one signal"
+# Figure that a deck printed as "name = value". A figure printed no time or twice, or not as a
+# number, is an error.
+proc burst::figure {log name} {
+    set values [regexp -all -inline -line "^\\s*$name\\s+=\\s+(\\S+)\\s*\$" $log]
+    if {[llength $values] == 0} {
+        error "the deck printed no $name"
     }
-    set times [dict get $table [lindex $names 0]]
-    set values [dict get $table [lindex $names 1]]
-    set count [llength $times]
-    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
-    if {$step <= 0} {
-        error "window has no time span"
+    if {[llength $values] > 2} {
+        error "the deck printed $name [expr {[llength $values] / 2}] times"
     }
-
-    # Refuse an uneven grid and a window longer than the padded span
-    set index 0
-    foreach t $times {
-        set expected [expr {[lindex $times 0] + $index * $step}]
-        if {abs($t - $expected) > 1e-3 * $step} {
-            error "window is not evenly sampled at [format %.4e $t] s"
-        }
-        incr index
+    set value [lindex $values 1]
+    if {![string is double -strict $value]} {
+        error "the deck printed $name as '$value', not a number"
     }
-    set padded [expr {round($span / $step)}]
-    if {$padded < $count} {
-        error "window of $count points is longer than the [format %.3g $span] s span"
-    }
-
-    # Sum each bin with a rotating phasor
-    set resolution [expr {1.0 / ($padded * $step)}]
-    set bins [expr {int(floor($top / $resolution)) + 1}]
-    set frequencies {}
-    set magnitudes {}
-    for {set k 0} {$k < $bins} {incr k} {
-        set angle [expr {-2.0 * acos(-1) * $k / $padded}]
-        set turn_re [expr {cos($angle)}]
-        set turn_im [expr {sin($angle)}]
-        set phasor_re 1.0
-        set phasor_im 0.0
-        set sum_re 0.0
-        set sum_im 0.0
-        foreach value $values {
-            set sum_re [expr {$sum_re + $value * $phasor_re}]
-            set sum_im [expr {$sum_im + $value * $phasor_im}]
-            set next [expr {$phasor_re * $turn_re - $phasor_im * $turn_im}]
-            set phasor_im [expr {$phasor_re * $turn_im + $phasor_im * $turn_re}]
-            set phasor_re $next
-        }
-        lappend frequencies [expr {$k * $resolution}]
-        lappend magnitudes [expr {hypot($sum_re, $sum_im) / $padded}]
-    }
-    return [dict create names {frequency magnitude} frequency $frequencies magnitude $magnitudes]
+    return $value
 }
 
-# Spectral figures from a spectrum table (frequency and magnitude) of one burst
-proc burst::spectrum {table} {
-    set names [dict get $table names]
-    if {[llength $names] != 2 || [lindex $names 0] ne "frequency"} {
-        error "spectrum table has columns '$names', not frequency and a magnitude"
+# Spectral figures that benches/spectrum_measure.spice measured in ngspice, from its log
+proc burst::spectral {log} {
+    variable spectral_figures
+    set figures [dict create]
+    foreach name $spectral_figures {
+        dict set figures $name [burst::figure $log $name]
     }
-    set frequencies [dict get $table frequency]
-    set magnitudes [dict get $table [lindex $names 1]]
-    if {[llength $frequencies] < 64} {
-        error "spectrum has [llength $frequencies] points, too few"
-    }
-    set step [expr {[lindex $frequencies 1] - [lindex $frequencies 0]}]
-    if {$step > 10.5e6} {
-        error "spectrum resolution [format %.3g $step] Hz is coarser than 10 MHz"
-    }
-    if {[lindex $frequencies end] < 10e9} {
-        error "spectrum stops at [format %.3g [lindex $frequencies end]] Hz, short of 10 GHz"
-    }
-
-    # Level in dB of each bin
-    set levels {}
-    foreach magnitude $magnitudes {
-        lappend levels [expr {20.0 * log10(max($magnitude, 1e-30))}]
-    }
-
-    # Find the peak
-    set peak_index 0
-    set index 0
-    foreach level $levels {
-        if {$level > [lindex $levels $peak_index]} {
-            set peak_index $index
-        }
-        incr index
-    }
-    set peak_level [lindex $levels $peak_index]
-    set floor [expr {$peak_level - 10.0}]
-
-    # Walk out to the -10 dB points, interpolating in dB
-    set lower [lindex $frequencies 0]
-    for {set i $peak_index} {$i > 0} {incr i -1} {
-        set a [lindex $levels [expr {$i - 1}]]
-        set b [lindex $levels $i]
-        if {$a < $floor} {
-            set fa [lindex $frequencies [expr {$i - 1}]]
-            set fb [lindex $frequencies $i]
-            set lower [expr {$fa + ($floor - $a) * ($fb - $fa) / ($b - $a)}]
-            break
-        }
-    }
-    set upper [lindex $frequencies end]
-    set last [expr {[llength $levels] - 1}]
-    for {set i $peak_index} {$i < $last} {incr i} {
-        set a [lindex $levels $i]
-        set b [lindex $levels [expr {$i + 1}]]
-        if {$b < $floor} {
-            set fa [lindex $frequencies $i]
-            set fb [lindex $frequencies [expr {$i + 1}]]
-            set upper [expr {$fa + ($a - $floor) * ($fb - $fa) / ($a - $b)}]
-            break
-        }
-    }
-
-    # Highest level below 960 MHz
-    set low_level -Inf
-    foreach frequency $frequencies level $levels {
-        if {$frequency >= 960e6} { break }
-        set low_level [expr {max($low_level, $level)}]
-    }
-
-    return [dict create peak_ghz [expr {1e-9 * [lindex $frequencies $peak_index]}] \
-        bw10_mhz [expr {1e-6 * ($upper - $lower)}] \
-        below_960mhz_db [expr {$peak_level - $low_level}]]
+    return $figures
 }
 
 # Refuse a spectrum window that cuts a burst; return 1 when it holds a burst, 0 when quiet

@@ -221,13 +221,13 @@ proc model::main {arguments} {
         puts [format "trim search: code %d chosen" $code]
     }
     set folder [file join $transistors row]
-    trimmed::simulate $folder "spectrum with trim code $code" [list ".param trim=$code"] \
-        [trimmed::body benches/spectrum.sp]
+    set log [trimmed::simulate $folder "spectrum with trim code $code" [list ".param trim=$code"] \
+        [trimmed::body benches/spectrum.sp]]
     set window [burst::read_table [file join $folder window.dat]]
     if {![burst::check_window $window]} {
         error "the transistors' spectrum window holds no burst"
     }
-    set transistor_ghz [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+    set transistor_ghz [burst::figure $log peak_ghz]
 
     # Fit the passives, the stage delays, the bias and the driver's swing
     set passives [model::fit $work passives benches/model/passives.sp]
@@ -290,7 +290,7 @@ proc model::main {arguments} {
     if {![burst::check_window $window]} {
         error "the model's spectrum window holds no burst"
     }
-    set model_ghz [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+    set model_ghz [burst::figure [trimmed::playback [file join $folder playback] $window] peak_ghz]
     set names [dict get $window names]
     set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
         [dict get $window [lindex $names 1]] 1]
@@ -331,7 +331,8 @@ proc model::main {arguments} {
             set names [dict get $window names]
             set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
                 [dict get $window [lindex $names 1]] 1]
-            dict set figures model_code_${other}_ghz [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+            dict set figures model_code_${other}_ghz \
+                [burst::figure [trimmed::playback [file join $folder playback] $window] peak_ghz]
             dict set figures model_code_${other}_cycles [dict get $verdict cycles]
             dict set figures model_code_${other}_clean [trimmed::clean $verdict]
         }

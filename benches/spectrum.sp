@@ -15,17 +15,5 @@ xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-* The window holds 820 points 12.207 ps apart from 28 ns on. burst::transform pads it with
-* zeros to 100 ns, so the bins are 10 MHz wide.
-* Bound the step by the truncation error with trtol=1 rather than by a maximum step of one
-* sample, which costs three times more before the window and reads no closer to a 6.1 ps run.
-.option trtol=1
-.tran 12.20703125p 38n 28n 100p
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ant)
-run
-linearize v(ant)
-wrdata window.dat v(ant)
-.endc
+* Window, transform and spectral figures
+.include benches/spectrum_measure.spice

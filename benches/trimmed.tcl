@@ -20,6 +20,17 @@ proc trimmed::need_env {name} {
     return $::env($name)
 }
 
+# Whole text of a file
+proc trimmed::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Deck body without its title line
 proc trimmed::body {path} {
     variable root
@@ -33,9 +44,17 @@ proc trimmed::body {path} {
     return [join [lrange [split $text \n] 1 end] \n]
 }
 
+# Write a run folder's init file: one thread, and includes found from the project's root
+proc trimmed::init {folder} {
+    variable root
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $channel
+}
+
 # Run one ngspice deck in its own folder and return its log
 proc trimmed::simulate {folder title extra body} {
-    variable root
     file mkdir $folder
     set header [trimmed::need_env SIGNOFF_HEADER]
     set netlist [trimmed::need_env SIGNOFF_NETLIST]
@@ -46,10 +65,7 @@ proc trimmed::simulate {folder title extra body} {
     }
 
     # Write the init file and the deck
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $channel
+    trimmed::init $folder
     set channel [open [file join $folder run.sp] w]
     puts $channel "* $title"
     puts $channel ".include $header"
@@ -59,12 +75,14 @@ proc trimmed::simulate {folder title extra body} {
     puts $channel ".end"
     close $channel
 
-    # Run it and refuse any sign of a failed simulation
+    return [trimmed::run $folder]
+}
+
+# Run the deck run.sp in a folder and return its log, refusing any sign of a failed simulation
+proc trimmed::run {folder} {
     set log [file join $folder run.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [trimmed::slurp $log]
     if {$status} {
         error "ngspice failed in $folder: $message"
     }
@@ -76,20 +94,42 @@ proc trimmed::simulate {folder title extra body} {
     return $text
 }
 
+# Play a window of ANT (time and one signal, such as the model's) back as a PWL source
+# through the spectrum deck's own lines, and return the log with its spectral figures
+proc trimmed::playback {folder window} {
+    file mkdir $folder
+    set names [dict get $window names]
+    set points {}
+    foreach t [dict get $window [lindex $names 0]] v [dict get $window [lindex $names 1]] {
+        lappend points "+ [format %.6e $t] [format %.6e $v]"
+    }
+    trimmed::init $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* window played back"
+    puts $channel "vant ant 0 pwl("
+    puts $channel [join $points \n]
+    puts $channel "+ )"
+    puts $channel ".include benches/spectrum_measure.spice"
+    puts $channel ".end"
+    close $channel
+    return [trimmed::run $folder]
+}
+
 # Peak of one code at the search conditions, as a list of the peak that steers the search and
 # the peak measured. A code whose burst is missing or broken steers as infinitely fast, so
 # that the search moves to lower codes: pulses too narrow for the combiner and driver are what
 # breaks a burst at the trim conditions. A missing burst measures as infinite too.
 proc trimmed::peak {work code} {
-    set window [trimmed::probe $work $code]
-    if {$window eq ""} {
+    set probe [trimmed::probe $work $code]
+    if {$probe eq ""} {
         puts [format "trim search: code %d sends no burst" $code]
         return {Inf Inf}
     }
+    set window [dict get $probe window]
     set names [dict get $window names]
     set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
         [dict get $window [lindex $names 1]] 1]
-    set peak [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+    set peak [burst::figure [dict get $probe log] peak_ghz]
     if {![trimmed::clean $verdict]} {
         puts [format "trim search: code %d sends a broken burst (%d cycles, peak %.3f GHz)" \
             $code [dict get $verdict cycles] $peak]
@@ -99,19 +139,20 @@ proc trimmed::peak {work code} {
     return [list $peak $peak]
 }
 
-# Simulate one code at the search conditions and return its window, empty when quiet
-# Each code is a run of its own from t = 0, so TRIM never changes while PD is low.
+# Simulate one code at the search conditions and return its window and log, or nothing when
+# ANT stays quiet. Each code is a run of its own from t = 0, so TRIM never changes while PD is
+# low.
 proc trimmed::probe {work code} {
     variable search_deck
     variable search_lines
     set folder [file join $work search_$code]
-    trimmed::simulate $folder "trim search, code $code" \
-        [concat $search_lines [list ".param trim=$code"]] [trimmed::body $search_deck]
+    set log [trimmed::simulate $folder "trim search, code $code" \
+        [concat $search_lines [list ".param trim=$code"]] [trimmed::body $search_deck]]
     set window [burst::read_table [file join $folder window.dat]]
     if {![burst::check_window $window]} {
         return ""
     }
-    return $window
+    return [dict create window $window log $log]
 }
 
 # Pick the code whose spectral peak is nearest the target. The peak rises with the code, so
@@ -224,14 +265,15 @@ proc trimmed::sweep {work} {
     set peaks [dict create]
     set verdicts [dict create]
     foreach code $codes {
-        set window [trimmed::probe $work $code]
-        if {$window eq ""} {
+        set probe [trimmed::probe $work $code]
+        if {$probe eq ""} {
             puts [format "trim sweep: code %d sends no burst" $code]
             dict set peaks $code 0.0
             dict set verdicts $code 0
             continue
         }
-        set peak [dict get [burst::spectrum [burst::transform $window]] peak_ghz]
+        set window [dict get $probe window]
+        set peak [burst::figure [dict get $probe log] peak_ghz]
         set names [dict get $window names]
         set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
             [dict get $window [lindex $names 1]] 1]
@@ -279,17 +321,19 @@ proc trimmed::analyse {folder analysis {trim {}}} {
             dict unset figures ones
         }
         {^spectrum$} {
-            if {![burst::check_window [burst::read_table [file join $folder window.dat]]]} {
+            set window [burst::read_table [file join $folder window.dat]]
+            if {![burst::check_window $window]} {
                 error "the spectrum window holds no burst"
             }
-            set window [burst::read_table [file join $folder window.dat]]
-            set figures [burst::spectrum [burst::transform $window]]
+
+            # Take the deck's own spectral figures, which forward has reported
+            set peak [dict get [burst::spectral [trimmed::slurp [file join $folder run.log]]] peak_ghz]
 
             # Judge the burst's cycles as the bit benches do
             set names [dict get $window names]
             set verdict [burst::judge_window [dict get $window [lindex $names 0]] \
                 [dict get $window [lindex $names 1]] 1]
-            dict set figures burst_bad_cycles [dict get $verdict bad]
+            set figures [dict create burst_bad_cycles [dict get $verdict bad]]
 
             # Drift of the peak from its value at the search conditions
             if {[dict exists $trim trim_peak_ghz]} {
@@ -297,7 +341,7 @@ proc trimmed::analyse {folder analysis {trim {}}} {
                 if {$reference <= 0} {
                     error "the chosen code sent no burst at the search conditions"
                 }
-                dict set figures drift_pct [expr {100.0 * abs([dict get $figures peak_ghz] / $reference - 1.0)}]
+                dict set figures drift_pct [expr {100.0 * abs($peak / $reference - 1.0)}]
             }
         }
         {^wakeup$} {

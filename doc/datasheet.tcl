@@ -317,20 +317,23 @@ proc datasheet::burst_data {signoff folder} {
     }
 }
 
-# Spectrum of the isolated burst at each corner, in dB under the typical peak
+# Spectrum of the isolated burst at each corner, in dB under the typical peak, as the spectrum
+# deck wrote it from ngspice's transform
 proc datasheet::spectrum_data {signoff folder} {
     variable corners
     set spectra [dict create]
     foreach corner $corners {
-        set window [burst::read_table [file join $signoff barzel spec spectrum $corner row window.dat]]
-        dict set spectra $corner [burst::transform $window]
+        set table [burst::read_table [file join $signoff barzel spec spectrum $corner row spectrum.dat]]
+        if {[dict get $table names] ne {frequency level}} {
+            error "the spectrum at $corner has columns '[dict get $table names]', not frequency and level"
+        }
+        dict set spectra $corner $table
     }
-    set reference [tcl::mathfunc::max {*}[dict get $spectra tt magnitude]]
+    set reference [tcl::mathfunc::max {*}[dict get $spectra tt level]]
     foreach corner $corners {
         set rows {}
-        foreach f [dict get $spectra $corner frequency] m [dict get $spectra $corner magnitude] {
-            lappend rows [list [format %.3f [expr {1e-9 * $f}]] \
-                [format %.2f [expr {20.0 * log10(max($m, 1e-30) / $reference)}]]]
+        foreach f [dict get $spectra $corner frequency] level [dict get $spectra $corner level] {
+            lappend rows [list [format %.3f [expr {1e-9 * $f}]] [format %.2f [expr {$level - $reference}]]]
         }
         datasheet::write_data [file join $folder spectrum_$corner.dat] "frequency_ghz level_db" $rows
     }

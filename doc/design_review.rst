@@ -24,9 +24,9 @@ Findings of the first review
        put the peak at 3.42 to 3.50 GHz, below the band.
      - Blocks carrier_peak
      - Carrier means the spectral peak at ANT everywhere. The trim search picks the code
-       whose peak, read by the spectrum bench's own fft method, is nearest 4.0 GHz.
-     - carrier_peak at every corner; unit test ``spectrum-synthetic-burst`` (the search's
-       peak reading on a synthetic 4 GHz three-cycle burst); model_carrier (the model's
+       whose peak, read by the spectrum deck's own ngspice transform, is nearest 4.0 GHz.
+     - carrier_peak at every corner; unit test ``spectrum-synthetic-burst`` (the spectrum
+       deck's lines on a synthetic 4 GHz three-cycle burst); model_carrier (the model's
        peak against the transistors' at every corner)
    * - 2
      - The coupling capacitor's corner was taken with 50 ohm alone. With the driver's

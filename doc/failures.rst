@@ -242,14 +242,14 @@ Output below 960 MHz only 2 to 4 dB under the peak
    pull-up driver.
 
 Gaps at ANT shorter than the pulses, down to 59 ps at ff code 7
-   Cause: each driver stage restores its node more slowly than it leaves it, so the second
-   and third pulses start from a partly restored level and come out 10 to 25 ps wider than
-   the first, at the expense of the gaps. Seen with ``benches/blocks/code_cycles.tcl`` (ff,
-   low passives, 27 C, 1.8 V): three cycles at every code, but half periods of 65, 120, 59
-   and 122 ps at code 7 (5.02 GHz). Stronger restoring nfets in stages 2 and 4 (1.6 and
-   5.5 um) cut the error at tt to 4% but lost every pulse under about 90 ps at tt, so they
-   were not kept. Fixed in cycles by the resistor pull-up driver (below), which misses the
-   energy row.
+   Cause: each driver stage restores its node more slowly than it leaves it, so the second and
+   third pulses start from a partly restored level and come out 10 to 25 ps wider than the
+   first, at the expense of the gaps. Seen with a script, since removed, that ran the spectrum
+   deck at every code (ff, low passives, 27 C, 1.8 V): three cycles at every code, but half
+   periods of 65, 120, 59 and 122 ps at code 7 (5.02 GHz). Stronger restoring nfets in stages
+   2 and 4 (1.6 and 5.5 um) cut the error at tt to 4% but lost every pulse under about 90 ps
+   at tt, so they were not kept. Fixed in cycles by the resistor pull-up driver (below), which
+   misses the energy row.
 
 A shorter inverter chain lost the pulses sooner at ss
    Cause: three stages with a taper of about 3 (3.6 um by 1.2 um, 12 um by 2.4 um, then the

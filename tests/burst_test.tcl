@@ -176,64 +176,113 @@ test first-pulse-none {no good burst gives the whole span, a failing figure} -bo
     list [dict get $result found] [expr {[dict get $result first_pulse_ns] > 30}]
 } -result {0 1}
 
-test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft reads right} -body {
-    # Use the spectrum bench's own analysis lines on a synthetic source
-    set channel [open [file join $root benches spectrum.sp] r]
-    set lines [split [read $channel] \n]
+# Run a synthetic source through the spectrum deck's own lines and return the log
+proc synthetic_spectrum {folder source} {
+    file mkdir $folder
+    trimmed::init $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* synthetic burst"
+    puts $channel $source
+    puts $channel "rload ant 0 50"
+    # Load the pad as the bench does, so that the truncation error bounds the step
+    puts $channel "cpad ant 0 0.1p"
+    puts $channel ".include benches/spectrum_measure.spice"
+    puts $channel ".end"
     close $channel
-    set tail [lrange $lines [lsearch -regexp $lines {^\.option}] end]
+    return [trimmed::run $folder]
+}
+
+# Magnitude in dB of a window's transform at one frequency, padded with zeros, summed here
+# independently of ngspice
+proc reference_level {times values frequency} {
+    set re 0.0
+    set im 0.0
+    foreach t $times v $values {
+        set angle [expr {-2.0 * acos(-1) * $frequency * $t}]
+        set re [expr {$re + $v * cos($angle)}]
+        set im [expr {$im + $v * sin($angle)}]
+    }
+    return [expr {20.0 * log10(max(hypot($re, $im), 1e-30))}]
+}
+
+test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the spectrum deck reads right} -body {
     set results {}
     foreach frequency {4e9 2e9} {
-        set folder [file join $scratch spectrum_$frequency]
-        file mkdir $folder
-        set channel [open [file join $folder burst.sp] w]
-        puts $channel "* synthetic burst"
-        puts $channel "bant ant 0 v = (time >= 30n && time < 30n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-30n)) : 0"
-        puts $channel "rload ant 0 50"
-        # Load the pad as the bench does, so that the truncation error bounds the step
-        puts $channel "cpad ant 0 0.1p"
-        puts $channel [join $tail \n]
-        puts $channel ".end"
-        close $channel
-        exec sh -c "cd '$folder' && ngspice -b burst.sp > run.log 2>&1"
-        set window [burst::read_table [file join $folder window.dat]]
-        if {![burst::check_window $window]} {
-            error "no burst in the window"
-        }
-        set figures [burst::spectrum [burst::transform $window]]
-        lappend results [format %.2f [dict get $figures peak_ghz]]
+        set log [synthetic_spectrum [file join $scratch spectrum_$frequency] \
+            "bant ant 0 v = (time >= 30n && time < 30n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-30n)) : 0"]
+        lappend results [format %.2f [dict get [burst::spectral $log] peak_ghz]]
     }
     set results
 } -result {3.93 1.97}
 
 test spectrum-bandwidth {the -10 dB band of a three-cycle burst} -body {
-    set window [burst::read_table [file join $scratch spectrum_4e9 window.dat]]
-    set figures [burst::spectrum [burst::transform $window]]
-    expr {abs([dict get $figures bw10_mhz] - 1968) < 20}
+    set log [trimmed::slurp [file join $scratch spectrum_4e9 run.log]]
+    expr {abs([burst::figure $log bw10_mhz] - 1968) < 20}
 } -result 1
 
-test spectrum-bins {the padded transform has 10 MHz bins and reaches 12 GHz} -body {
-    set table [burst::transform [burst::read_table [file join $scratch spectrum_4e9 window.dat]]]
+test spectrum-bins {the deck's spectrum has 10 MHz bins and reaches 12 GHz} -body {
+    set table [burst::read_table [file join $scratch spectrum_4e9 spectrum.dat]]
     set frequencies [dict get $table frequency]
     list [format %.4g [expr {[lindex $frequencies 1] - [lindex $frequencies 0]}]] \
         [format %.4g [lindex $frequencies end]]
 } -result {1e+07 1.2e+10}
 
-test spectrum-uneven-window {a window off an even time grid is refused} -body {
-    set rows {}
-    foreach t {0 1e-11 2e-11 3.5e-11 4e-11} {
-        lappend rows [list $t 0.0]
-    }
-    burst::transform [burst::read_table [write_table $scratch/uneven.dat {time v(ant)} $rows]]
-} -returnCodes error -match glob -result {*not evenly sampled*}
+test spectrum-bands {the level below 960 MHz and each mask margin match a sum done apart} -body {
+    # A burst with an uneven envelope, so that every band holds a different level
+    set log [synthetic_spectrum [file join $scratch spectrum_bands] \
+        "bant ant 0 v = (time >= 30n && time < 30.75n) ? (0.05 + 0.2*(time-30n)/0.75n)*sin(2*3.141592653589793*4e9*(time-30n)) : 0"]
+    set window [burst::read_table [file join $scratch spectrum_bands window.dat]]
+    set names [dict get $window names]
+    set times [dict get $window [lindex $names 0]]
+    set values [dict get $window [lindex $names 1]]
 
-test spectrum-long-window {a window longer than the padded span is refused} -body {
-    set rows {}
-    for {set i 0} {$i < 2000} {incr i} {
-        lappend rows [list [expr {$i * 1e-10}] 0.0]
+    # Sum every 10 MHz bin to 12 GHz and take the highest level of each band
+    set levels [dict create]
+    for {set k 0} {$k <= 1200} {incr k} {
+        dict set levels $k [reference_level $times $values [expr {$k * 10e6}]]
     }
-    burst::transform [burst::read_table [write_table $scratch/long.dat {time v(ant)} $rows]]
-} -returnCodes error -match glob -result {*longer than*}
+    proc band {levels low high} {
+        set top -Inf
+        for {set k $low} {$k <= $high} {incr k} {
+            set top [expr {max($top, [dict get $levels $k])}]
+        }
+        return $top
+    }
+    set peak [band $levels 0 1200]
+    set expected [dict create \
+        below_960mhz_db [expr {$peak - [band $levels 0 95]}] \
+        margin_0960_1610_db [expr {$peak - [band $levels 96 161] - 34}] \
+        margin_1610_1990_db [expr {$peak - [band $levels 161 199] - 12}] \
+        margin_1990_3100_db [expr {$peak - [band $levels 199 310] - 10}] \
+        margin_above_10600_db [expr {$peak - [band $levels 1060 1200] - 10}]]
+    set figures [burst::spectral $log]
+    set results {}
+    dict for {name value} $expected {
+        lappend results $name [expr {abs([dict get $figures $name] - $value) < 0.1}]
+    }
+    set results
+} -result {below_960mhz_db 1 margin_0960_1610_db 1 margin_1610_1990_db 1 margin_1990_3100_db 1 margin_above_10600_db 1}
+
+test spectrum-playback {a window played back through the deck reads as the deck read it} -body {
+    set window [burst::read_table [file join $scratch spectrum_4e9 window.dat]]
+    set log [trimmed::playback [file join $scratch playback] $window]
+    set direct [burst::spectral [trimmed::slurp [file join $scratch spectrum_4e9 run.log]]]
+    set played [burst::spectral $log]
+    list [expr {[dict get $played peak_ghz] == [dict get $direct peak_ghz]}] \
+        [expr {abs([dict get $played below_960mhz_db] - [dict get $direct below_960mhz_db]) < 0.1}]
+} -result {1 1}
+
+test spectrum-figure-missing {a figure the deck did not print fails} -body {
+    burst::spectral "peak_ghz = 4.0\nbw10_mhz = 2000\n"
+} -returnCodes error -match glob -result {*printed no below_960mhz_db*}
+
+test spectrum-figure-twice {a figure printed twice fails} -body {
+    burst::figure "peak_ghz = 4.0\npeak_ghz = 3.9\n" peak_ghz
+} -returnCodes error -match glob -result {*printed peak_ghz 2 times*}
+
+test spectrum-figure-garbled {a figure printed as no number fails} -body {
+    burst::figure "peak_ghz = 4.0x\n" peak_ghz
+} -returnCodes error -match glob -result {*not a number*}
 
 test spectrum-cut-window {a window that cuts the burst is refused} -body {
     set rows {}
@@ -333,7 +382,9 @@ test spectrum-burst-cycles {the spectrum bench judges its burst's cycles} -body 
     lmap frequency {4e9 2e9} {
         set folder [file join $scratch cycles_$frequency]
         file mkdir $folder
-        file copy -force [file join $scratch spectrum_$frequency window.dat] [file join $folder window.dat]
+        foreach name {window.dat run.log} {
+            file copy -force [file join $scratch spectrum_$frequency $name] [file join $folder $name]
+        }
         dict get [trimmed::analyse $folder spectrum] burst_bad_cycles
     }
 } -result {0 4}
@@ -351,7 +402,9 @@ test drift-either-way {the drift of the peak from the search conditions reads in
     foreach reference {3.85 4.15} {
         set folder [file join $scratch drift_$reference]
         file mkdir $folder
-        file copy -force [file join $scratch spectrum_4e9 window.dat] [file join $folder window.dat]
+        foreach name {window.dat run.log} {
+            file copy -force [file join $scratch spectrum_4e9 $name] [file join $folder $name]
+        }
         set figures [trimmed::analyse $folder spectrum [dict create trim_peak_ghz $reference]]
         lappend results [format %.2f [dict get $figures drift_pct]]
     }
@@ -403,13 +456,5 @@ test no-header {a table without vector names fails} -body {
 test swapped-columns {columns out of order are refused} -body {
     burst::judge_bits [burst::read_table [file join $root tests cases swapped_columns.dat]]
 } -returnCodes error -match glob -result {*stands where*}
-
-test coarse-spectrum {a spectrum coarser than 10 MHz fails} -body {
-    set rows {}
-    for {set i 0} {$i < 200} {incr i} {
-        lappend rows [list [expr {$i * 100e6}] 1.0]
-    }
-    burst::spectrum [burst::read_table [write_table $scratch/coarse.dat {frequency mag(v(ant))} $rows]]
-} -returnCodes error -match glob -result {*coarser*}
 
 cleanupTests

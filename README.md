@@ -335,7 +335,7 @@ and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
 |---|---|---|
 | pattern | PRBS7 pattern of 100 bits through the whole macro, trimmed | bit_errors |
 | pulses | 100 consecutive ones, trimmed | bad_cycles, half_error_max_pct, vpp_min_mv, idd_avg_ma, energy_pj |
-| spectrum | One isolated burst, trimmed; a 10 ns window padded with zeros to 100 ns (10 MHz bins) | peak_ghz, bw10_mhz, below_960mhz_db, drift_pct, burst_bad_cycles |
+| spectrum | One isolated burst, trimmed. The deck pads its 10 ns window with zeros to 100 ns, transforms it with ngspice's `spec` at 10 MHz steps (no window function) and measures the figures with `meas` (`benches/spectrum_measure.spice`) | peak_ghz, bw10_mhz, below_960mhz_db, the mask margins, drift_pct, burst_bad_cycles |
 | sweep | Every trim code at the search conditions | trim_code, trim_span, trim_step_max_pct, broken_codes |
 | mismatch | Ten ones, 20 fixed-seed mismatch samples at typical, trimmed | bad_cycles, cycle_ghz, half_error_max_pct |
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
