@@ -91,14 +91,14 @@ corner_lib_fast := .lib $(MODELS) ff\n.include $(CONTINUOUS)/parameters_res_low.
 corner_op_tt    := .param vdd=1.8\n.temp 27
 corner_op_slow  := .param vdd=1.71\n.temp 0
 corner_op_fast  := .param vdd=1.89\n.temp 70
-RUN := $(BUILD)/blocks/$(BENCH)-$(CORNER)
+BLOCK_RUN := $(BUILD)/blocks/$(BENCH)-$(CORNER)
 
 block: netlists ctrl
 	@test -n "$(corner_lib_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
-	@mkdir -p $(RUN)
-	printf '$(corner_lib_$(CORNER))\n' > $(RUN)/models.spice
-	printf '$(corner_op_$(CORNER))\n' > $(RUN)/corner.spice
-	cd $(RUN) && ngspice -b $(ROOT)/benches/blocks/$(BENCH).sp > run.log 2>&1; status=$$?; cat run.log; exit $$status
+	@mkdir -p $(BLOCK_RUN)
+	printf '$(corner_lib_$(CORNER))\n' > $(BLOCK_RUN)/models.spice
+	printf '$(corner_op_$(CORNER))\n' > $(BLOCK_RUN)/corner.spice
+	cd $(BLOCK_RUN) && ngspice -b $(ROOT)/benches/blocks/$(BENCH).sp > run.log 2>&1; status=$$?; cat run.log; exit $$status
 
 # Extract the drawn blocks for the project's own runs
 extracted: netlists lvs-netlists layout
