@@ -457,6 +457,27 @@ Carrier spread of 3.7 to 4.8 GHz over 20 mismatch samples
    (code 3) counts no bad cycle in 20 samples, with carriers of 3.59 to 4.51 GHz and half
    periods at most 23% from nominal.
 
+Carrier sigma of 4.6% from the bias chain's mismatch
+   Cause: the mismatch bench at tt (code 3, 20 samples, run with ``signoff sim
+   signoff/barzel.toml mismatch --corner tt`` on the tree of commit ddf7f37) reads cycle rates
+   of 3.86 to 4.54 GHz, a sigma of 4.64% of the mean, against 2.5%. Operating points of
+   bias_ref and mirror_bank with the kit's mismatch models (30 seeds at tt, code 3, the stage
+   current read in six nominal copies of a stage's starving devices) give a current sigma of
+   7.1%, so the carrier follows about 0.65 of it. Enlarging one group at a time at the same
+   W/L attributes the variance to the VBN diode, MN2 and the legs (about 40%), MP1 and MP2
+   (40%), the VSP and VSN diodes and the VSN copy (14%) and the resistor (4%). The starving
+   devices of the stages add almost nothing, because their own mismatch averages over the
+   stages. Attempt: every device of the reference and every leg at twice W and twice L, which
+   keeps the operating point at tt and cuts the current sigma to 4.35% (about 2.8% of
+   carrier), and with the VSP and VSN diodes and the copy at L = 1 um too, 3.5% (about 2.3%).
+   The startup bench at fast then settled in 40.3 ns, and with the start-up follower and the
+   VBP pull-down twice as wide in 8.1 ns at fast but 34 and 43 ns at tt and slow, with the
+   reference still creeping 200 ns after release (9.0 uA at tt against 12.7 uA). Enlarging
+   only the pfet mirror and the output diodes settled in 21 to 25 ns but left a current sigma
+   of 5.6%. Not adopted. Open: a reference whose loop settles within the wake-up budget with
+   four times the gate area on VBN and VBP, for example a start-up kick sized against the
+   loop's own settling at L = 2 um.
+
 Bias current rose 7 to 9% from 1.71 to 1.89 V
    Cause: the reference itself rises 2.7% (bias_ref alone at ss and 0 C), and the trim legs'
    output conductance adds the rest, because their drains sit at VSP (0.31 to 0.47 V at code
