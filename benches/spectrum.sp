@@ -15,5 +15,11 @@ xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-* Window, transform and spectral figures
+* Window of 820 points from 28 ns
+* Bound the step by the truncation error with trtol=1 rather than by a maximum step of one
+* sample, which costs three times more before the window and reads no closer to a 6.1 ps run.
+.option trtol=1
+.tran 12.20703125p 38n 28n 100p
+
+* Transform and spectral figures
 .include benches/spectrum_measure.spice

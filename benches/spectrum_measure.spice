@@ -1,12 +1,8 @@
 * Spectrum of the burst at ANT
 
-* The window holds 820 points 12.207 ps apart from 28 ns on. Its copy is padded with zeros
-* to 100 ns, so that spec can step at 10 MHz without simulating the quiet 90 ns after the
-* burst.
-* Bound the step by the truncation error with trtol=1 rather than by a maximum step of one
-* sample, which costs three times more before the window and reads no closer to a 6.1 ps run.
-.option trtol=1
-.tran 12.20703125p 38n 28n 100p
+* The deck that includes these lines runs a transient whose window holds 820 points 12.207 ps
+* apart, 10 ns in all. Its copy is padded with zeros to 100 ns, so that spec can step at
+* 10 MHz without simulating the quiet 90 ns after the burst.
 .control
 set wr_singlescale
 set wr_vecnames

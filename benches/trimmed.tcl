@@ -103,12 +103,19 @@ proc trimmed::playback {folder window} {
     foreach t [dict get $window [lindex $names 0]] v [dict get $window [lindex $names 1]] {
         lappend points "+ [format %.6e $t] [format %.6e $v]"
     }
+    set times [dict get $window [lindex $names 0]]
+    set count [llength $times]
+    if {$count < 2} {
+        error "the window to play back holds $count points"
+    }
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
     trimmed::init $folder
     set channel [open [file join $folder run.sp] w]
     puts $channel "* window played back"
     puts $channel "vant ant 0 pwl("
     puts $channel [join $points \n]
     puts $channel "+ )"
+    puts $channel [format ".tran %.9e %.9e %.9e" $step [lindex $times end] [lindex $times 0]]
     puts $channel ".include benches/spectrum_measure.spice"
     puts $channel ".end"
     close $channel

@@ -186,6 +186,8 @@ proc synthetic_spectrum {folder source} {
     puts $channel "rload ant 0 50"
     # Load the pad as the bench does, so that the truncation error bounds the step
     puts $channel "cpad ant 0 0.1p"
+    puts $channel ".option trtol=1"
+    puts $channel ".tran 12.20703125p 38n 28n 100p"
     puts $channel ".include benches/spectrum_measure.spice"
     puts $channel ".end"
     close $channel
