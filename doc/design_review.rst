@@ -213,3 +213,117 @@ code held from 27 C and 1.8 V. Each case below was shown by simulation.
        inverters).
      - pulses, spectrum and sweep benches on the extracted netlists at every corner, own
        rows crossing_cycles and trim_codes
+
+Findings of the review of the first release
+-------------------------------------------
+
+The first release, with the controller, the model and the datasheet in place, was read
+netlist by netlist, and three of its findings were shown by simulation of its own schematic
+netlists at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Fed through 1 ohm from an ideal source, VDD dips 7.8 mV a burst, but with a 1 nH bond
+       wire added the rail rang from 1.58 to 2.06 V during bursts at tt, and the half periods
+       widened to 94.5 to 118 ps. The driver had 1 pF of local decoupling against about
+       2.9 pC a burst.
+     - Degrades every timing row
+     - The driver has its own supply pair (VDDD, VSSD) and MOS decoupling inside its cell,
+       the delay line carries MOS decoupling between VDD and VSS beside its stages, and the
+       push-pull driver draws no static current.
+     - rail bench, own rows rail_cycles and rail_droop (every supply pin through 1 ohm and
+       1 nH, 100 ones) at every corner
+   * - 20
+     - PD rising 0.3 ns after the clock edge that launched a one cleared the launcher and
+       clamped the bias under the travelling edge, and the burst came out as two cycles with
+       half periods of 105 and 465 ps.
+     - Breaks cycles and the spectrum at a sleep entry
+     - The controller drops EN at the first falling edge after PD rises and raises SLEEP one
+       falling edge later. SLEEP, not the raw pin, applies the bias clamps and the launcher's
+       reset and stops the clock.
+     - entry bench, own row entry_cut (PD rising at ten phases of a one bit's period) at
+       every corner; the planted fault ``tests/faults/sleep_raw_pd.patch``, which takes SLEEP
+       from the raw pin and must fail entry_cut
+   * - 21
+     - Mismatch moves the whole die's carrier. Over 200 samples at tt and a held code the
+       cycle rate spans 3.63 to 4.78 GHz, and the bias chain's small devices set every stage's
+       current at once.
+     - Puts the untrimmed carrier far from its nominal and leaves it to the trim
+     - The mismatch bench's cycle rate of every sample feeds the own row carrier_sigma
+       (sigma over mean, at most 2.5%). The bias chain is not yet resized, because devices
+       of four times the area slowed the reference's start-up past the wake-up budget
+       (pending).
+     - mismatch bench, own row carrier_sigma over the 20 samples; ``make samples`` records
+       200 samples outside CI
+   * - 22
+     - The spectra did not come from ngspice. The spectrum bench wrote its window out and a
+       Tcl DFT of the project's own read the peak, the band and the level below 960 MHz.
+     - Breaks a requirement of the specification
+     - The spectrum deck pads its window with zeros to 100 ns in ngspice, transforms it with
+       ``spec`` at 10 MHz steps and no window function, and measures every spectral figure
+       with ``meas`` (``benches/spectrum_measure.spice``). The trim search and the model
+       bench read the same deck lines, the model through its ANT waveform played back as a
+       PWL source.
+     - spectrum, sweep and model benches; unit tests ``spectrum-synthetic-burst``,
+       ``spectrum-bands`` (each band against a DFT summed apart in the test),
+       ``spectrum-playback`` and the cut-window and truncated-waveform tests
+
+Findings of the review of the balanced-burst plan
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A balanced burst of six equal levels still has a lobe near 0.7 GHz, about 21 dB under
+       the peak after the coupling high-pass and about 19 dB with real edges, against the
+       25 dB row.
+     - Blocks the stretch row on low-band rejection
+     - Each half of the driver is split into three parts, each with its own coupling
+       capacitor and wired to a subset of the pulses, so that the levels at ANT follow the
+       taper -1/3, 2/3, -1, 1, -2/3, 1/3.
+     - spectrum bench, below_960mhz_db and the four mask margins at every corner
+   * - 24
+     - With entry synchronised, bursts continue after PD rises while latches transparent on
+       PD would already pass a new TRIM code, so a write just after PD rises moves the bias
+       under a burst still to come.
+     - Breaks carrier_peak at a legal trim write
+     - The TRIM latches are transparent only while SLEEP is high.
+     - logic bench (TRIM written just after PD rises, every later burst checked at ANT);
+       entry bench
+   * - 25
+     - A PPM late slot on the falling edge after the sampling edge would meet SLEEP at entry
+       and put the first burst after release past 40 ns.
+     - Breaks wakeup and cycles in PPM
+     - The zero slot launches on the sampling falling edge and the one slot on the next
+       rising edge.
+     - PPM is not built yet (pending)
+   * - 26
+     - Half B rests at VSS with its pull-ups off across the rail. A pull-up for 200 ohm at
+       slow leaks about 1.3 uA at fast at L = 0.15 um, which with the first release's 1.29 uA
+       breaks the 2 uA sleep row.
+     - Breaks sleep_current
+     - The pull-ups are L = 0.17 um and 5 um wide, each part a third of its half, and the
+       driver draws no static current.
+     - sleep bench at fast; the driver's block bench prints its leakage at rest
+   * - 27
+     - PD is asynchronous, so a rise inside the setup window of a falling edge is taken one
+       edge late and SLEEP comes three falling edges after PD. A host that stops the clock
+       after two periods leaves the bias on.
+     - Breaks sleep_current with the clock stopped
+     - The pin table asks for three clock periods after PD rises.
+     - sleep bench with CLK stopped three periods after PD rises, at fast
