@@ -8,6 +8,7 @@ namespace eval trimmed {
     variable search_deck benches/spectrum.sp
     variable target_ghz 4.0
     variable codes {0 1 2 3 4 5 6 7}
+    variable start_code 3
     # Conditions of the search: the corner's process, 27 C, 1.8 V, mismatch off
     variable search_lines {{.temp 27} {.param vdd=1.8} {.param mc_mm_switch=0}}
     variable vpp_least 0.150
@@ -162,29 +163,31 @@ proc trimmed::probe {work code} {
     return [dict create window $window log $log]
 }
 
-# Pick the code whose spectral peak is nearest the target. The peak rises with the code, so
-# a binary search for the first code at or above the target takes at most four simulations
-# of eight codes, and it has simulated both codes beside the target when it ends.
-# When every code simulated sends a broken burst, the one nearest the target is taken all the
-# same, so that the row deck runs and its own figures fail instead of the bench.
+# Pick the code whose spectral peak is nearest the target. The peak rises with the code, so a
+# walk from the start code toward the target, until the peak passes it, has simulated both
+# codes beside the target when it ends. The corners land near the start code, so the walk
+# takes two or three simulations where a binary search over eight codes takes three or four.
+# A broken code steers as infinitely fast and so turns the walk down. When every code
+# simulated sends a broken burst, the one nearest the target is taken all the same, so that
+# the row deck runs and its own figures fail instead of the bench.
 proc trimmed::search {work} {
     variable codes
+    variable start_code
     variable target_ghz
     set peaks [dict create]
     set measured [dict create]
-    set low 0
-    set high [llength $codes]
-    while {$low < $high} {
-        set middle [expr {($low + $high) / 2}]
-        set code [lindex $codes $middle]
+    set code $start_code
+    set direction 0
+    while {$code >= [lindex $codes 0] && $code <= [lindex $codes end]} {
         lassign [trimmed::peak $work $code] steer peak
         dict set peaks $code $steer
         dict set measured $code $peak
-        if {$steer >= $target_ghz} {
-            set high $middle
-        } else {
-            set low [expr {$middle + 1}]
+        set way [expr {$steer >= $target_ghz ? -1 : 1}]
+        if {$direction != 0 && $way != $direction} {
+            break
         }
+        set direction $way
+        incr code $direction
     }
     if {[catch {trimmed::nearest $peaks} result]} {
         set result [trimmed::nearest $measured]

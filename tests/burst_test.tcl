@@ -333,7 +333,7 @@ proc fake_search {peaks} {
     }
 }
 
-test search-nearest-code {the search finds the nearest code in four simulations or fewer} -body {
+test search-nearest-code {the search finds the nearest code, walking from code 3 and one code past it} -body {
     # Rising peaks with uneven steps, and targets below, between and above them
     set peaks {0 3.00 1 3.25 2 3.40 3 3.70 4 3.95 5 4.30 6 4.50 7 4.90}
     set misses {}
@@ -346,7 +346,7 @@ test search-nearest-code {the search finds the nearest code in four simulations 
                 set best $code
             }
         }
-        if {[dict get $result trim_code] != $best || [llength $::asked] > 4} {
+        if {[dict get $result trim_code] != $best || [llength $::asked] > abs($best - 3) + 2} {
             lappend misses "$target: code [dict get $result trim_code] after $::asked"
         }
     }
@@ -359,7 +359,7 @@ test search-skips-broken-codes {broken high codes send the search down to the ne
     foreach peaks {{0 3.40 1 3.70 2 4.00 3 Inf 4 Inf 5 Inf 6 Inf 7 Inf}
                    {0 3.40 1 3.70 2 3.90 3 4.20 4 4.50 5 Inf 6 Inf 7 Inf}} {
         set result [fake_search $peaks]
-        lappend results [dict get $result trim_code] [expr {[llength $::asked] <= 4}]
+        lappend results [dict get $result trim_code] [expr {[llength $::asked] <= 3}]
     }
     lappend results [catch {fake_search {0 Inf 1 Inf 2 Inf 3 Inf 4 Inf 5 Inf 6 Inf 7 Inf}} message] $message
 } -result {2 1 2 1 1 {no code simulated sends a burst}}
@@ -370,8 +370,8 @@ test search-all-broken {with every code broken the nearest broken code is taken,
         lappend broken $code [list Inf [expr {3.3 + 0.15 * $code}]]
     }
     set result [fake_search $broken]
-    list [dict get $result trim_code] [format %.2f [dict get $result trim_peak_ghz]] [llength $::asked]
-} -result {4 3.90 4}
+    list [dict get $result trim_code] [format %.2f [dict get $result trim_peak_ghz]] $::asked
+} -result {3 3.75 {3 2 1 0}}
 
 test broken-codes {a code with a broken burst or a peak that does not rise is counted} -body {
     list [trimmed::broken_codes {0 3.0 1 3.3 2 3.6} {0 1 1 1 2 1}] \

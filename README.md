@@ -260,7 +260,8 @@ until the latches have taken it.
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
 over supply and temperature. The benches do the same search at every corner with
-`benches/trimmed.tcl`, in at most four simulations.
+`benches/trimmed.tcl`, walking from code 3 toward 4.0 GHz until the peak passes it, which
+takes two or three simulations at the corners.
 
 ## Blocks
 
