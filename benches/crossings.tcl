@@ -22,8 +22,9 @@ namespace eval crossings {
             }
         }
     }
-    # Passives against the transistor corner, at the search conditions
-    foreach {process passives} {ss low ff high} {
+    # Passives against the transistor corner, and the skewed processes that set the balance of
+    # the burst's halves, at the search conditions
+    foreach {process passives} {ss low ff high sf typical fs typical} {
         lappend cases [list $process $passives 1.8 27]
     }
 
@@ -257,6 +258,10 @@ proc crossings::report {path label} {
     lappend lines "and driver are simulated from their extracted layouts (capacitance only) in every bench."
     lappend lines "$label"
     lappend lines ""
+    lappend lines "The level below 960 MHz and the margins under the indoor UWB mask's shape placed at the"
+    lappend lines "peak (0.96 to 1.61, 1.61 to 1.99 and 1.99 to 3.1 GHz and above 10.6 GHz, in that order) are"
+    lappend lines "shown and not judged, because their rows gate nothing."
+    lappend lines ""
     lappend lines "Whole macro"
     lappend lines "-----------"
     lappend lines ""
@@ -264,7 +269,7 @@ proc crossings::report {path label} {
     lappend lines "   :header-rows: 1"
     lappend lines ""
     lappend lines "   * - Case"
-    foreach heading {Code {Peak (GHz)} {Drift (%)} {-10 dB band (MHz)} {Bad cycles} {Least swing (mV)} {Largest half-period error (%)}} {
+    foreach heading {Code {Peak (GHz)} {Drift (%)} {-10 dB band (MHz)} {Below 960 MHz (dB)} {Mask margins (dB)} {Bad cycles} {Least swing (mV)} {Largest half-period error (%)}} {
         lappend lines "     - $heading"
     }
     lappend lines "     - Misses (peak 3.5 to 4.5 GHz, drift at most 6%, band at least 500 MHz, no bad cycle, swing at least 150 mV)"
@@ -285,6 +290,8 @@ proc crossings::report {path label} {
         lappend lines "     - [crossings::cell $spectrum peak_ghz %.2f]"
         lappend lines "     - [crossings::cell $spectrum drift_pct %.1f]"
         lappend lines "     - [crossings::cell $spectrum bw10_mhz %.0f]"
+        lappend lines "     - [crossings::cell $spectrum below_960mhz_db %.1f]"
+        lappend lines "     - [join [lmap band {0960_1610 1610_1990 1990_3100 above_10600} {crossings::cell $spectrum margin_${band}_db %.1f}] {, }]"
         lappend lines "     - [crossings::cell $pulses bad_cycles %.0f]"
         lappend lines "     - [crossings::cell $pulses vpp_min_mv %.0f]"
         lappend lines "     - [crossings::cell $pulses half_error_max_pct %.1f]"
