@@ -2,6 +2,7 @@
 # Datasheet tables and curves
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches burst.tcl]
+package require csv
 
 namespace eval datasheet {
     variable corners {tt slow fast}
@@ -16,6 +17,8 @@ namespace eval datasheet {
         spectrum         {core searched}
         mismatch         {core searched}
         wakeup           {core searched}
+        entry            {core searched}
+        rail             {core searched}
         sweep            {core every}
         startup          {core fixed}
         sleep            {core fixed}
@@ -112,8 +115,9 @@ proc datasheet::values {path} {
     }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+        # A quoted place holds commas, as in "tt, sigma/mean of 20 samples"
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5 ||
+            ![string is double -strict [lindex $fields 2]]} {
             error "$path has an unread line: $line"
         }
         dict lappend values [lindex $fields 0] [list [lindex $fields 1] [lindex $fields 2]]
@@ -140,7 +144,7 @@ proc datasheet::worst {entries corner bounds} {
     set worst_margin Inf
     foreach entry $entries {
         lassign $entry where value
-        if {[lindex $where 0] ne $corner} { continue }
+        if {![regexp {^([^ ,]+)} $where -> place] || $place ne $corner} { continue }
         set margin [expr {min($most - $value, $value - $least)}]
         if {$worst eq "" || $margin < $worst_margin} {
             set worst $value

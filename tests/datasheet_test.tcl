@@ -77,6 +77,14 @@ test worst-nearest-bound {the worst value is the one nearest its bound, each cor
         [datasheet::worst $entries fast {3.5 4.5}]
 } -result {4.45 3.4 {}}
 
+test worst-statistic-row {a row over samples, whose place holds a comma, is read at its corner} -body {
+    set path [file join $scratch statistic.csv]
+    write_file $path "row,where,value,unit,netlist\nsigma,\"tt, sigma/mean of 20 samples\",0.0464,,schematic\n"
+    set values [datasheet::values $path]
+    list [datasheet::worst [dict get $values sigma] tt {-Inf 0.025}] \
+        [datasheet::worst [dict get $values sigma] slow {-Inf 0.025}]
+} -result {0.0464 {}}
+
 test bounds-read {limits of one or two bounds are read, and a limit without one is refused} -body {
     list [datasheet::bounds "at least 3.5, at most 4.5"] [datasheet::bounds "at most 0"] \
         [catch {datasheet::bounds "about 4"}]
