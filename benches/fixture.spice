@@ -1,8 +1,10 @@
 * Bench fixture: supply, clock and trim pins
 
-* Supply through 1 ohm
+* Supplies through 1 ohm each, the driver's pair from the same source so that
+* i(vsupply) counts both
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+rsupply_driver supply vddd 1
 
 * Clock through 200 ohm, 100 MHz, 100 ps edges, rising at 0
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)

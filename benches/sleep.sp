@@ -10,7 +10,7 @@ vdata data_source 0 pulse(0 {vdd} 0.3n 100p 100p 9.9n 20n)
 rdata data_source data 200
 
 * Macro and antenna
-xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
+xdut vdd 0 vddd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 

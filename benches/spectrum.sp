@@ -11,7 +11,7 @@ vdata data_source 0 pwl(0 0 20.3n 0 20.4n {vdd} 30.3n {vdd} 30.4n 0)
 rdata data_source data 200
 
 * Macro and antenna
-xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
+xdut vdd 0 vddd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 

@@ -9,8 +9,8 @@ vpd_early pd_early_source 0 pwl(0 {vdd} 34n {vdd} 34.1n 0)
 rpd_early pd_early_source pd_early 200
 vpd_late pd_late_source 0 pwl(0 {vdd} 35.2n {vdd} 35.3n 0)
 rpd_late pd_late_source pd_late 200
-xearly vdd 0 clk data_ones pd_early trim2 trim1 trim0 ant_early barzel_tx
-xlate vdd 0 clk data_ones pd_late trim2 trim1 trim0 ant_late barzel_tx
+xearly vdd 0 vddd 0 clk data_ones pd_early trim2 trim1 trim0 ant_early barzel_tx
+xlate vdd 0 vddd 0 clk data_ones pd_late trim2 trim1 trim0 ant_late barzel_tx
 rantenna_early ant_early 0 50
 cpad_early ant_early 0 0.1p
 rantenna_late ant_late 0 50
@@ -24,8 +24,8 @@ vpd_stale_early pd_stale_early_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n 
 rpd_stale_early pd_stale_early_source pd_stale_early 200
 vpd_stale_late pd_stale_late_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n {vdd} 45.2n {vdd} 45.3n 0)
 rpd_stale_late pd_stale_late_source pd_stale_late 200
-xstale_early vdd 0 clk data_stale pd_stale_early trim2 trim1 trim0 ant_stale_early barzel_tx
-xstale_late vdd 0 clk data_stale pd_stale_late trim2 trim1 trim0 ant_stale_late barzel_tx
+xstale_early vdd 0 vddd 0 clk data_stale pd_stale_early trim2 trim1 trim0 ant_stale_early barzel_tx
+xstale_late vdd 0 vddd 0 clk data_stale pd_stale_late trim2 trim1 trim0 ant_stale_late barzel_tx
 rantenna_stale_early ant_stale_early 0 50
 cpad_stale_early ant_stale_early 0 0.1p
 rantenna_stale_late ant_stale_late 0 50

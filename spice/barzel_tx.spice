@@ -1,7 +1,7 @@
 * Barzel transmitter top level
 
 * Pins: TRIM2..TRIM0 carry TRIM[2:0]
-.subckt barzel_tx VDD VSS CLK DATA PD TRIM2 TRIM1 TRIM0 ANT
+.subckt barzel_tx VDD VSS VDDD VSSD CLK DATA PD TRIM2 TRIM1 TRIM0 ANT
 
 * Controller: EN from the release synchroniser, trim code held in latches
 * The latches are transparent only while PD is high, so TRIM must be set before release.
@@ -15,6 +15,6 @@ xmirror VDD VSS PD VBN VBP TRIM_Q2 TRIM_Q1 TRIM_Q0 VSN VSP mirror_bank
 xlaunch VDD VSS CLK DATA PD EN LAUNCH launcher
 xline   VDD VSS VSN VSP LAUNCH T0 T1 T2 T3 T4 T5 T6 delay_line
 xcomb   VDD VSS T0 T1 T2 T3 T4 T5 T6 PULSE0 PULSE1 PULSE2 edge_combiner
-xdrv    VDD VSS PULSE0 PULSE1 PULSE2 ANT driver
+xdrv    VDDD VSSD PULSE0 PULSE1 PULSE2 ANT driver
 
 .ends barzel_tx
