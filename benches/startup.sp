@@ -13,7 +13,7 @@ rpd pd_source pd 200
 * Reference, mirror bank and the delay line that loads it
 xbias vdd 0 pd vbn vbp bias_ref
 xmirror vdd 0 pd vbn vbp trim2 trim1 trim0 vsn vsp mirror_bank
-xline vdd 0 vsn vsp launch t0 t1 t2 t3 t4 t5 t6 delay_line
+xline vdd 0 vsn vsp launch t0 t1 t2 t3 t4 t5 t6 t7 delay_line
 vlaunch launch 0 0
 
 * Copy of the VBN diode's five fingers, drains held near the diode's own voltage

@@ -13,7 +13,9 @@ set tap_p {pfet_01v8 3.0 0.16}
 set tap_n {nfet_01v8 2.0 0.15}
 set out_p {pfet_01v8_hvt 3.0 0.15}
 set out_n {nfet_01v8 1.5 0.15}
-set stages 7
+set taps 8
+# One more stage after the last tap, so the last tap sees the same load as the rest
+set stages 9
 
 source [file join [file dirname [info script]] common.tcl]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -101,7 +103,7 @@ proc dummy {name p n} {
     }
 }
 
-# Place stage 6 at the left end, so the signal runs right to left
+# Place the dummy stage at the left end, so the signal runs right to left
 dummy DL $inverter_p $inverter_n
 for {set k [expr {$stages - 1}]} {$k >= 0} {incr k -1} {
     place S${k}U $out_p $out_n 1
@@ -162,6 +164,7 @@ for {set k 0} {$k < $stages} {incr k} {
 
     # Tap wire straight up through the nfet row to the combiner side
     strap S${k}U
+    if {$k >= $taps} continue
     set xt [dev S${k}UN drain]
     set yt [drain_end S${k}UN]
     via1 $xt $yt
@@ -171,8 +174,9 @@ for {set k 0} {$k < $stages} {incr k} {
 
 # Bias tracks from the right edge
 # They run on m4 over the rows, clear of the stage and tap wiring in the gap.
-wire m4 0.3 [expr {[dev S6SP x] + 0.35}] $ytrackp $xright $ytrackp
-wire m4 0.3 [expr {[dev S6KP x] + 0.35}] $ytrackn $xright $ytrackn
+set last [expr {$stages - 1}]
+wire m4 0.3 [expr {[dev S${last}SP x] + 0.35}] $ytrackp $xright $ytrackp
+wire m4 0.3 [expr {[dev S${last}KP x] + 0.35}] $ytrackn $xright $ytrackn
 pin VSP m4 [expr {$xright - 0.5}] [expr {$ytrackp - 0.2}] $xright [expr {$ytrackp + 0.2}]
 pin VSN m4 [expr {$xright - 0.5}] [expr {$ytrackn - 0.2}] $xright [expr {$ytrackn + 0.2}]
 

@@ -13,7 +13,7 @@ xmirror VDD VSS PD VBN VBP TRIM_Q2 TRIM_Q1 TRIM_Q0 VSN VSP mirror_bank
 
 * Pulse path
 xlaunch VDD VSS CLK DATA PD EN LAUNCH launcher
-xline   VDD VSS VSN VSP LAUNCH T0 T1 T2 T3 T4 T5 T6 delay_line
+xline   VDD VSS VSN VSP LAUNCH T0 T1 T2 T3 T4 T5 T6 T7 delay_line
 xcomb   VDD VSS T0 T1 T2 T3 T4 T5 T6 PULSE0 PULSE1 PULSE2 edge_combiner
 xdrv    VDDD VSSD PULSE0 PULSE1 PULSE2 ANT driver
 

@@ -16,6 +16,7 @@ C {devices/opin.sym} 0 320 0 0 {name=p9 lab=T3}
 C {devices/opin.sym} 0 360 0 0 {name=p10 lab=T4}
 C {devices/opin.sym} 0 400 0 0 {name=p11 lab=T5}
 C {devices/opin.sym} 0 440 0 0 {name=p12 lab=T6}
+C {devices/opin.sym} 0 480 0 0 {name=p13 lab=T7}
 T {input inverter} 260 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -200 0 0 {name=MBP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l1 lab=IN}
@@ -456,3 +457,125 @@ C {devices/lab_pin.sym} 6520 1070 0 1 {name=l312 lab=T6}
 C {devices/lab_pin.sym} 6520 1130 0 1 {name=l313 lab=VSS}
 C {devices/lab_pin.sym} 6520 1100 0 1 {name=l314 lab=VSS}
 T {sharp tap edge for one NAND input} 6560 1080 0 0 0.2 0.2 {}
+T {stage 7} 7060 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 -400 0 0 {name=MSP7 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7080 -400 0 0 {name=l315 lab=VSP}
+C {devices/lab_pin.sym} 7120 -430 0 1 {name=l316 lab=VDD}
+C {devices/lab_pin.sym} 7120 -370 0 1 {name=l317 lab=rail_p7}
+C {devices/lab_pin.sym} 7120 -400 0 1 {name=l318 lab=VDD}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 7160 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7400 -400 0 0 {name=MAP7 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7380 -400 0 0 {name=l319 lab=VSN}
+C {devices/lab_pin.sym} 7420 -430 0 1 {name=l320 lab=VDD}
+C {devices/lab_pin.sym} 7420 -370 0 1 {name=l321 lab=rail_p7}
+C {devices/lab_pin.sym} 7420 -400 0 1 {name=l322 lab=VDD}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 7460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 -200 0 0 {name=MP7 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7080 -200 0 0 {name=l323 lab=stage6}
+C {devices/lab_pin.sym} 7120 -230 0 1 {name=l324 lab=rail_p7}
+C {devices/lab_pin.sym} 7120 -170 0 1 {name=l325 lab=stage7}
+C {devices/lab_pin.sym} 7120 -200 0 1 {name=l326 lab=VDD}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 7160 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 100 0 0 {name=MN7 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7080 100 0 0 {name=l327 lab=stage6}
+C {devices/lab_pin.sym} 7120 70 0 1 {name=l328 lab=stage7}
+C {devices/lab_pin.sym} 7120 130 0 1 {name=l329 lab=rail_n7}
+C {devices/lab_pin.sym} 7120 100 0 1 {name=l330 lab=VSS}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 7160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 300 0 0 {name=MSN7 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7080 300 0 0 {name=l331 lab=VSN}
+C {devices/lab_pin.sym} 7120 270 0 1 {name=l332 lab=rail_n7}
+C {devices/lab_pin.sym} 7120 330 0 1 {name=l333 lab=VSS}
+C {devices/lab_pin.sym} 7120 300 0 1 {name=l334 lab=VSS}
+T {9.2 VSN diode units, sets the falling delay} 7160 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7400 300 0 0 {name=MAN7 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7380 300 0 0 {name=l335 lab=VSP}
+C {devices/lab_pin.sym} 7420 270 0 1 {name=l336 lab=rail_n7}
+C {devices/lab_pin.sym} 7420 330 0 1 {name=l337 lab=VSS}
+C {devices/lab_pin.sym} 7420 300 0 1 {name=l338 lab=VSS}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 7460 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 800 0 0 {name=MTP7 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7080 800 0 0 {name=l339 lab=stage7}
+C {devices/lab_pin.sym} 7120 770 0 1 {name=l340 lab=VDD}
+C {devices/lab_pin.sym} 7120 830 0 1 {name=l341 lab=tap7}
+C {devices/lab_pin.sym} 7120 800 0 1 {name=l342 lab=VDD}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 7160 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 1100 0 0 {name=MTN7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7080 1100 0 0 {name=l343 lab=stage7}
+C {devices/lab_pin.sym} 7120 1070 0 1 {name=l344 lab=tap7}
+C {devices/lab_pin.sym} 7120 1130 0 1 {name=l345 lab=VSS}
+C {devices/lab_pin.sym} 7120 1100 0 1 {name=l346 lab=VSS}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 7160 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 7400 800 0 0 {name=MUP7 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 7380 800 0 0 {name=l347 lab=tap7}
+C {devices/lab_pin.sym} 7420 770 0 1 {name=l348 lab=VDD}
+C {devices/lab_pin.sym} 7420 830 0 1 {name=l349 lab=T7}
+C {devices/lab_pin.sym} 7420 800 0 1 {name=l350 lab=VDD}
+T {sharp tap edge for one NAND input, hvt for sleep leakage} 7460 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7400 1100 0 0 {name=MUN7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7380 1100 0 0 {name=l351 lab=tap7}
+C {devices/lab_pin.sym} 7420 1070 0 1 {name=l352 lab=T7}
+C {devices/lab_pin.sym} 7420 1130 0 1 {name=l353 lab=VSS}
+C {devices/lab_pin.sym} 7420 1100 0 1 {name=l354 lab=VSS}
+T {sharp tap edge for one NAND input} 7460 1080 0 0 0.2 0.2 {}
+T {dummy stage, gives stage 7 the same load as the others} 7960 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 -400 0 0 {name=MSP8 W=14.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7980 -400 0 0 {name=l355 lab=VSP}
+C {devices/lab_pin.sym} 8020 -430 0 1 {name=l356 lab=VDD}
+C {devices/lab_pin.sym} 8020 -370 0 1 {name=l357 lab=rail_p8}
+C {devices/lab_pin.sym} 8020 -400 0 1 {name=l358 lab=VDD}
+T {7.2 VSP diode units, against 9.2 on the fall side so width and gap match at tt} 8060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8300 -400 0 0 {name=MAP8 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8280 -400 0 0 {name=l359 lab=VSN}
+C {devices/lab_pin.sym} 8320 -430 0 1 {name=l360 lab=VDD}
+C {devices/lab_pin.sym} 8320 -370 0 1 {name=l361 lab=rail_p8}
+C {devices/lab_pin.sym} 8320 -400 0 1 {name=l362 lab=VDD}
+T {keeper, fully on when VSN is parked at VSS, long so it is weak in operation and matches} 8360 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 -200 0 0 {name=MP8 W=7.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7980 -200 0 0 {name=l363 lab=stage7}
+C {devices/lab_pin.sym} 8020 -230 0 1 {name=l364 lab=rail_p8}
+C {devices/lab_pin.sym} 8020 -170 0 1 {name=l365 lab=stage8}
+C {devices/lab_pin.sym} 8020 -200 0 1 {name=l366 lab=VDD}
+T {switch, standard vt and 3x wide so the starving device sets the edge at any supply} 8060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 100 0 0 {name=MN8 W=3.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7980 100 0 0 {name=l367 lab=stage7}
+C {devices/lab_pin.sym} 8020 70 0 1 {name=l368 lab=stage8}
+C {devices/lab_pin.sym} 8020 130 0 1 {name=l369 lab=rail_n8}
+C {devices/lab_pin.sym} 8020 100 0 1 {name=l370 lab=VSS}
+T {switch, 3x wide so the starving device sets the edge at any supply, area for matching} 8060 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 300 0 0 {name=MSN8 W=9.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7980 300 0 0 {name=l371 lab=VSN}
+C {devices/lab_pin.sym} 8020 270 0 1 {name=l372 lab=rail_n8}
+C {devices/lab_pin.sym} 8020 330 0 1 {name=l373 lab=VSS}
+C {devices/lab_pin.sym} 8020 300 0 1 {name=l374 lab=VSS}
+T {9.2 VSN diode units, sets the falling delay} 8060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 300 0 0 {name=MAN8 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8280 300 0 0 {name=l375 lab=VSP}
+C {devices/lab_pin.sym} 8320 270 0 1 {name=l376 lab=rail_n8}
+C {devices/lab_pin.sym} 8320 330 0 1 {name=l377 lab=VSS}
+C {devices/lab_pin.sym} 8320 300 0 1 {name=l378 lab=VSS}
+T {keeper, fully on when VSP is parked at VDD, long so it is weak in operation and matches} 8360 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 800 0 0 {name=MTP8 W=3.0 L=0.16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7980 800 0 0 {name=l379 lab=stage8}
+C {devices/lab_pin.sym} 8020 770 0 1 {name=l380 lab=VDD}
+C {devices/lab_pin.sym} 8020 830 0 1 {name=l381 lab=tap8}
+C {devices/lab_pin.sym} 8020 800 0 1 {name=l382 lab=VDD}
+T {tap buffer, standard vt like the nfet so its threshold tracks over process, 3 um keeps the gap above the width, L = 0.16 for sleep leakage} 8060 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1100 0 0 {name=MTN8 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7980 1100 0 0 {name=l383 lab=stage8}
+C {devices/lab_pin.sym} 8020 1070 0 1 {name=l384 lab=tap8}
+C {devices/lab_pin.sym} 8020 1130 0 1 {name=l385 lab=VSS}
+C {devices/lab_pin.sym} 8020 1100 0 1 {name=l386 lab=VSS}
+T {tap buffer, sized against the hvt pull-up for a mid-rail threshold, area for matching} 8060 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 8300 800 0 0 {name=MUP8 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 8280 800 0 0 {name=l387 lab=tap8}
+C {devices/lab_pin.sym} 8320 770 0 1 {name=l388 lab=VDD}
+C {devices/lab_pin.sym} 8320 830 0 1 {name=l389 lab=dummy_out}
+C {devices/lab_pin.sym} 8320 800 0 1 {name=l390 lab=VDD}
+T {sharp tap edge for one NAND input, hvt for sleep leakage} 8360 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 1100 0 0 {name=MUN8 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8280 1100 0 0 {name=l391 lab=tap8}
+C {devices/lab_pin.sym} 8320 1070 0 1 {name=l392 lab=dummy_out}
+C {devices/lab_pin.sym} 8320 1130 0 1 {name=l393 lab=VSS}
+C {devices/lab_pin.sym} 8320 1100 0 1 {name=l394 lab=VSS}
+T {sharp tap edge for one NAND input} 8360 1080 0 0 0.2 0.2 {}

@@ -24,7 +24,7 @@ xlp2 in launch_bar aux aux sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 xln2 in launch_bar 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 
 * Line under test, loaded by the combiner
-xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 delay_line
+xline vdd 0 vsn vsp in t0 t1 t2 t3 t4 t5 t6 t7 delay_line
 xcomb vdd 0 t0 t1 t2 t3 t4 t5 t6 pulse0 pulse1 pulse2 edge_combiner
 cpulse0 pulse0 0 5f
 cpulse1 pulse1 0 5f
