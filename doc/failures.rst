@@ -911,3 +911,30 @@ Burst lost at slow on the extracted blocks
    driver's wiring is not the only cause. The extracted line is slower (code 3 at 3.84 GHz
    against code 2 at 3.97 GHz on the schematic), and the codes above it break. Open: the
    waveforms of PULSE and of the driver nodes at slow have not been examined yet.
+
+Supply and return
+-----------------
+
+Rail bench measured no excursion on its first run
+   Cause: the deck saves only v(vdd) and v(vss), and ``meas`` in the control block reads
+   saved vectors, so the differential ``v(vdd,vss)`` was no vector and the three rail
+   measurements failed. Fix: the deck forms ``rail = v(vdd) - v(vss)`` and measures that.
+
+Sleep current at fast rose 0.15 uA with stage 7 and the dummy stage
+   Cause: each added stage has an off switch and off tap-buffer devices with the full supply
+   across them. The ``delay_line_sleep`` block bench at fast reads 1.351 uA against
+   1.205 uA for the line without the two stages, about 73 nA a stage, and the sleep bench at
+   fast reads 1.435 uA for the macro (1.29 uA in the CI run of commit 4cc0fff). The
+   decoupling adds nothing in the models: with its 56 fingers taken out of the extracted
+   netlist the sleep bench reads 1.440 uA, because the kit's MOS models carry no gate
+   tunnelling current (igcmod and igbmod are 0) and the capacitors' diffusions sit at the
+   well's own potential. Open: the row holds, but the aim of 0.5 uA is further off.
+
+Largest trim step at tt over 9% with the eight-tap line
+   Cause: the sweep bench at tt reads 3.14, 3.41, 3.70, 4.01, 4.37, 4.73, 5.16 and
+   5.59 GHz for codes 0 to 7, so the step from code 5 to 6 is 9.09% against 8.84% before
+   the new stage. The spectral bins are 10 MHz apart, so one bin at 5 GHz moves a step by
+   0.2%. Slow reads 8.66% (code 4 chosen, 4.08 GHz, span 1.72) and fast 9.50% from code 0
+   to 1 (code 2 chosen, 4.03 GHz, span 1.85). Open with the fast step, in the bias chain's
+   legs (``signoff sim signoff/barzel.toml sweep --corner tt -j 1``, and slow and fast, on
+   commits 85bcfd9 and cb26ebe).

@@ -179,8 +179,9 @@ row on the extracted netlist (capacitance only) at tt, slow and fast:
 
 The three blocks take 0.0032 mm2 together. The figures are from the signoff runs of commit
 83007b0 on 2026-12-21, and the CI run of commit 4cc0fff read the same. The delay line's row takes the intervals over two stages, because each
-single interval alternates between a rising and a falling edge, and stage 6 drives only its tap
-buffer, so its interval is about half of the others even on the schematic. The planted fault
+single interval alternates between a rising and a falling edge. A dummy stage after stage 7
+gives the last tap the same load as the others, and the row covers every two-stage interval
+from T0 to T7. The planted fault
 `tests/faults/tap_long_way.patch` routes T3 round the block and fails tap_spread at every
 corner (17.4 to 17.6%).
 
@@ -236,8 +237,9 @@ While any item stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD | supply | LDO rail, 1.71 to 1.89 V |
+| VDD | supply | LDO rail, 1.71 to 1.89 V, for bias, line, combiner and logic |
 | VSS | ground | |
+| VDDD, VSSD | supply | Driver supply and return, the same rail, bonded separately |
 | CLK | input | 100 MHz bit clock |
 | DATA | input | One bit per clock period, changing just after CLK rises |
 | PD | input | Power-down, high is asleep. Must be high at power-up and while TRIM changes |
@@ -268,7 +270,7 @@ over supply and temperature. The benches do the same search at every corner with
 |---|---|---|
 | bias_ref | `xschem/bias_ref.sch` | Constant-gm beta multiplier with res_high_po, start-up kick, power-down clamps |
 | mirror_bank | `xschem/mirror_bank.sch` | Starving biases VSN and VSP; TRIM decoded to seven legs, each sized for an even carrier step |
-| delay_line | `xschem/delay_line.sch` | Input buffer, starved stage 0 and six separate starved stages with buffered taps |
+| delay_line | `xschem/delay_line.sch` | Input buffer, eight separate starved stages with buffered taps T0 to T7, a dummy stage after T7, and 4 rows of pfet MOS decoupling between VDD and VSS |
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
@@ -341,11 +343,13 @@ and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
 | startup | Supply ramped from 0 V in 10 us with PD high, then released | settle_ns |
 | sleep | PD high with CLK and DATA running, at fast | idd_ua |
+| rail | 100 consecutive ones, trimmed, with every supply pin fed through 1 ohm and 1 nH | bad_cycles, rail_droop_pct |
 | model | The model fitted from block decks at the corner and run in Icarus, against the transistors' spectral peak at the searched code, and the model's carrier at every code | carrier_error_pct, model_carrier_ghz, model_swing_mv, model_wakeup_ns, model_trim_code |
 | logic | Reset test of `rtl/ctrl.sv`, and a self-checking testbench of ctrl inside the model in Icarus (`make logic`) | reset_unknowns, failures, checks, bits |
 | flow | The stock OpenROAD flow on ctrl for sky130hd, timed alone at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`make flow`) | violations, setup_slack_ns, hold_slack_ns |
 
-Every bench feeds VDD through 1 ohm, drives CLK, DATA, PD and TRIM through 200 ohm with 100 ps
+Every bench feeds VDD and VDDD through 1 ohm each from one source (the rail bench adds 1 nH
+to every supply pin), drives CLK, DATA, PD and TRIM through 200 ohm with 100 ps
 edges, and loads ANT with 50 ohm and 0.1 pF. Cycles are counted at ANT by `benches/burst.tcl`:
 a one must give exactly three cycles in the high half of CLK after its launch, each half period
 within 50% to 150% of 125 ps, the low half after it must be quiet, and a zero gives nothing.
