@@ -579,28 +579,28 @@ C {devices/lab_pin.sym} 8320 1070 0 1 {name=l392 lab=dummy_out}
 C {devices/lab_pin.sym} 8320 1130 0 1 {name=l393 lab=VSS}
 C {devices/lab_pin.sym} 8320 1100 0 1 {name=l394 lab=VSS}
 T {sharp tap edge for one NAND input} 8360 1080 0 0 0.2 0.2 {}
-T {decoupling, about 20 pF of gate oxide for the burst charge of the line and combiner} 260 1500 0 0 0.2 0.2 {}
+T {decoupling, about 20 pF, so that 2 pC a burst moves VDD by 5% at most: the line and combiner draw about 1.2 pC a bit at tt, and the balanced driver's gates add to it. Against a 1 nH bond wire it rings at 1.1 GHz and 7 ohm, and the supply's 1 ohm damps it with a time constant of 2 ns, so it has died out by the next launch} 260 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MDEC0 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l401 lab=VSS}
 C {devices/lab_pin.sym} 320 1670 0 1 {name=l402 lab=VDD}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l403 lab=VDD}
 C {devices/lab_pin.sym} 320 1700 0 1 {name=l404 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 so the channel adds series resistance} 360 1680 0 0 0.2 0.2 {}
+T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 360 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1700 0 0 {name=MDEC1 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1700 0 0 {name=l405 lab=VSS}
 C {devices/lab_pin.sym} 1220 1670 0 1 {name=l406 lab=VDD}
 C {devices/lab_pin.sym} 1220 1730 0 1 {name=l407 lab=VDD}
 C {devices/lab_pin.sym} 1220 1700 0 1 {name=l408 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 so the channel adds series resistance} 1260 1680 0 0 0.2 0.2 {}
+T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 1260 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MDEC2 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1700 0 0 {name=l409 lab=VSS}
 C {devices/lab_pin.sym} 2120 1670 0 1 {name=l410 lab=VDD}
 C {devices/lab_pin.sym} 2120 1730 0 1 {name=l411 lab=VDD}
 C {devices/lab_pin.sym} 2120 1700 0 1 {name=l412 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 so the channel adds series resistance} 2160 1680 0 0 0.2 0.2 {}
+T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 2160 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1700 0 0 {name=MDEC3 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2980 1700 0 0 {name=l413 lab=VSS}
 C {devices/lab_pin.sym} 3020 1670 0 1 {name=l414 lab=VDD}
 C {devices/lab_pin.sym} 3020 1730 0 1 {name=l415 lab=VDD}
 C {devices/lab_pin.sym} 3020 1700 0 1 {name=l416 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 so the channel adds series resistance} 3060 1680 0 0 0.2 0.2 {}
+T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 3060 1680 0 0 0.2 0.2 {}
