@@ -938,3 +938,23 @@ Largest trim step at tt over 9% with the eight-tap line
    to 1 (code 2 chosen, 4.03 GHz, span 1.85). Open with the fast step, in the bias chain's
    legs (``signoff sim signoff/barzel.toml sweep --corner tt -j 1``, and slow and fast, on
    commits 85bcfd9 and cb26ebe).
+
+Every one sent a fourth cycle at fast in the rail bench
+   Cause: with the first release's driver, VDDD and VSSD reach the driver's 1 pF of MIM
+   decoupling through 1 nH each, and that supply rings at about 3.5 GHz after each burst.
+   The 150 ohm pull-up passes the ring to the output node, so ANT carries about 55 mV of it
+   for another 1.5 ns, above the cycle count's threshold of a quarter of the burst's peak.
+   ``signoff sim signoff/barzel.toml rail --corner fast -j 1`` on commit 8943c30 counted 100
+   bad cycles in 100 ones (code 2, largest half-period error 37.8%, VDD at the line within
+   0.62% of its mean), against none at tt and slow. The same deck cut to ten ones at fast
+   counted ten bad cycles, and none (13.1% half-period error) with the driver's two pins fed
+   through 1 ohm alone while the line's pins kept their 1 nH. Open: the balanced driver
+   brings its own decoupling between VDDD and VSSD, sized and damped against the bond wire.
+
+Rail bench three to four times dearer than the pulses bench
+   Cause: the rail row took 24 to 26 CPU minutes a corner (``signoff sim`` at tt, slow and
+   fast, search included). On the deck cut to ten ones at tt, ngspice took 13442 time points
+   with 1 nH on every pin, 6189 with the driver's pins fed through 1 ohm alone, and 5824 with
+   no inductance, so nearly all of the extra cost is the driver's supply ring above, and the
+   line's own rail with its decoupling adds about 6%. Gear integration took 18566 time points
+   and was not kept. Open until the balanced driver and its decoupling land.
