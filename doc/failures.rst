@@ -925,8 +925,8 @@ Sleep current at fast rose 0.15 uA with stage 7 and the dummy stage
    across them. The ``delay_line_sleep`` block bench at fast reads 1.351 uA against
    1.205 uA for the line without the two stages, about 73 nA a stage, and the sleep bench at
    fast reads 1.435 uA for the macro (1.29 uA in the CI run of commit 4cc0fff). The
-   decoupling adds nothing in the models: with its 56 fingers taken out of the extracted
-   netlist the sleep bench reads 1.440 uA, because the kit's MOS models carry no gate
+   decoupling adds nothing in the models: with its devices taken out of the extracted
+   netlist (commit cb26ebe) the sleep bench reads 1.440 uA, because the kit's MOS models carry no gate
    tunnelling current (igcmod and igbmod are 0) and the capacitors' diffusions sit at the
    well's own potential. Open: the row holds, but the aim of 0.5 uA is further off.
 

@@ -16,8 +16,8 @@ set out_n {nfet_01v8 1.5 0.15}
 set taps 8
 # One more stage after the last tap, so the last tap sees the same load as the rest
 set stages 9
-set decap {pfet_01v8 12 4 14}
-set decap_rows 4
+set decap {pfet_01v8 60 4}
+set decap_rows 11
 
 source [file join [file dirname [info script]] common.tcl]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -183,54 +183,64 @@ pin VSP m4 [expr {$xright - 0.5}] [expr {$ytrackp - 0.2}] $xright [expr {$ytrack
 pin VSN m4 [expr {$xright - 0.5}] [expr {$ytrackn - 0.2}] $xright [expr {$ytrackn + 0.2}]
 
 # Decoupling rows under the VDD rail
-# The rows come in pairs about a gate bus on m2, and each row's sources and drains
-# drop onto the VDD rail on its far side, so every row sits within reach of an n-tap.
-lassign $decap dtype dw dl dnf
-set dparams [list w $dw l $dl nf $dnf m 1 guard 0 viagate 0 topc 1 botc 1]
-lassign [measure $dtype $dparams pdc] dcell dpoly ddiff
-set dx [snapum [expr {1.0 - [lindex $dcell 0]}]]
+# Each row is one wide finger turned on its side, so the extracted netlist carries one
+# device a row. Its source and drain strips drop onto the VDD rails above and below it,
+# and its gate is contacted at both ends from an m2 strap.
+lassign $decap dtype dw dl
+set dparams [list w $dw l $dl nf 1 m 1 guard 0 viagate 0 topc 1 botc 1]
+set dx 1.0
 set xvdd -0.8
 set xvss -1.8
 set rail $yvdd
-set buses {}
-for {set r 0} {$r < $decap_rows} {incr r 2} {
-    # Upper row hangs from the rail above, its gates contacted below
-    set yupper [snapum [expr {$rail - 0.6 - [lindex $dcell 3]}]]
-    mos D${r} $dtype $dw $dl $dnf $dx $yupper
-    contacts_to D${r} drains $rail
-    contacts_to D${r} sources $rail
-    set ybus [snapum [expr {[dev D${r} bottom] - 0.6}]]
-    lappend buses $ybus
+set gates {}
+for {set r 0} {$r < $decap_rows} {incr r} {
+    # Place the finger and turn it so its length runs along the row
+    box values [um $dx] [um 0] [um $dx] [um 0]
+    magic::gencell sky130::sky130_fd_pr__$dtype D$r {*}$dparams
+    select cell D$r
+    rotate 90
+    set placed [box values]
+    set height [expr {([lindex $placed 3] - [lindex $placed 1]) * $::grid}]
+    set length [expr {([lindex $placed 2] - [lindex $placed 0]) * $::grid}]
+    set ybase [snapum [expr {$rail - 0.5 - $height}]]
+    move to [um $dx] [um $ybase]
+    select clear
 
-    # Lower row stands on the next rail, its gates contacted above
-    set lower [expr {$r + 1}]
-    set ylower [snapum [expr {$ybus - 0.6 - [lindex $dpoly 3] + 0.085}]]
-    mos D${lower} $dtype $dw $dl $dnf $dx $ylower
-    set rail [snapum [expr {$ylower + [lindex $dcell 1] - 0.6}]]
-    contacts_to D${lower} drains $rail
-    contacts_to D${lower} sources $rail
-    ntap_rail 0.4 [expr {$xright - 0.4}] $rail
-    rect m1 $xvdd [expr {$rail - 0.3}] $xright [expr {$rail + 0.3}]
+    # Source and drain strips to the rails on either side
+    set below [snapum [expr {$ybase - 0.5}]]
+    rect m1 [expr {$dx + 1.0}] $below [expr {$dx + $length - 1.0}] [expr {$ybase + 0.44}]
+    rect m1 [expr {$dx + 1.0}] [expr {$ybase + $height - 0.44}] [expr {$dx + $length - 1.0}] $rail
+    ntap_rail 0.4 [expr {$xright - 0.4}] $below
+    rect m1 $xvdd [expr {$below - 0.3}] $xright [expr {$below + 0.3}]
 
-    # Gates down and up to the bus
-    foreach g [dev D${r} gates] {
-        rect li [expr {$g - 0.085}] $ybus [expr {$g + 0.085}] [dev D${r} bottom]
-        rect li [expr {$g - 0.085}] [dev D${lower} top] [expr {$g + 0.085}] $ybus
-        mcon $g $ybus
-        via1 $g $ybus
+    # Gate contacts at both ends
+    set ygate [snapum [expr {$ybase + $height / 2.0}]]
+    foreach xg [list [expr {$dx + 0.18}] [expr {$dx + $length - 0.18}]] {
+        mcon $xg $ygate
+        via1 $xg $ygate
     }
-    wire m2 0.32 $xvss $ybus [lindex [dev D${r} gates] end] $ybus
+    lappend gates $ygate
+    set rail $below
 }
-if {[lindex [dev D0 drains] end] > $xright - 0.6 || [lindex [dev D0 sources] end] > $xright - 0.6} {
+set xgate_left [expr {$dx + 0.18}]
+set xgate_right [expr {$dx + $length - 0.18}]
+if {$xgate_right > $xright - 0.5} {
     error "decoupling rows wider than the line"
 }
 
-# Straps at the left end: VDD on m1 over the rails, VSS on m2 up to its rail
-wire m1 0.4 $xvdd $rail $xvdd $yvdd
-rect m1 $xvdd [expr {$yvdd - 0.3}] 0 [expr {$yvdd + 0.3}]
-wire m2 0.4 $xvss [lindex $buses end] $xvss $yvss
+# Gate straps down to a bus under the last rail, then up to VSS at the left end
+set ybus [snapum [expr {$rail - 0.8}]]
+foreach xg [list $xgate_left $xgate_right] {
+    wire m2 0.32 $xg [lindex $gates 0] $xg $ybus
+}
+wire m2 0.4 $xvss $ybus $xgate_right $ybus
+wire m2 0.4 $xvss $ybus $xvss $yvss
 via1 $xvss $yvss
 rect m1 [expr {$xvss - 0.3}] [expr {$yvss - 0.3}] 0 [expr {$yvss + 0.3}]
+
+# VDD strap at the left end over every rail
+wire m1 0.4 $xvdd $rail $xvdd $yvdd
+rect m1 $xvdd [expr {$yvdd - 0.3}] 0 [expr {$yvdd + 0.3}]
 
 # Supply rails with their taps
 set nwelltop [expr {max([dev DLP top], [dev S0SP top], [dev S0KP top]) + 0.1}]

@@ -580,27 +580,69 @@ C {devices/lab_pin.sym} 8320 1130 0 1 {name=l393 lab=VSS}
 C {devices/lab_pin.sym} 8320 1100 0 1 {name=l394 lab=VSS}
 T {sharp tap edge for one NAND input} 8360 1080 0 0 0.2 0.2 {}
 T {decoupling, about 20 pF, so that 2 pC a burst moves VDD by 5% at most: the line and combiner draw about 1.2 pC a bit at tt, and the balanced driver's gates add to it. Against a 1 nH bond wire it rings at 1.1 GHz and 7 ohm, and the supply's 1 ohm damps it with a time constant of 2 ns, so it has died out by the next launch} 260 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MDEC0 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MDEC0 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l401 lab=VSS}
 C {devices/lab_pin.sym} 320 1670 0 1 {name=l402 lab=VDD}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l403 lab=VDD}
 C {devices/lab_pin.sym} 320 1700 0 1 {name=l404 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 360 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1700 0 0 {name=MDEC1 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1700 0 0 {name=l405 lab=VSS}
-C {devices/lab_pin.sym} 1220 1670 0 1 {name=l406 lab=VDD}
-C {devices/lab_pin.sym} 1220 1730 0 1 {name=l407 lab=VDD}
-C {devices/lab_pin.sym} 1220 1700 0 1 {name=l408 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 1260 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MDEC2 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1700 0 0 {name=l409 lab=VSS}
-C {devices/lab_pin.sym} 2120 1670 0 1 {name=l410 lab=VDD}
-C {devices/lab_pin.sym} 2120 1730 0 1 {name=l411 lab=VDD}
-C {devices/lab_pin.sym} 2120 1700 0 1 {name=l412 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 2160 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1700 0 0 {name=MDEC3 W=168 L=4 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2980 1700 0 0 {name=l413 lab=VSS}
-C {devices/lab_pin.sym} 3020 1670 0 1 {name=l414 lab=VDD}
-C {devices/lab_pin.sym} 3020 1730 0 1 {name=l415 lab=VDD}
-C {devices/lab_pin.sym} 3020 1700 0 1 {name=l416 lab=VDD}
-T {one row of 14 fingers 12 um by 4 um under the VDD rail, gate to VSS so the channel is inverted, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 3060 1680 0 0 0.2 0.2 {}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 360 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1700 0 0 {name=MDEC1 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1700 0 0 {name=l405 lab=VSS}
+C {devices/lab_pin.sym} 920 1670 0 1 {name=l406 lab=VDD}
+C {devices/lab_pin.sym} 920 1730 0 1 {name=l407 lab=VDD}
+C {devices/lab_pin.sym} 920 1700 0 1 {name=l408 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 960 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1700 0 0 {name=MDEC2 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1700 0 0 {name=l409 lab=VSS}
+C {devices/lab_pin.sym} 1520 1670 0 1 {name=l410 lab=VDD}
+C {devices/lab_pin.sym} 1520 1730 0 1 {name=l411 lab=VDD}
+C {devices/lab_pin.sym} 1520 1700 0 1 {name=l412 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 1560 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MDEC3 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1700 0 0 {name=l413 lab=VSS}
+C {devices/lab_pin.sym} 2120 1670 0 1 {name=l414 lab=VDD}
+C {devices/lab_pin.sym} 2120 1730 0 1 {name=l415 lab=VDD}
+C {devices/lab_pin.sym} 2120 1700 0 1 {name=l416 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 2160 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1700 0 0 {name=MDEC4 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1700 0 0 {name=l417 lab=VSS}
+C {devices/lab_pin.sym} 2720 1670 0 1 {name=l418 lab=VDD}
+C {devices/lab_pin.sym} 2720 1730 0 1 {name=l419 lab=VDD}
+C {devices/lab_pin.sym} 2720 1700 0 1 {name=l420 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 2760 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1700 0 0 {name=MDEC5 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 1700 0 0 {name=l421 lab=VSS}
+C {devices/lab_pin.sym} 3320 1670 0 1 {name=l422 lab=VDD}
+C {devices/lab_pin.sym} 3320 1730 0 1 {name=l423 lab=VDD}
+C {devices/lab_pin.sym} 3320 1700 0 1 {name=l424 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 3360 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 1700 0 0 {name=MDEC6 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3880 1700 0 0 {name=l425 lab=VSS}
+C {devices/lab_pin.sym} 3920 1670 0 1 {name=l426 lab=VDD}
+C {devices/lab_pin.sym} 3920 1730 0 1 {name=l427 lab=VDD}
+C {devices/lab_pin.sym} 3920 1700 0 1 {name=l428 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 3960 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1700 0 0 {name=MDEC7 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4480 1700 0 0 {name=l429 lab=VSS}
+C {devices/lab_pin.sym} 4520 1670 0 1 {name=l430 lab=VDD}
+C {devices/lab_pin.sym} 4520 1730 0 1 {name=l431 lab=VDD}
+C {devices/lab_pin.sym} 4520 1700 0 1 {name=l432 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 4560 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 1700 0 0 {name=MDEC8 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5080 1700 0 0 {name=l433 lab=VSS}
+C {devices/lab_pin.sym} 5120 1670 0 1 {name=l434 lab=VDD}
+C {devices/lab_pin.sym} 5120 1730 0 1 {name=l435 lab=VDD}
+C {devices/lab_pin.sym} 5120 1700 0 1 {name=l436 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 5160 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 1700 0 0 {name=MDEC9 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5680 1700 0 0 {name=l437 lab=VSS}
+C {devices/lab_pin.sym} 5720 1670 0 1 {name=l438 lab=VDD}
+C {devices/lab_pin.sym} 5720 1730 0 1 {name=l439 lab=VDD}
+C {devices/lab_pin.sym} 5720 1700 0 1 {name=l440 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 5760 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 1700 0 0 {name=MDEC10 W=60 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6280 1700 0 0 {name=l441 lab=VSS}
+C {devices/lab_pin.sym} 6320 1670 0 1 {name=l442 lab=VDD}
+C {devices/lab_pin.sym} 6320 1730 0 1 {name=l443 lab=VDD}
+C {devices/lab_pin.sym} 6320 1700 0 1 {name=l444 lab=VDD}
+T {one row, a single finger turned along the row between two VDD rails, gate to VSS so the channel is inverted, one finger so the row extracts as one device, L = 4 um so the channel adds series resistance on silicon, which the quasi-static models leave out} 6360 1680 0 0 0.2 0.2 {}

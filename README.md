@@ -270,7 +270,7 @@ over supply and temperature. The benches do the same search at every corner with
 |---|---|---|
 | bias_ref | `xschem/bias_ref.sch` | Constant-gm beta multiplier with res_high_po, start-up kick, power-down clamps |
 | mirror_bank | `xschem/mirror_bank.sch` | Starving biases VSN and VSP; TRIM decoded to seven legs, each sized for an even carrier step |
-| delay_line | `xschem/delay_line.sch` | Input buffer, eight separate starved stages with buffered taps T0 to T7, a dummy stage after T7, and 4 rows of pfet MOS decoupling between VDD and VSS |
+| delay_line | `xschem/delay_line.sch` | Input buffer, eight separate starved stages with buffered taps T0 to T7, a dummy stage after T7, and 11 rows of pfet MOS decoupling between VDD and VSS |
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
