@@ -958,3 +958,13 @@ Rail bench three to four times dearer than the pulses bench
    no inductance, so nearly all of the extra cost is the driver's supply ring above, and the
    line's own rail with its decoupling adds about 6%. Gear integration took 18566 time points
    and was not kept. Open until the balanced driver and its decoupling land.
+
+Decoupling fingers made every time point about 20% dearer
+   Cause: the first decoupling was four rows of 14 fingers each, and the extraction turns
+   every finger into a device of its own, 56 more BSIM4 instances beside the macro's 372.
+   The rail deck cut to ten ones at tt with its inductors removed took 115 s with them and
+   93 s without them, at the same 5824 and 5818 time points (two runs side by side on a
+   loaded machine). Fix: each row is one finger 60 um by 4 um turned along the row between
+   two VDD rails, 11 rows and 11 devices for the same 2640 um2 of gate. The same pair of
+   runs then took 92.6 s against 88.7 s, and the rail excursion read 0.119% with either
+   layout.
