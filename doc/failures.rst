@@ -965,6 +965,6 @@ Decoupling fingers made every time point about 20% dearer
    The rail deck cut to ten ones at tt with its inductors removed took 115 s with them and
    93 s without them, at the same 5824 and 5818 time points (two runs side by side on a
    loaded machine). Fix: each row is one finger 60 um by 4 um turned along the row between
-   two VDD rails, 11 rows and 11 devices for 2640 um2 of gate against 2688 um2. The same pair of
-   runs then took 92.6 s against 88.7 s, and the rail excursion read 0.119% with either
-   layout.
+   two VDD rails, 11 rows and 11 devices for 2640 um2 of gate against 2688 um2. The same
+   pair of runs then took 92.6 s against 88.7 s, and the rail excursion read 0.119% with
+   either layout.
