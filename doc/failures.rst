@@ -932,3 +932,60 @@ Burst lost at slow on the extracted blocks
    driver's wiring is not the only cause. The extracted line is slower (code 3 at 3.84 GHz
    against code 2 at 3.97 GHz on the schematic), and the codes above it break. Open: the
    waveforms of PULSE and of the driver nodes at slow have not been examined yet.
+
+Supply and return
+-----------------
+
+Rail bench measured no excursion on its first run
+   Cause: the deck saves only v(vdd) and v(vss), and ``meas`` in the control block reads
+   saved vectors, so the differential ``v(vdd,vss)`` was no vector and the three rail
+   measurements failed. Fix: the deck forms ``rail = v(vdd) - v(vss)`` and measures that.
+
+Sleep current at fast rose 0.15 uA with stage 7 and the dummy stage
+   Cause: each added stage has an off switch and off tap-buffer devices with the full supply
+   across them. The ``delay_line_sleep`` block bench at fast reads 1.351 uA against
+   1.205 uA for the line without the two stages, about 73 nA a stage, and the sleep bench at
+   fast reads 1.435 uA for the macro (1.29 uA in the CI run of commit 4cc0fff). The
+   decoupling adds nothing in the models: with its devices taken out of the extracted
+   netlist (commit cb26ebe) the sleep bench reads 1.440 uA, because the kit's MOS models carry no gate
+   tunnelling current (igcmod and igbmod are 0) and the capacitors' diffusions sit at the
+   well's own potential. Open: the row holds, but the aim of 0.5 uA is further off.
+
+Largest trim step at tt over 9% with the eight-tap line
+   Cause: the sweep bench at tt reads 3.14, 3.41, 3.70, 4.01, 4.37, 4.73, 5.16 and
+   5.59 GHz for codes 0 to 7, so the step from code 5 to 6 is 9.09% against 8.84% before
+   the new stage. The spectral bins are 10 MHz apart, so one bin at 5 GHz moves a step by
+   0.2%. Slow reads 8.66% (code 4 chosen, 4.08 GHz, span 1.72) and fast 9.50% from code 0
+   to 1 (code 2 chosen, 4.03 GHz, span 1.85). Open with the fast step, in the bias chain's
+   legs (``signoff sim signoff/barzel.toml sweep --corner tt -j 1``, and slow and fast, on
+   commits 85bcfd9 and cb26ebe).
+
+Every one sent a fourth cycle at fast in the rail bench
+   Cause: with the first release's driver, VDDD and VSSD reach the driver's 1 pF of MIM
+   decoupling through 1 nH each, and that supply rings at about 3.5 GHz after each burst.
+   The 150 ohm pull-up passes the ring to the output node, so ANT carries about 55 mV of it
+   for another 1.5 ns, above the cycle count's threshold of a quarter of the burst's peak.
+   ``signoff sim signoff/barzel.toml rail --corner fast -j 1`` on commit 8943c30 counted 100
+   bad cycles in 100 ones (code 2, largest half-period error 37.8%, VDD at the line within
+   0.62% of its mean), against none at tt and slow. The same deck cut to ten ones at fast
+   counted ten bad cycles, and none (13.1% half-period error) with the driver's two pins fed
+   through 1 ohm alone while the line's pins kept their 1 nH. Open: the balanced driver
+   brings its own decoupling between VDDD and VSSD, sized and damped against the bond wire.
+
+Rail bench three to four times dearer than the pulses bench
+   Cause: the rail row took 24 to 26 CPU minutes a corner (``signoff sim`` at tt, slow and
+   fast, search included). On the deck cut to ten ones at tt, ngspice took 13442 time points
+   with 1 nH on every pin, 6189 with the driver's pins fed through 1 ohm alone, and 5824 with
+   no inductance, so nearly all of the extra cost is the driver's supply ring above, and the
+   line's own rail with its decoupling adds about 6%. Gear integration took 18566 time points
+   and was not kept. Open until the balanced driver and its decoupling land.
+
+Decoupling fingers made every time point about 20% dearer
+   Cause: the first decoupling was four rows of 14 fingers each, and the extraction turns
+   every finger into a device of its own, 56 more BSIM4 instances beside the macro's 372.
+   The rail deck cut to ten ones at tt with its inductors removed took 115 s with them and
+   93 s without them, at the same 5824 and 5818 time points (two runs side by side on a
+   loaded machine). Fix: each row is one finger 60 um by 4 um turned along the row between
+   two VDD rails, 11 rows and 11 devices for 2640 um2 of gate against 2688 um2. The same
+   pair of runs then took 92.6 s against 88.7 s, and the rail excursion read 0.119% with
+   either layout.

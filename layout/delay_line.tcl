@@ -13,7 +13,11 @@ set tap_p {pfet_01v8 3.0 0.16}
 set tap_n {nfet_01v8 2.0 0.15}
 set out_p {pfet_01v8_hvt 3.0 0.15}
 set out_n {nfet_01v8 1.5 0.15}
-set stages 7
+set taps 8
+# One more stage after the last tap, so the last tap sees the same load as the rest
+set stages 9
+set decap {pfet_01v8 60 4}
+set decap_rows 11
 
 source [file join [file dirname [info script]] common.tcl]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -101,7 +105,7 @@ proc dummy {name p n} {
     }
 }
 
-# Place stage 6 at the left end, so the signal runs right to left
+# Place the dummy stage at the left end, so the signal runs right to left
 dummy DL $inverter_p $inverter_n
 for {set k [expr {$stages - 1}]} {$k >= 0} {incr k -1} {
     place S${k}U $out_p $out_n 1
@@ -162,6 +166,7 @@ for {set k 0} {$k < $stages} {incr k} {
 
     # Tap wire straight up through the nfet row to the combiner side
     strap S${k}U
+    if {$k >= $taps} continue
     set xt [dev S${k}UN drain]
     set yt [drain_end S${k}UN]
     via1 $xt $yt
@@ -171,14 +176,75 @@ for {set k 0} {$k < $stages} {incr k} {
 
 # Bias tracks from the right edge
 # They run on m4 over the rows, clear of the stage and tap wiring in the gap.
-wire m4 0.3 [expr {[dev S6SP x] + 0.35}] $ytrackp $xright $ytrackp
-wire m4 0.3 [expr {[dev S6KP x] + 0.35}] $ytrackn $xright $ytrackn
+set last [expr {$stages - 1}]
+wire m4 0.3 [expr {[dev S${last}SP x] + 0.35}] $ytrackp $xright $ytrackp
+wire m4 0.3 [expr {[dev S${last}KP x] + 0.35}] $ytrackn $xright $ytrackn
 pin VSP m4 [expr {$xright - 0.5}] [expr {$ytrackp - 0.2}] $xright [expr {$ytrackp + 0.2}]
 pin VSN m4 [expr {$xright - 0.5}] [expr {$ytrackn - 0.2}] $xright [expr {$ytrackn + 0.2}]
 
+# Decoupling rows under the VDD rail
+# Each row is one wide finger turned on its side, so the extracted netlist carries one
+# device a row. Its source and drain strips drop onto the VDD rails above and below it,
+# and its gate is contacted at both ends from an m2 strap.
+lassign $decap dtype dw dl
+set dparams [list w $dw l $dl nf 1 m 1 guard 0 viagate 0 topc 1 botc 1]
+set dx 1.0
+set xvdd -0.8
+set xvss -1.8
+set rail $yvdd
+set gates {}
+for {set r 0} {$r < $decap_rows} {incr r} {
+    # Place the finger and turn it so its length runs along the row
+    box values [um $dx] [um 0] [um $dx] [um 0]
+    magic::gencell sky130::sky130_fd_pr__$dtype D$r {*}$dparams
+    select cell D$r
+    rotate 90
+    set placed [box values]
+    set height [expr {([lindex $placed 3] - [lindex $placed 1]) * $::grid}]
+    set length [expr {([lindex $placed 2] - [lindex $placed 0]) * $::grid}]
+    set ybase [snapum [expr {$rail - 0.5 - $height}]]
+    move to [um $dx] [um $ybase]
+    select clear
+
+    # Source and drain strips to the rails on either side
+    set below [snapum [expr {$ybase - 0.5}]]
+    rect m1 [expr {$dx + 1.0}] $below [expr {$dx + $length - 1.0}] [expr {$ybase + 0.44}]
+    rect m1 [expr {$dx + 1.0}] [expr {$ybase + $height - 0.44}] [expr {$dx + $length - 1.0}] $rail
+    ntap_rail 0.4 [expr {$xright - 0.4}] $below
+    rect m1 $xvdd [expr {$below - 0.3}] $xright [expr {$below + 0.3}]
+
+    # Gate contacts at both ends
+    set ygate [snapum [expr {$ybase + $height / 2.0}]]
+    foreach xg [list [expr {$dx + 0.18}] [expr {$dx + $length - 0.18}]] {
+        mcon $xg $ygate
+        via1 $xg $ygate
+    }
+    lappend gates $ygate
+    set rail $below
+}
+set xgate_left [expr {$dx + 0.18}]
+set xgate_right [expr {$dx + $length - 0.18}]
+if {$xgate_right > $xright - 0.5} {
+    error "decoupling rows wider than the line"
+}
+
+# Gate straps down to a bus under the last rail, then up to VSS at the left end
+set ybus [snapum [expr {$rail - 0.8}]]
+foreach xg [list $xgate_left $xgate_right] {
+    wire m2 0.32 $xg [lindex $gates 0] $xg $ybus
+}
+wire m2 0.4 $xvss $ybus $xgate_right $ybus
+wire m2 0.4 $xvss $ybus $xvss $yvss
+via1 $xvss $yvss
+rect m1 [expr {$xvss - 0.3}] [expr {$yvss - 0.3}] 0 [expr {$yvss + 0.3}]
+
+# VDD strap at the left end over every rail
+wire m1 0.4 $xvdd $rail $xvdd $yvdd
+rect m1 $xvdd [expr {$yvdd - 0.3}] 0 [expr {$yvdd + 0.3}]
+
 # Supply rails with their taps
 set nwelltop [expr {max([dev DLP top], [dev S0SP top], [dev S0KP top]) + 0.1}]
-rect nwell 0 [expr {$yvdd - 0.6}] $xright $nwelltop
+rect nwell [expr {$xvdd - 0.6}] [expr {$rail - 0.6}] $xright $nwelltop
 ntap_rail 0.4 [expr {$xright - 0.4}] $yvdd
 ptap_rail 0.4 [expr {$xright - 0.4}] $yvss
 pin VDD m1 0 [expr {$yvdd - 0.3}] $xright [expr {$yvdd + 0.3}]
