@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Controller netlist to SPICE
 
-set ports {VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN TRIM_Q2 TRIM_Q1 TRIM_Q0}
+set ports {VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN SLEEP TRIM_Q2 TRIM_Q1 TRIM_Q0}
 set supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
 
 # Estimated wire load on every net that a cell drives, about 10 um of metal1 and metal2

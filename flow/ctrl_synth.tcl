@@ -12,7 +12,7 @@ synth -top ctrl -flatten
 
 # Map the clock gate by hand
 # and2b_1 takes CLK on the bottom of its NAND stack, so CLK moves no node inside the cell in
-# power-down. abc prefers nor2b_1, whose input inverter would toggle on every CLK edge.
+# sleep. abc prefers nor2b_1, whose input inverter would toggle on every CLK edge.
 select -assert-count 1 {w:clock_gated} {%ci1:+[Y]} {t:$_ANDNOT_} {%i}
 techmap -map flow/ctrl_gate.v {w:clock_gated} {%ci1:+[Y]} {t:$_ANDNOT_} {%i}
 
@@ -29,16 +29,20 @@ opt_clean -purge
 select -assert-none {t:$*}
 check -assert
 
-# Check that one static gate on PD stops CLK ahead of every flip-flop
+# Check that one static gate on SLEEP stops CLK ahead of every flip-flop
 select -assert-count 1 {w:clock_gated} {%ci1:+[X]} {t:sky130_fd_sc_hd__and2b_1} {%i}
-select -assert-count 1 {w:PD} {%co1:+[A_N]} {t:sky130_fd_sc_hd__and2b_1} {%i}
+select -assert-count 1 {w:SLEEP} {%co1:+[A_N]} {t:sky130_fd_sc_hd__and2b_1} {%i}
 select -assert-count 1 {w:CLK} {%co1:+[B]} {t:sky130_fd_sc_hd__and2b_1} {%i}
 select -assert-count 1 {w:CLK} {%co1} {c:*} {%i}
-select -assert-count 2 {t:sky130_fd_sc_hd__dfrtn_1}
-select -assert-count 2 {w:clock_gated} {%co1:+[CLK_N]} {t:sky130_fd_sc_hd__dfrtn_1} {%i}
+select -assert-count 3 {t:sky130_fd_sc_hd__dfrtn_1}
+select -assert-count 3 {w:clock_gated} {%co1:+[CLK_N]} {t:sky130_fd_sc_hd__dfrtn_1} {%i}
 
-# Check that PD opens the trim latches directly
-select -assert-count 3 {w:PD} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}
+# Check that PD clears SLEEP directly and reaches no clock or latch gate
+select -assert-count 1 {w:PD} {%co1:+[RESET_B]} {t:sky130_fd_sc_hd__dfrtn_1} {%i}
+select -assert-none {w:PD} {%co1:+[A_N,B,CLK_N,GATE]} {c:*} {%i}
+
+# Check that SLEEP alone opens the trim latches
+select -assert-count 3 {w:SLEEP} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}
 
 # Write the cell count and the netlist that the flow routes, with its buses whole
 tee -o build/ctrl/cells.txt stat -liberty $liberty

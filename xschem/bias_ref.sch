@@ -7,7 +7,7 @@ E {}
 T {Bias reference} -400 -200 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=PD}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=SLEEP}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VBN}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1A W=0.8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -107,19 +107,19 @@ C {devices/lab_pin.sym} 2660 260 0 1 {name=l63 lab=VSS}
 T {breaks the VBP kick path asleep} 2700 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l64 lab=PDB}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l65 lab=PD}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l65 lab=SLEEP}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l67 lab=VDD}
 T {PD inverter, minimum size} 60 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 520 0 0 {name=MI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 490 0 1 {name=l68 lab=PDB}
-C {devices/lab_pin.sym} 420 520 0 0 {name=l69 lab=PD}
+C {devices/lab_pin.sym} 420 520 0 0 {name=l69 lab=SLEEP}
 C {devices/lab_pin.sym} 460 550 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 460 520 0 1 {name=l71 lab=VSS}
 T {PD inverter, minimum size} 500 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 520 0 0 {name=MC1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 490 0 1 {name=l72 lab=VBN}
-C {devices/lab_pin.sym} 860 520 0 0 {name=l73 lab=PD}
+C {devices/lab_pin.sym} 860 520 0 0 {name=l73 lab=SLEEP}
 C {devices/lab_pin.sym} 900 550 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 900 520 0 1 {name=l75 lab=VSS}
 T {clamps VBN to VSS asleep} 940 560 0 0 0.15 0.15 {}

@@ -8,17 +8,17 @@ C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=CLK}
 C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=DATA}
-C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=PD}
+C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=SLEEP}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=EN}
 C {devices/opin.sym} 0 240 0 0 {name=p7 lab=LAUNCH}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPDP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l1 lab=PD}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l1 lab=SLEEP}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=pd_b}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=VDD}
 T {minimum size, logic only} 380 -310 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=MPDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -160 0 0 {name=l5 lab=PD}
+C {devices/lab_pin.sym} 280 -160 0 0 {name=l5 lab=SLEEP}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l6 lab=pd_b}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l8 lab=VSS}
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 2420 -630 0 1 {name=l103 lab=slave_in}
 C {devices/lab_pin.sym} 2420 -660 0 1 {name=l104 lab=VDD}
 T {minimum transmission gate} 2480 -670 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -800 0 0 {name=MSCPA W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3080 -800 0 0 {name=l105 lab=PD}
+C {devices/lab_pin.sym} 3080 -800 0 0 {name=l105 lab=SLEEP}
 C {devices/lab_pin.sym} 3120 -830 0 1 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 3120 -770 0 1 {name=l107 lab=slave_mid}
 C {devices/lab_pin.sym} 3120 -800 0 1 {name=l108 lab=VDD}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 3120 -630 0 1 {name=l111 lab=q}
 C {devices/lab_pin.sym} 3120 -660 0 1 {name=l112 lab=VDD}
 T {series pull-up, 1 um for a fair rise} 3180 -670 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -520 0 0 {name=MSCNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3080 -520 0 0 {name=l113 lab=PD}
+C {devices/lab_pin.sym} 3080 -520 0 0 {name=l113 lab=SLEEP}
 C {devices/lab_pin.sym} 3120 -550 0 1 {name=l114 lab=q}
 C {devices/lab_pin.sym} 3120 -490 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 3120 -520 0 1 {name=l116 lab=VSS}

@@ -7,7 +7,7 @@ E {}
 T {Mirror bank} -400 -200 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=PD}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=SLEEP}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=VBN}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=VBP}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=TRIM2}
@@ -17,13 +17,13 @@ C {devices/opin.sym} -400 320 0 0 {name=p9 lab=VSN}
 C {devices/opin.sym} -400 360 0 0 {name=p10 lab=VSP}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=PDB}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SLEEP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {minimum size, static decode} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l5 lab=PDB}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l6 lab=PD}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l6 lab=SLEEP}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l8 lab=VSS}
 T {minimum size, static decode} 500 40 0 0 0.15 0.15 {}
@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 900 2540 0 1 {name=l268 lab=VSS}
 T {VSN unit diode, the line starves with multiples of it} 940 2580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 2540 0 0 {name=MCN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2510 0 1 {name=l269 lab=VSN}
-C {devices/lab_pin.sym} 1300 2540 0 0 {name=l270 lab=PD}
+C {devices/lab_pin.sym} 1300 2540 0 0 {name=l270 lab=SLEEP}
 C {devices/lab_pin.sym} 1340 2570 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 1340 2540 0 1 {name=l272 lab=VSS}
 T {holds VSN at VSS asleep} 1380 2580 0 0 0.15 0.15 {}
@@ -443,13 +443,13 @@ C {devices/lab_pin.sym} 460 2800 0 1 {name=l284 lab=VSS}
 T {reference sink near 1.5 uA, narrow and long} 500 2840 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 2800 0 0 {name=MBP3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2770 0 1 {name=l285 lab=SENSEP}
-C {devices/lab_pin.sym} 860 2800 0 0 {name=l286 lab=PD}
+C {devices/lab_pin.sym} 860 2800 0 0 {name=l286 lab=SLEEP}
 C {devices/lab_pin.sym} 900 2830 0 1 {name=l287 lab=VSS}
 C {devices/lab_pin.sym} 900 2800 0 1 {name=l288 lab=VSS}
 T {holds SENSEP low asleep} 940 2840 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 2800 0 0 {name=MBP4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2830 0 1 {name=l289 lab=BY1}
-C {devices/lab_pin.sym} 1300 2800 0 0 {name=l290 lab=PD}
+C {devices/lab_pin.sym} 1300 2800 0 0 {name=l290 lab=SLEEP}
 C {devices/lab_pin.sym} 1340 2770 0 1 {name=l291 lab=VDD}
 C {devices/lab_pin.sym} 1340 2800 0 1 {name=l292 lab=VDD}
 T {minimum size, static decode} 1380 2840 0 0 0.15 0.15 {}
@@ -461,7 +461,7 @@ C {devices/lab_pin.sym} 1780 2800 0 1 {name=l296 lab=VDD}
 T {minimum size, static decode} 1820 2840 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2800 0 0 {name=MBP6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 2770 0 1 {name=l297 lab=BOOSTP}
-C {devices/lab_pin.sym} 2180 2800 0 0 {name=l298 lab=PD}
+C {devices/lab_pin.sym} 2180 2800 0 0 {name=l298 lab=SLEEP}
 C {devices/lab_pin.sym} 2220 2830 0 1 {name=l299 lab=VSS}
 C {devices/lab_pin.sym} 2220 2800 0 1 {name=l300 lab=VSS}
 T {minimum size, static decode} 2260 2840 0 0 0.15 0.15 {}
