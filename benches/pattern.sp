@@ -2,8 +2,10 @@
 .include spice/barzel_tx.spice
 .include benches/fixture.spice
 
-* Power-down released at 2 ns
-vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* Power-down from power-up, released at 20 ns
+* PD is high before the first falling edge, so SLEEP rises at the second, at 15 ns, and the
+* controller's latches take the trim code before release.
+vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pd_source pd 200
 
 * PRBS7 pattern in bits 4 to 103, written by benches/pattern_pwl.tcl 4 100

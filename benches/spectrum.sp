@@ -2,12 +2,14 @@
 .include spice/barzel_tx.spice
 .include benches/fixture.spice
 
-* Power-down released at 2 ns
-vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* Power-down from power-up, released at 20 ns
+* PD is high before the first falling edge, so SLEEP rises at the second, at 15 ns, and the
+* controller's latches take the trim code before release.
+vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pd_source pd 200
 
-* One one in bit 2, launched at 30 ns
-vdata data_source 0 pwl(0 0 20.3n 0 20.4n {vdd} 30.3n {vdd} 30.4n 0)
+* One one in bit 4, launched at 50 ns
+vdata data_source 0 pwl(0 0 40.3n 0 40.4n {vdd} 50.3n {vdd} 50.4n 0)
 rdata data_source data 200
 
 * Macro and antenna
@@ -15,12 +17,12 @@ xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-* The window holds 820 points 12.207 ps apart from 28 ns on. burst::transform pads it with
+* The window holds 820 points 12.207 ps apart from 48 ns on. burst::transform pads it with
 * zeros to 100 ns, so the bins are 10 MHz wide.
 * Bound the step by the truncation error with trtol=1 rather than by a maximum step of one
 * sample, which costs three times more before the window and reads no closer to a 6.1 ps run.
 .option trtol=1
-.tran 12.20703125p 38n 28n 100p
+.tran 12.20703125p 58n 48n 100p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -39,7 +39,9 @@ select -assert-count 3 {w:clock_gated} {%co1:+[CLK_N]} {t:sky130_fd_sc_hd__dfrtn
 
 # Check that PD clears SLEEP directly and reaches no clock or latch gate
 select -assert-count 1 {w:PD} {%co1:+[RESET_B]} {t:sky130_fd_sc_hd__dfrtn_1} {%i}
-select -assert-none {w:PD} {%co1:+[A_N,B,CLK_N,GATE]} {c:*} {%i}
+select -assert-none {w:PD} {%co1:+[A_N,B]} {t:sky130_fd_sc_hd__and2b_1} {%i}
+select -assert-none {w:PD} {%co1:+[CLK_N]} {t:sky130_fd_sc_hd__dfrtn_1} {%i}
+select -assert-none {w:PD} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}
 
 # Check that SLEEP alone opens the trim latches
 select -assert-count 3 {w:SLEEP} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}

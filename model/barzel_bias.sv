@@ -2,7 +2,7 @@
 `timescale 1fs / 1fs
 
 module barzel_bias (
-    input  logic       pd,
+    input  logic       sleep,
     input  logic [2:0] trim,
     output real        current
 );
@@ -30,7 +30,7 @@ module barzel_bias (
         // The loop starts once the parameters are read, so that a missing one stops the run.
         forever begin
             #(step * 1e15);
-            if (pd !== 1'b0) begin
+            if (sleep !== 1'b0) begin
                 current = 0.0;
             end else begin
                 real age;
@@ -40,6 +40,6 @@ module barzel_bias (
         end
     end
 
-    // note the release of power-down
-    always @(negedge pd) released_at = $realtime * 1e-15;
+    // note the end of sleep
+    always @(negedge sleep) released_at = $realtime * 1e-15;
 endmodule

@@ -87,12 +87,12 @@ module barzel_tb;
                 $display("cal_vpp = %.6e", vmax - vmin);
             end
 
-            // one one in bit 2, launched at 30 ns, window from 28 ns
+            // one one in bit 4, launched at 50 ns, window from 48 ns
             "spectrum": begin
                 fork
-                    begin #2ns pd = 1'b0; end
-                    begin #20.3ns data = 1'b1; #10ns data = 1'b0; end
-                    write_window("window.dat", 28e-9, 38e-9, 0);
+                    begin #20ns pd = 1'b0; end
+                    begin #40.3ns data = 1'b1; #10ns data = 1'b0; end
+                    write_window("window.dat", 48e-9, 58e-9, 0);
                 join
             end
 
@@ -124,23 +124,23 @@ module barzel_tb;
                 join
             end
 
-            // seeded PRBS of many bits after release at 2 ns, data changing 0.3 ns after each rising edge
+            // seeded PRBS of many bits after release at 20 ns, data changing 0.3 ns after each rising edge
             "prbs": begin
                 if (!$value$plusargs("bits=%d", bits)) $fatal(1, "bits is not given");
                 if (!$value$plusargs("seed=%d", seed)) $fatal(1, "seed is not given");
                 fork
-                    begin #2ns pd = 1'b0; end
+                    begin #20ns pd = 1'b0; end
                     begin
                         logic [6:0] state;
                         state = seed[6:0] == 0 ? 7'h5a : seed[6:0];
-                        #20.3ns;
+                        #40.3ns;
                         for (int index = 0; index < bits; index++) begin
                             data = state[6];
                             state = {state[5:0], state[6] ^ state[5]};
                             #10ns;
                         end
                     end
-                    write_window("bits.dat", 10e-9, 30e-9 + bits * 10e-9, 1);
+                    write_window("bits.dat", 30e-9, 50e-9 + bits * 10e-9, 1);
                 join
             end
 

@@ -4,10 +4,13 @@
 
 module ctrl_reset_test;
 
+    localparam real PERIOD_NS = 10.0;
+
     logic       clock = 1'b0;
     logic       power_down;
     logic [2:0] trim = 3'b101;
     logic       enable;
+    logic       sleep;
     logic [2:0] trim_held;
     int         unknowns = 0;
     int         samples = 0;
@@ -17,28 +20,32 @@ module ctrl_reset_test;
         .PD     (power_down),
         .TRIM   (trim),
         .EN     (enable),
+        .SLEEP  (sleep),
         .TRIM_Q (trim_held)
     );
 
-    always #5 clock = ~clock;
+    always #(PERIOD_NS / 2) clock = ~clock;
 
     // Count unknown outputs at one instant
     task automatic sample(input string phase);
         samples++;
         // Icarus misreads $isunknown on a concatenation, so reduce the bits instead
-        if ((^{enable, trim_held}) === 1'bx) begin
+        if ((^{enable, sleep, trim_held}) === 1'bx) begin
             unknowns++;
-            $display("unknown output in %s at %0t: EN=%b TRIM_Q=%b", phase, $time, enable, trim_held);
+            $display("unknown output in %s at %0t: EN=%b SLEEP=%b TRIM_Q=%b", phase, $time, enable, sleep,
+                     trim_held);
         end
     endtask
 
     initial begin
-        // Power up asleep
+        // Power up asleep and run the clock for the three periods that reset the controller
         // PD is unknown until the supply is up, so the reset sees a rising edge as on silicon.
+        // The flip-flops start unknown and only the clock clears them, so nothing is sampled
+        // before those periods end.
         $timeformat(-9, 1, " ns", 0);
         #0.5 power_down = 1'b1;
-        #0.5;
-        $display("power-up with PD high");
+        #(3 * PERIOD_NS);
+        $display("power-up with PD high for three clock periods");
         repeat (4) begin
             #7 sample("power-down");
         end
@@ -50,9 +57,12 @@ module ctrl_reset_test;
             #3 sample("wake-up");
         end
 
-        // Sleep again
+        // Sleep again, through the entry and into sleep
         power_down = 1'b1;
-        #1 sample("return to power-down");
+        $display("PD raised at %0t", $time);
+        repeat (8) begin
+            #4 sample("power-down entry");
+        end
 
         $display("samples = %0d", samples);
         $display("reset_unknowns = %0d", unknowns);

@@ -27,14 +27,19 @@ module ctrl_tb;
     logic [2:0] trim = 3'b000;
     real        antenna;
     logic       enable;
+    logic       sleep;
     logic [2:0] trim_held;
 
     int         failures = 0;
     int         checks = 0;
     int         falling_edges = 0;
+    int         entry_edges = 0;
+    bit         woken = 0;
+    bit         entered_awake = 0;
+    bit         sleep_steady = 0;
     int         seed = 7;
     realtime    release_time;
-    realtime    sleep_time;
+    realtime    entry_time;
     logic [2:0] trim_written;
 
     barzel_tx dut (
@@ -46,6 +51,7 @@ module ctrl_tb;
     );
 
     assign enable = dut.controller.EN;
+    assign sleep = dut.controller.SLEEP;
     assign trim_held = dut.controller.TRIM_Q;
 
     always #(PERIOD_NS / 2) clock = ~clock;
@@ -55,8 +61,8 @@ module ctrl_tb;
         checks++;
         if (!pass) begin
             failures++;
-            $display("FAIL at %0t: %s (PD=%b EN=%b TRIM=%b TRIM_Q=%b)",
-                     $realtime, what, power_down, enable, trim, trim_held);
+            $display("FAIL at %0t: %s (PD=%b EN=%b SLEEP=%b TRIM=%b TRIM_Q=%b)",
+                     $realtime, what, power_down, enable, sleep, trim, trim_held);
         end
     endtask
 
@@ -86,26 +92,50 @@ module ctrl_tb;
         prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
     end
 
-    // Count falling clock edges since release and check EN
+    // Count falling clock edges since release or entry and check EN and SLEEP
+    // Entry is judged only from an awake macro, because at power-up the flip-flops start
+    // unknown and SLEEP may rise one edge sooner.
     always @(negedge clock) begin
         if (power_down !== 1'b0) begin
             falling_edges = 0;
+            entry_edges++;
+            #0.1;
+            if (entered_awake) begin
+                check(enable === 1'b0, $sformatf("EN after falling edge %0d of entry", entry_edges));
+                check(sleep === (entry_edges >= 2), $sformatf("SLEEP after falling edge %0d of entry", entry_edges));
+            end
         end else begin
+            entry_edges = 0;
             falling_edges++;
             #0.1;
             check(enable === (falling_edges >= 2),
                   $sformatf("EN after falling edge %0d of release", falling_edges));
+            check(sleep === 1'b0, "SLEEP low while PD is low");
             if (falling_edges == 2)
                 check(($realtime - release_time) > PERIOD_NS && ($realtime - release_time) <= 2 * PERIOD_NS + 0.1,
                       "EN rises between one and two periods after release");
         end
     end
 
-    // Catch any clocked toggle in power-down
-    // The instant PD rises is left out, because the reset and the clock gate act then.
-    always @(dut.controller.clock_gated or dut.controller.stage1 or dut.controller.stage2 or enable) begin
-        if (power_down === 1'b1 && $realtime > sleep_time)
-            check(1'b0, "clocked node toggled in power-down");
+    // SLEEP must rise while CLK is low, so that the clock gate cannot glitch
+    always @(posedge sleep) begin
+        check(clock === 1'b0, "SLEEP rises while CLK is low");
+        #0.05 sleep_steady = sleep === 1'b1;
+    end
+
+    always @(negedge sleep) sleep_steady = 0;
+
+    // Catch any clocked toggle in sleep
+    // The instant SLEEP rises is left out, because the reset acts then.
+    always @(dut.controller.clock_gated or dut.controller.stage1 or dut.controller.stage2 or enable or sleep) begin
+        if (sleep === 1'b1 && sleep_steady)
+            check(1'b0, "clocked node toggled in sleep");
+    end
+
+    // The trim latches may open only in sleep
+    always @(trim_held) begin
+        if (woken && sleep !== 1'b1)
+            check(1'b0, "TRIM_Q changed outside sleep");
     end
 
     // Sample ANT into the window of the current clock half
@@ -118,6 +148,8 @@ module ctrl_tb;
     int      sample_edges = 0;
     int      window_edge = 0;
     bit      pending_one = 0;
+    bit      launch_allowed = 0;
+    int      launch_entry_edges = 0;
 
     always begin
         #(SAMPLE_NS);
@@ -138,6 +170,7 @@ module ctrl_tb;
     bit         wake_reported = 0;
     int         bits_judged = 0;
     int         ones_judged = 0;
+    int         entry_ones = 0;
 
     // Judge one clock half at ANT: exactly the cycles wanted, each half period within 50% to
     // 150% of nominal at the held code, and a carrier that stays where the code put it
@@ -247,52 +280,64 @@ module ctrl_tb;
     endtask
 
     // Judge each clock half as it ends and set what the next one must hold
+    // The launcher samples at the third falling edge after release and later, and still at the
+    // first falling edge after PD rises, where EN drops only after it was sampled.
     always @(clock) begin
         judge_window(window_wanted, window_context, window_start);
         window_count = 0;
         window_start = $realtime;
         window_wanted = 0;
         window_edge = sample_edges;
-        if (power_down !== 1'b0) begin
-            sample_edges = 0;
-            window_context = "in power-down";
-        end else if (clock === 1'b0) begin
+        if (clock === 1'b0) begin
             // The launcher samples DATA and EN here
             sample_edges++;
+            if (power_down !== 1'b0) launch_entry_edges++;
+            else launch_entry_edges = 0;
+            launch_allowed = woken && sample_edges >= LAUNCH_EDGE && launch_entry_edges <= 1;
+            pending_one = launch_allowed && data === 1'b1;
             window_context = "in the low half of CLK";
-            pending_one = sample_edges >= LAUNCH_EDGE && data === 1'b1;
-        end else if (sample_edges < LAUNCH_EDGE) begin
-            window_context = "before the first launch allowed after release";
-        end else begin
+        end else if (launch_allowed) begin
             window_wanted = pending_one ? CYCLES_PER_ONE : 0;
             window_context = pending_one ? "for a one" : "for a zero";
             bits_judged++;
             if (pending_one) ones_judged++;
+            if (power_down !== 1'b0) begin
+                window_context = {window_context, " sampled after PD rose"};
+                if (pending_one) entry_ones++;
+            end
+        end else if (power_down !== 1'b0) begin
+            window_context = "in power-down";
+        end else begin
+            window_context = "before the first launch allowed after release";
         end
-        if (clock === 1'b1) pending_one = 0;
+        if (clock === 1'b1) begin
+            pending_one = 0;
+            launch_allowed = 0;
+        end
     end
 
-    // The launcher's flip-flop is cleared while PD is high
-    always @(posedge power_down) pending_one = 0;
-
-    // Sleep at a phase clear of a burst, and write a new trim code
-    // A burst still in the line when PD rises would stretch in the model, whose stages stop
-    // with the bias, so PD rises at least 2.5 ns after a rising edge.
+    // Enter sleep at a phase and write a new trim code just after PD rises
+    // The latches must hold the old code until SLEEP rises, so a burst still to come keeps the
+    // half period of its wake.
     task automatic sleep_and_trim(input real phase_ns, input logic [2:0] code);
         @(posedge clock);
         #(phase_ns);
+        entered_awake = enable === 1'b1;
+        entry_edges = 0;
         power_down = 1'b1;
-        sleep_time = $realtime;
-        #0.1;
-        check(enable === 1'b0, "EN cleared as PD rises");
-        #(3 * PERIOD_NS + 1.3);
+        entry_time = $realtime;
+        #0.2;
         trim = code;
         #0.1;
-        check(trim_held === code, "TRIM_Q follows TRIM in power-down");
+        check(trim_held === trim_written, "TRIM_Q holds the old code just after PD rises");
+        check(sleep === 1'b0, "SLEEP low just after PD rises");
+        #(3 * PERIOD_NS - 0.3);
+        check(sleep === 1'b1, "SLEEP high three periods after PD rises");
+        check(trim_held === code, "TRIM_Q follows TRIM in sleep");
         trim_written = code;
         #(2 * PERIOD_NS);
-        check(enable === 1'b0, "EN low in power-down");
-        check(trim_held === trim_written, "TRIM_Q steady in power-down");
+        check(enable === 1'b0, "EN low in sleep");
+        check(trim_held === trim_written, "TRIM_Q steady in sleep");
     endtask
 
     // Release at a given phase after a rising edge and stay awake
@@ -302,8 +347,13 @@ module ctrl_tb;
         if (last_code >= 0 || wake_bursts > 0) close_wake();
         wake_code = trim_held;
         wake_reported = 0;
+        sample_edges = 0;
+        entered_awake = 0;
         power_down = 1'b0;
         release_time = $realtime;
+        woken = 1;
+        #0.001;
+        check(sleep === 1'b0, "SLEEP falls at once when PD falls");
         $display("release %0.2f ns after a rising edge, TRIM_Q=%b", phase_ns, trim_held);
         repeat (periods) begin
             #(PERIOD_NS * 0.73);
@@ -315,33 +365,36 @@ module ctrl_tb;
     endtask
 
     real wake_phases_ns [] = '{0.3, 1.0, 2.5, 4.0, 4.9, 5.1, 6.0, 7.5, 9.0, 9.7};
-    real sleep_phases_ns [] = '{2.5, 4.9, 5.1, 7.0, 9.7};
+    real sleep_phases_ns [] = '{0.3, 0.7, 1.2, 2.5, 4.0, 4.9, 5.1, 7.0, 9.0, 9.7};
 
     initial begin
         $timeformat(-9, 3, " ns", 0);
         read_fit();
-        sleep_time = 0.0;
+        entry_time = 0.0;
         release_time = 0.0;
         void'($urandom(seed));
 
-        // Power up asleep
+        // Power up asleep with the clock running for three periods
         $display("power-up with PD high");
+        trim = 3'd3;
         #0.5 power_down = 1'b1;
-        sleep_time = $realtime;
+        #(3 * PERIOD_NS);
+        check(sleep === 1'b1, "SLEEP high three periods after power-up");
+        check(enable === 1'b0, "EN low three periods after power-up");
+        check(trim_held === trim, "TRIM_Q takes TRIM three periods after power-up");
+        trim_written = trim;
 
-        // Release at each phase with a new code each time
+        // Release at each phase, and enter sleep again at each phase with a new code
         foreach (wake_phases_ns[index]) begin
-            sleep_and_trim(sleep_phases_ns[index % sleep_phases_ns.size()], 3'(index + 3));
             wake_at_phase(wake_phases_ns[index], 40);
+            sleep_and_trim(sleep_phases_ns[(index + 3) % sleep_phases_ns.size()], 3'(index + 4));
         end
-
-        // End asleep
-        sleep_and_trim(sleep_phases_ns[0], 3'b000);
         close_wake();
         #(2 * PERIOD_NS);
         check(enable === 1'b0, "EN low at the end");
         $display("bits = %0d", bits_judged);
         $display("ones = %0d", ones_judged);
+        $display("entry ones = %0d", entry_ones);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
