@@ -278,6 +278,88 @@ proc burst::judge_bits {table} {
     return $bits
 }
 
+# Judge every clock period at ANT from the one in which PD rises until the release after it,
+# or the end of the waveform. A period is clean when its high half holds three good cycles and
+# its low half is quiet, absent when both halves are quiet, and cut otherwise. Returns one dict
+# for each rise of PD.
+proc burst::judge_entry {table} {
+    variable half_nominal
+    set signals [burst::roles $table]
+    set times [dict get $signals time]
+    set clock [dict get $signals clk]
+    set sleep [dict get $signals pd]
+    set antenna [dict get $signals ant]
+
+    set high [tcl::mathfunc::max {*}$clock]
+    set low [tcl::mathfunc::min {*}$clock]
+    if {$high - $low < 0.5} {
+        error "clock swings [format %.3f [expr {$high - $low}]] V, too little to find its edges"
+    }
+    set middle [expr {($high + $low) / 2.0}]
+    set rises [burst::crossings $times $clock $middle rise]
+    set falls [burst::crossings $times $clock $middle fall]
+    set entries [burst::crossings $times $sleep $middle rise]
+    set releases [burst::crossings $times $sleep $middle fall]
+    if {[llength $entries] == 0} {
+        error "PD never rises in this waveform"
+    }
+
+    set results {}
+    foreach entry $entries {
+        set release [burst::next_after $releases $entry]
+        if {$release eq ""} {
+            set release [lindex $times end]
+        }
+        set clean 0
+        set absent 0
+        set cut 0
+        set vpp_min Inf
+        set halves {}
+        set launch_before [lindex $rises 0]
+        foreach rise $rises {
+            if {$rise <= $entry} {
+                set launch_before $rise
+            }
+        }
+        foreach rise $rises {
+            set turn [burst::next_after $falls $rise]
+            set next [burst::next_after $rises $rise]
+            if {$next eq "" || $turn eq "" || $next <= $entry || $rise >= $release} {
+                continue
+            }
+            lassign [burst::window $times $antenna $rise $turn] high_times high_values
+            lassign [burst::window $times $antenna $turn $next] low_times low_values
+            if {[llength $high_times] < 2 || [llength $low_times] < 2} {
+                error "no samples between [format %.3e $rise] and [format %.3e $next] s"
+            }
+            set one [burst::judge_window $high_times $high_values 1]
+            set none [burst::judge_window $high_times $high_values 0]
+            set quiet [burst::judge_window $low_times $low_values 0]
+            if {[dict get $one ok] && [dict get $quiet ok]} {
+                incr clean
+                set vpp_min [expr {min($vpp_min, [dict get $one vpp])}]
+                lappend halves {*}[dict get $one halves]
+            } elseif {[dict get $none ok] && [dict get $quiet ok]} {
+                incr absent
+            } else {
+                incr cut
+            }
+        }
+        set result [dict create entry $entry release $release \
+            phase_ns [expr {1e9 * ($entry - $launch_before)}] \
+            clean $clean absent $absent cut $cut vpp_min $vpp_min]
+        if {[llength $halves] > 0} {
+            set worst 0.0
+            foreach half $halves {
+                set worst [expr {max($worst, abs($half / $half_nominal - 1.0))}]
+            }
+            dict set result half_error_max_pct [expr {100.0 * $worst}]
+        }
+        lappend results $result
+    }
+    return $results
+}
+
 # First time in a sorted list after a time, or nothing
 proc burst::next_after {times time} {
     if {$time eq ""} {

@@ -311,8 +311,21 @@ proc trimmed::analyse {folder analysis {trim {}}} {
                     $phase [dict get $result first_pulse_ns]]
                 set latest [expr {max($latest, [dict get $result first_pulse_ns])}]
                 incr wake_errors [dict get $result bit_errors]
-                # Count only zeros that sent something: a stale bit launched after release
-                foreach bit [burst::judge_bits [burst::read_table [file join $folder stale_$phase.dat]]] {
+                # Count only zeros that sent something from the last bit sampled before release
+                # on: a stale bit launched after release. Bits sampled earlier belong to the
+                # wake before sleep, whose last one may still launch after PD rises.
+                set stale [burst::read_table [file join $folder stale_$phase.dat]]
+                set stale_pd [dict get [burst::roles $stale] pd]
+                set release [lindex [burst::crossings [dict get $stale [lindex [dict get $stale names] 0]] \
+                    $stale_pd [expr {[tcl::mathfunc::max {*}$stale_pd] / 2.0}] fall] end]
+                if {$release eq ""} {
+                    error "PD is never released in stale_$phase.dat"
+                }
+                set bits [burst::judge_bits $stale]
+                foreach bit $bits next [lrange $bits 1 end] {
+                    if {$next ne "" && [dict get $next sample] < $release} {
+                        continue
+                    }
                     if {![dict get $bit expected] && ![dict get $bit ok]} {
                         incr stale_errors
                     }
@@ -320,6 +333,47 @@ proc trimmed::analyse {folder analysis {trim {}}} {
             }
             set figures [dict create first_pulse_ns $latest wake_bit_errors $wake_errors \
                 stale_bit_errors $stale_errors]
+        }
+        {^entry$} {
+            set entries [burst::judge_entry [burst::read_table [file join $folder entry.dat]]]
+            set sleep [burst::read_table [file join $folder sleep.dat]]
+            set sleep_times [dict get $sleep [lindex [dict get $sleep names] 0]]
+            set sleep_values [dict get $sleep [lindex [dict get $sleep names] 1]]
+            set sleep_rises [burst::crossings $sleep_times $sleep_values \
+                [expr {[tcl::mathfunc::max {*}$sleep_values] / 2.0}] rise]
+
+            # Judge each entry and check that SLEEP followed, so that the entry was tested
+            set cut 0
+            set clean 0
+            set vpp_min Inf
+            set half_error 0.0
+            set sleep_delay 0.0
+            foreach entry $entries {
+                set rise [burst::next_after $sleep_rises [dict get $entry entry]]
+                if {$rise eq "" || $rise > [dict get $entry release]} {
+                    error [format "SLEEP never rose after PD rose at %.2f ns, so that entry was not tested" \
+                        [expr {1e9 * [dict get $entry entry]}]]
+                }
+                set delay [expr {1e9 * ($rise - [dict get $entry entry])}]
+                puts [format "entry %.1f ns after a launching edge: %d clean, %d absent, %d cut, SLEEP %.2f ns after PD" \
+                    [dict get $entry phase_ns] [dict get $entry clean] [dict get $entry absent] \
+                    [dict get $entry cut] $delay]
+                incr cut [dict get $entry cut]
+                incr clean [dict get $entry clean]
+                set vpp_min [expr {min($vpp_min, [dict get $entry vpp_min])}]
+                if {[dict exists $entry half_error_max_pct]} {
+                    set half_error [expr {max($half_error, [dict get $entry half_error_max_pct])}]
+                }
+                set sleep_delay [expr {max($sleep_delay, $delay)}]
+            }
+            if {$clean + $cut == 0} {
+                error "no burst after any rise of PD, so no entry met a burst"
+            }
+            set figures [dict create cut_bursts $cut entry_bursts $clean entries [llength $entries] \
+                entry_half_error_max_pct $half_error sleep_delay_max_ns $sleep_delay]
+            if {$clean > 0} {
+                dict set figures entry_vpp_min_mv [expr {1000.0 * $vpp_min}]
+            }
         }
         default {
             error "unknown analysis '$analysis'"
@@ -335,7 +389,7 @@ proc trimmed::analyse {folder analysis {trim {}}} {
 # the project's own sample runs use.
 proc trimmed::main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: tclsh benches/trimmed.tcl DECK ?--code N? ?bits=N|spectrum|wakeup ...? | --sweep"
+        error "usage: tclsh benches/trimmed.tcl DECK ?--code N? ?bits=N|spectrum|wakeup|entry ...? | --sweep"
     }
     set work [file normalize [trimmed::need_env SIGNOFF_DIR]]
     if {$arguments eq "--sweep"} {

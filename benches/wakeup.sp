@@ -16,13 +16,14 @@ cpad_early ant_early 0 0.1p
 rantenna_late ant_late 0 50
 cpad_late ant_late 0 0.1p
 
-* DATA high before sleep, asleep from 31 ns, released around the falling edge at 45 ns,
-* zeros first after release and ones again from the bit sampled at 65 ns
-vdata_stale data_stale_source 0 pwl(0 0 20.3n 0 20.4n {vdd} 40.3n {vdd} 40.4n 0 60.3n 0 60.4n {vdd})
+* Awake from 20 ns with DATA high, PD high from 41 ns and SLEEP from the falling edge at
+* 55 ns, released around the falling edge at 65 ns, zeros first after release and ones again
+* from the bit sampled at 75 ns
+vdata_stale data_stale_source 0 pwl(0 0 20.3n 0 20.4n {vdd} 50.3n {vdd} 50.4n 0 70.3n 0 70.4n {vdd})
 rdata_stale data_stale_source data_stale 200
-vpd_stale_early pd_stale_early_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n {vdd} 44n {vdd} 44.1n 0)
+vpd_stale_early pd_stale_early_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 41n 0 41.1n {vdd} 64n {vdd} 64.1n 0)
 rpd_stale_early pd_stale_early_source pd_stale_early 200
-vpd_stale_late pd_stale_late_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n {vdd} 45.2n {vdd} 45.3n 0)
+vpd_stale_late pd_stale_late_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 41n 0 41.1n {vdd} 65.2n {vdd} 65.3n 0)
 rpd_stale_late pd_stale_late_source pd_stale_late 200
 xstale_early vdd 0 clk data_stale pd_stale_early trim2 trim1 trim0 ant_stale_early barzel_tx
 xstale_late vdd 0 clk data_stale pd_stale_late trim2 trim1 trim0 ant_stale_late barzel_tx
