@@ -170,6 +170,64 @@ test stale-launch {a burst for a zero after release counts as stale, a bad one d
     dict get [trimmed::analyse $folder wakeup] stale_bit_errors
 } -result 1
 
+# Bit waveform with PD high over the given intervals, each a list of start and stop
+proc entry_waveform {path bits launches intervals} {
+    bit_waveform $path $bits $launches
+    set table [burst::read_table $path]
+    set names [dict get $table names]
+    set rows {}
+    foreach t [dict get $table time] clock [dict get $table v(clk)] data [dict get $table v(data)] \
+        antenna [dict get $table v(ant)] {
+        set sleep 0.0
+        foreach interval $intervals {
+            lassign $interval start stop
+            if {$t >= $start && $t < $stop} {
+                set sleep 1.8
+            }
+        }
+        lappend rows [list $t $clock $data $sleep $antenna]
+    }
+    write_table $path $names $rows
+}
+
+test stale-entry-burst {a burst sent after PD rises is no stale bit, a burst for a zero after release is} -body {
+    set bits {1 1 1 0 0 0}
+    set folder [file join $scratch stale_entry]
+    file mkdir $folder
+    set good [bit_waveform $scratch/stale_entry_good.dat {1 1 1} [good_launches {0 1 1}] 5e-9]
+    foreach phase {early late} {
+        file copy -force $good [file join $folder wake_$phase.dat]
+    }
+    # PD rises after the launch of bit 1, bit 2 is still sent, and bit 4 sends a stale burst
+    entry_waveform [file join $folder stale_early.dat] $bits \
+        {{0 3 4e9 0.2} {1 3 4e9 0.2} {2 3 4e9 0.2} {4 3 4e9 0.2}} {{21.1e-9 44e-9}}
+    entry_waveform [file join $folder stale_late.dat] $bits \
+        {{0 3 4e9 0.2} {1 3 4e9 0.2} {2 3 4e9 0.2}} {{21.1e-9 44e-9}}
+    dict get [trimmed::analyse $folder wakeup] stale_bit_errors
+} -result 1
+
+test entry-clean {whole or absent bursts after PD rises count no cut, and the phase reads right} -body {
+    set path [file join $scratch entry_clean.dat]
+    entry_waveform $path {1 1 1 1 1 1 1} {{2 3 4e9 0.2} {3 3 4e9 0.2}} {{30.3e-9 61e-9}}
+    set entry [lindex [burst::judge_entry [burst::read_table $path]] 0]
+    list [dict get $entry clean] [dict get $entry cut] [dict get $entry absent] \
+        [format %.1f [dict get $entry phase_ns]] [expr {abs(1000 * [dict get $entry vpp_min] - 400) < 5}]
+} -result {2 0 2 0.3 1}
+
+test entry-cut {a burst cut short and one in the low half of CLK are cut, each entry apart} -body {
+    set path [file join $scratch entry_cut.dat]
+    entry_waveform $path {1 1 1 1 1 1 1 1} \
+        {{1 3 4e9 0.2} {2 2 4e9 0.2} {3 3 4e9 0.2 5.5e-9} {6 3 4e9 0.2}} {{20.3e-9 55e-9} {69.7e-9 90e-9}}
+    lmap entry [burst::judge_entry [burst::read_table $path]] {
+        list [dict get $entry clean] [dict get $entry cut] [format %.1f [dict get $entry phase_ns]]
+    }
+} -result {{1 2 0.3} {1 0 9.7}}
+
+test entry-no-rise {a waveform in which PD never rises is refused} -body {
+    set path [bit_waveform $scratch/entry_none.dat {1 1 1} [good_launches {1 1 1}] 5e-9]
+    burst::judge_entry [burst::read_table $path]
+} -returnCodes error -match glob -result {PD never rises*}
+
 test first-pulse-none {no good burst gives the whole span, a failing figure} -body {
     set path [bit_waveform $scratch/none.dat {1 1 1} {{2 2 4e9 0.2}} 5e-9]
     set result [burst::first_pulse [burst::read_table $path] 0.15]
@@ -188,7 +246,7 @@ test spectrum-synthetic-burst {a 4 GHz three-cycle burst through the bench's fft
         file mkdir $folder
         set channel [open [file join $folder burst.sp] w]
         puts $channel "* synthetic burst"
-        puts $channel "bant ant 0 v = (time >= 30n && time < 30n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-30n)) : 0"
+        puts $channel "bant ant 0 v = (time >= 50n && time < 50n + 3/$frequency) ? 0.2*sin(2*3.141592653589793*$frequency*(time-50n)) : 0"
         puts $channel "rload ant 0 50"
         # Load the pad as the bench does, so that the truncation error bounds the step
         puts $channel "cpad ant 0 0.1p"
