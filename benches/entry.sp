@@ -6,17 +6,18 @@
 vdata data_source 0 {vdd}
 rdata data_source data 200
 
-* Ten wakes 60 ns apart after the power-up reset
+* Ten wakes after the power-up reset
 * Each release falls 2 ns after a rising edge, so the first burst of the wake is launched
 * 28 ns later, and PD rises 0.3, 0.7, 1.2, 2.5, 4.0, 4.9, 5.1, 6.5, 8.0 and 9.7 ns after that
-* launching edge. SLEEP rises at the second or third falling edge after PD, before the next
-* release.
-vpd pd_source 0 pwl( 0 {vdd} 22n {vdd} 22.1n 0 50.3n 0 50.4n {vdd} 82n {vdd} 82.1n 0
-+ 110.7n 0 110.8n {vdd} 142n {vdd} 142.1n 0 171.2n 0 171.3n {vdd} 202n {vdd} 202.1n 0
-+ 232.5n 0 232.6n {vdd} 262n {vdd} 262.1n 0 294n 0 294.1n {vdd} 322n {vdd} 322.1n 0 354.9n 0
-+ 355n {vdd} 382n {vdd} 382.1n 0 415.1n 0 415.2n {vdd} 442n {vdd} 442.1n 0 476.5n 0
-+ 476.6n {vdd} 502n {vdd} 502.1n 0 538n 0 538.1n {vdd} 562n {vdd} 562.1n 0 599.7n 0
-+ 599.8n {vdd})
+* launching edge. SLEEP rises at the second falling edge after PD, or the third if PD is taken
+* late, and the next release follows 6.5 ns or more after it. A wake is 50 ns long when PD
+* rises early enough for the falling edge just after it, 60 ns otherwise.
+vpd pd_source 0 pwl( 0 {vdd} 22n {vdd} 22.1n 0 50.3n 0 50.4n {vdd} 72n {vdd} 72.1n 0
++ 100.7n 0 100.8n {vdd} 122n {vdd} 122.1n 0 151.2n 0 151.3n {vdd} 172n {vdd} 172.1n 0
++ 202.5n 0 202.6n {vdd} 222n {vdd} 222.1n 0 254n 0 254.1n {vdd} 272n {vdd} 272.1n 0 304.9n 0
++ 305n {vdd} 332n {vdd} 332.1n 0 365.1n 0 365.2n {vdd} 392n {vdd} 392.1n 0 426.5n 0
++ 426.6n {vdd} 452n {vdd} 452.1n 0 488n 0 488.1n {vdd} 512n {vdd} 512.1n 0 549.7n 0
++ 549.8n {vdd})
 rpd pd_source pd 200
 
 * Macro and antenna
@@ -26,7 +27,7 @@ cpad ant 0 0.1p
 
 * The wakeup bench's step settings, which keep the first lobe at slow
 .option trtol=1
-.tran 5p 621n 0 50p
+.tran 5p 571n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

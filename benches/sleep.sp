@@ -53,7 +53,7 @@ print idd_ua
 
 * Time SLEEP of the stopped case from PD
 let sleep_half = vdd / 2
-meas tran sleep_rise when v(xstopped.sleep)=$&sleep_half rise=1
+meas tran sleep_rise when v(xstopped.sleep)=$&sleep_half rise=1 td=44n
 let stopped_sleep_ns = (sleep_rise - 44.85e-9) * 1e9
 print stopped_sleep_ns
 .endc

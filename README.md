@@ -240,22 +240,38 @@ While any item stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 | VSS | ground | |
 | CLK | input | 100 MHz bit clock |
 | DATA | input | One bit per clock period, changing just after CLK rises |
-| PD | input | Power-down, high is asleep. Must be high at power-up and while TRIM changes |
+| PD | input | Power-down, high is asleep, sampled on the falling edge of CLK. Must be high at power-up and while TRIM changes, with CLK running for three periods after it rises. TRIM is taken only after those periods |
 | TRIM2, TRIM1, TRIM0 | input | Carrier trim code TRIM[2:0], binary, decoded to seven thermometer legs |
 | ANT | output | Burst after the coupling capacitor, into the 50 ohm antenna |
 
 The launcher samples DATA on the falling edge of CLK and passes the next high half of CLK to
-the delay line, so a one bit launches its burst on the rising edge half a period later. CLK is
-stopped at a static gate on PD before any flip-flop, both in the launcher and in the controller.
-The launcher's flip-flop is cleared while PD is high, so the first burst after release always
-comes from a bit sampled after release.
+the delay line, so a one bit launches its burst on the rising edge half a period later. The
+controller turns PD into SLEEP, which stops CLK at a static gate before any flip-flop, both in
+the launcher and in the controller, clamps the bias and clears the launcher's flip-flop. The
+first burst after release therefore always comes from a bit sampled after release.
 
 The controller raises EN at the second falling CLK edge after release, and the launcher samples
 it at the third, so the first burst leaves on the rising edge after the third falling edge: 25 ns
 after release at the earliest phase and 35 ns at the latest. Bits sampled at the first two
-falling edges send nothing. TRIM passes through latches that are transparent while PD is high
-and hold the code while the macro is awake, so you must set TRIM with PD high and keep PD high
-until the latches have taken it.
+falling edges send nothing. SLEEP falls at once when PD falls.
+
+Entry is synchronised in the same way, so that it never cuts a burst. EN drops at the first
+falling edge after PD rises, after the launcher has sampled it, so a one sampled at that edge
+still sends its whole burst. SLEEP rises at the next falling edge, just after it while CLK is
+low, so the clock gates cannot glitch. A PD edge within the setup time of a falling edge is
+taken one edge late, and SLEEP then comes at the third falling edge after PD rises. You must
+therefore keep CLK running for three periods after PD rises. Without them the bias stays on
+and the latches never take TRIM.
+
+TRIM passes through latches that are transparent only while SLEEP is high and hold the code
+while the macro is awake. A code written just after PD rises never reaches a burst still to
+come, and you must hold TRIM steady from the end of the three periods until release.
+
+At power-up the controller's flip-flops start in any state, and the running clock resets them.
+With PD high before the first falling edge, SLEEP rises at the second falling edge, and until
+then the bias may be on and a one on DATA may send a burst, so keep DATA low for the first
+three periods. Every whole-circuit bench holds PD high for at least the first 20 ns for this
+reset.
 
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
@@ -271,8 +287,8 @@ over supply and temperature. The benches do the same search at every corner with
 | delay_line | `xschem/delay_line.sch` | Input buffer, starved stage 0 and six separate starved stages with buffered taps |
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
-| launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
-| ctrl | `rtl/ctrl.sv` | Controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
+| launcher | `xschem/launcher.sch` | SLEEP clock gate, falling-edge flip-flop cleared by SLEEP, launch gate |
+| ctrl | `rtl/ctrl.sv` | Controller: clock gate on SLEEP, two-flop falling-edge synchroniser that drops EN at the first falling edge after PD rises and raises it at the second after release, SLEEP flip-flop set one falling edge after EN drops and cleared while PD is low, TRIM latches transparent while SLEEP is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
 | barzel_tx | `spice/barzel_tx.spice` | Top level |
 
 Each analog leaf cell is an xschem schematic whose devices carry the reason for their size.
@@ -284,7 +300,7 @@ during the build, once for simulation and, for the three drawn blocks, once more
 The controller is simulated as gates. `make ctrl` synthesises `rtl/ctrl.sv` with Yosys onto
 the kit's sky130_fd_sc_hd cells (typical Liberty) into `build/ctrl/ctrl.v`, and
 `flow/ctrl_spice.tcl` turns that netlist into `build/ctrl/ctrl.spice`, the subcircuit
-`ctrl VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN TRIM_Q2 TRIM_Q1 TRIM_Q0` followed by the kit's own
+`ctrl VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN SLEEP TRIM_Q2 TRIM_Q1 TRIM_Q0` followed by the kit's own
 transistor netlists of the cells used. The kit's cell netlists carry no junction areas, so the
 converter adds them to every MOS by the formulas of the kit's xschem MOS symbols, and it puts an
 estimated wire load of 2 fF on every net a cell drives. The build stops when a generic cell is
@@ -292,15 +308,17 @@ left unmapped or when the clock path is not the one described below.
 
 | Cell | Count | Use |
 |---|---|---|
-| sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not PD |
-| sky130_fd_sc_hd__clkinv_1 | 1 | PD inverted for the flip-flops' RESET_B |
-| sky130_fd_sc_hd__dfrtn_1 | 2 | Falling-edge synchroniser, reset by PD |
-| sky130_fd_sc_hd__dlxtp_1 | 3 | TRIM latches, transparent while PD is high |
-| sky130_fd_sc_hd__conb_1 | 1 | Tie-high for the first flip-flop's D |
+| sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not SLEEP |
+| sky130_fd_sc_hd__dfrtn_1 | 3 | Falling-edge synchroniser of two stages, reset by SLEEP, and the SLEEP flip-flop, reset while PD is low |
+| sky130_fd_sc_hd__clkinv_1 | 3 | PD inverted for the first stage's D, SLEEP inverted for the synchroniser's RESET_B, EN inverted for the SLEEP flip-flop's D |
+| sky130_fd_sc_hd__nor2b_1 | 1 | Second stage's D, the first stage and not PD |
+| sky130_fd_sc_hd__dlxtp_1 | 3 | TRIM latches, transparent while SLEEP is high |
 
-The clock gate is mapped to and2b_1 by hand with PD on A_N and CLK on B, the bottom of its NAND
-stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on every
-clock edge in power-down (`doc/failures.rst`). The stock flow in `flow/` places and routes this
+The clock gate is mapped to and2b_1 by hand with SLEEP on A_N and CLK on B, the bottom of its
+NAND stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on
+every clock edge in sleep (`doc/failures.rst`). The build also checks that PD reaches the SLEEP
+flip-flop's reset and no clock gate, clock pin or latch gate, and that SLEEP alone opens the
+latches. The stock flow in `flow/` places and routes this
 same netlist (`build/ctrl/ctrl_flow.v`, the same cells with TRIM and TRIM_Q kept as buses), so
 it skips its own synthesis, which had picked nor2b_1. Placement and routing add three clkbuf_8
 after the clock gate, one hold buffer after the first flip-flop and buffers on PD, TRIM, EN
