@@ -394,7 +394,7 @@ module ctrl_tb;
         check(enable === 1'b0, "EN low at the end");
         $display("bits = %0d", bits_judged);
         $display("ones = %0d", ones_judged);
-        $display("entry ones = %0d", entry_ones);
+        $display("entry_ones = %0d", entry_ones);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -36,7 +36,7 @@ run() {
         return
     fi
     grep -E "^(FAIL|FATAL|unknown|release|first burst|PD released|code [0-9]: [0-9]+ bursts)" "$work/$name.log"
-    grep -E "^(samples|bits|ones|entry ones|checks) = [0-9]+$" "$work/$name.log"
+    grep -E "^(samples|bits|ones|entry_ones|checks) = [0-9]+$" "$work/$name.log"
     local line
     line=$(grep -E "^$figure = [0-9]+$" "$work/$name.log" | tail -1)
     if [[ -z $line ]]; then
