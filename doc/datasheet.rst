@@ -33,10 +33,12 @@ Pins
      - One bit a clock period, changing just after CLK rises
    * - PD
      - input
-     - Power-down, asserted high. Must be high at power-up and while TRIM changes
+     - Power-down, asserted high, sampled on the falling edge of CLK. Must be high at power-up
+       and while TRIM changes, with CLK running for three periods after it rises
    * - TRIM2, TRIM1, TRIM0
      - input
-     - Carrier trim code TRIM[2:0], binary. Taken while PD is high and held while it is low
+     - Carrier trim code TRIM[2:0], binary. Taken in sleep, from three clock periods after PD
+       rises until PD falls, and held while the macro is awake
    * - ANT
      - output
      - Burst through the on-chip coupling capacitor into the antenna
@@ -75,9 +77,16 @@ it is sampled.
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-While PD is high the bias reference, the mirror bank and the launcher are off, every node rests
-at a rail, and the clock is stopped at a static gate on the raw PD pin, so no flip-flop or latch
-toggles even if CLK and DATA keep running. Hold PD high while VDD ramps up.
+The controller takes PD on the falling edge of CLK. At the first falling edge after PD rises it
+stops the launcher from taking new bits, and a one sampled at that edge still leaves as a whole
+burst. At the next falling edge the macro enters sleep: the bias reference, the mirror bank and
+the launcher are off, every node rests at a rail, and the clock is stopped at a static gate, so
+no flip-flop or latch toggles even if CLK and DATA keep running. When PD rises within the setup
+time of a falling edge, it is taken one edge later, so keep CLK running for three periods after
+PD rises. Sleep ends at once when PD falls.
+
+Hold PD high while VDD ramps up, and run CLK for three periods with DATA low before you release
+it. The controller starts in an unknown state and the running clock brings it into sleep.
 
 When PD falls, the controller's two-flop synchroniser raises its enable at the second falling
 edge of CLK after release, and the launcher takes the enable at the third. The first bit that
@@ -97,8 +106,10 @@ the mirror bank. Choose the code once for each die, at 27 C and 1.8 V:
    give a clean three-cycle burst.
 4. Hold PD high, write the chosen code, and keep it for the life of the die.
 
-The controller's latches are transparent while PD is high and hold the code while it is low, so
-TRIM may only change during power-down. The code is not changed over supply or temperature. The
+The controller's latches are transparent only in sleep and hold the code while the macro is
+awake, so TRIM may only change while PD is high, and is taken three clock periods after PD rises
+at the latest. A code written just after PD rises does not reach a burst that is still to leave.
+The code is not changed over supply or temperature. The
 whole-macro benches run the same search at each corner's process at 27 C and 1.8 V and then run
 at the corner's own supply and temperature with that code.
 

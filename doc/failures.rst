@@ -551,6 +551,34 @@ Routed controller still carried the nor2b_1 clock gate
    violations, setup slack 5.815 ns and hold slack 0.409 ns (``flow/run.sh`` on the tree of
    commit 4f01089 before its last edit, which changed only the script's cell-count line).
 
+Power-down entry cut a burst in flight
+   Cause: the raw PD pin cleared the launcher and applied the bias clamps at once, so PD
+   rising 0.3 ns after the edge that launched a one stopped the line under the travelling
+   edge, and the burst came out as two cycles with a 465 ps half period. Fix: the controller
+   synchronises entry. EN drops at the first falling edge after PD rises, and SLEEP, which
+   now applies the clamps, clears the launcher and stops the clock, rises one falling edge
+   later. The trim latches open only while SLEEP is high, so a code written just after PD
+   rises cannot reach a burst still to come. The entry bench raises PD at ten phases of a
+   one bit's period and the planted fault ``tests/faults/sleep_raw_pd.patch`` takes SLEEP
+   from the pin again.
+
+Controller state at power-up came from the operating point
+   Cause: with entry synchronised, PD no longer resets the flip-flops or opens the latches
+   directly, so until the clock has run the controller holds whatever state the operating
+   point found. In the sleep bench at tt the second macro's operating point had SLEEP low, and
+   SLEEP rose at the second falling edge, 15.6 ns. The whole-circuit benches released PD at 2
+   ns, which would have left TRIM_Q and EN in that arbitrary state. Fix: every whole-circuit
+   bench holds PD high for at least the first 20 ns, the spectrum bench's burst moved from bit
+   2 to bit 4 (window 48 to 58 ns), and the wakeup bench's stale-launch pair wakes at 20 ns,
+   sleeps from 41 ns and is released around the falling edge at 65 ns. The stale count now
+   starts at the last bit sampled before release, because the bit sampled at the first falling
+   edge after PD rises is still sent.
+
+Sleep bench timed SLEEP from the power-up rise
+   Cause: the stopped-clock case measured the first rise of SLEEP, which at tt came at
+   15.6 ns from the power-up reset, and printed SLEEP 29.3 ns before PD. Fix: the
+   measurement starts at 44 ns, just before PD rises.
+
 Whole macro
 -----------
 

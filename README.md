@@ -106,8 +106,9 @@ The real-number model in `model/` is timed SystemVerilog that runs in Icarus. Th
 line, edge combiner and driver take their parameters from block decks at the corner
 (`benches/model/*.sp` and the driver's swing bench), each stage delay as a charge over the
 starving current plus a fixed part. The controller's RTL (`rtl/ctrl.sv`) sits inside the model,
-so EN and the held trim code come from the real logic. The model's launcher samples DATA and EN
-on the falling edge of CLK, is cleared while PD is high, and passes the next high half of CLK.
+so EN, SLEEP and the held trim code come from the real logic. The model's launcher samples DATA
+and EN on the falling edge of CLK, is cleared while SLEEP is high, and passes the next high half
+of CLK, and the model's bias is off while SLEEP is high.
 The model bench (`benches/model.tcl`) fits the model at each corner, reads its spectral peak by
 the spectrum bench's method at the code that the transistors' trim search chose, and compares
 it with the transistors' peak.
@@ -134,22 +135,26 @@ two corners and code 6 at the third, so the row failed and the fault was caught.
 
 The logic bench (`tests/logic/ctrl_tb.sv`, run by `tests/logic/run.sh`) drives the model with
 its typical parameters from `tests/cases/model_tt.args`, which `make model-args` writes from the
-extracted blocks. It sends PRBS7 data that runs in power-down too, releases PD at ten phases of
-CLK, writes a new TRIM code in each power-down and changes TRIM at random while the macro is
-awake. Every half period of CLK is judged at ANT: a one sampled at the third falling edge after
-release or later must give exactly three cycles in the high half that follows, each half period
-within 50% to 150% of the nominal half period of the held code, and every other half period must
-be quiet, in power-down and before the first launch allowed after release as well. Each burst
-must keep the mean half period of the first burst of its wake within 4%, and each new code must
-change the mean half period by the ratio of the fitted stage delays within 2%. The controller's
-own checks (EN timing, TRIM_Q transparency, no clocked toggle in power-down) are kept. On commit
-c3ef9e3 (`signoff sim signoff/barzel.toml logic`) it made 2270 checks over 282 judged bits with
-no failure, and the reset test read no unknown output, and the CI run of commit 4cc0fff read
-the same. With the planted fault
-`tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench reads 17
-failures: EN high after the first falling edge at each of the ten releases, and a burst before
-the first allowed launch at seven of them (at the other three the bit sampled at the second
-falling edge was a zero). The parameter file is not refitted in CI, so run `make model-args` and
+extracted blocks. It powers up with PD high for three clock periods, sends PRBS7 data that runs
+in power-down too, releases PD at ten phases of CLK and raises it again at ten phases, writes a
+new TRIM code 0.2 ns after each rise of PD and changes TRIM at random while the macro is awake.
+Every half period of CLK is judged at ANT: a one sampled at the third falling edge after release
+or later, up to the first falling edge after PD rises, must give exactly three cycles in the high
+half that follows, each half period within 50% to 150% of the nominal half period of the held
+code, and every other half period must be quiet, in power-down and before the first launch
+allowed after release as well. Each burst, those sampled after PD rose included, must keep the
+mean half period of the first burst of its wake within 4%, so a new code that reached a burst
+still to come fails, and each new code must change the mean half period by the ratio of the
+fitted stage delays within 2%. The controller's own checks cover EN at release and entry, SLEEP
+at the second falling edge after PD rises, while CLK is low, and at once low when PD falls,
+TRIM_Q changing only while SLEEP is high, and no clocked toggle while SLEEP is high. On commit
+COMMIT_LOGIC (`signoff sim signoff/barzel.toml logic`) it made 2776 checks over 296 judged bits,
+9 of them ones sampled after PD rose (entry_ones), with no failure, and the reset test read no
+unknown output over 20 samples taken after the three periods of the power-up reset. With the
+planted fault `tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench
+reads 13 failures: EN high after the first falling edge at each of the ten releases, and a
+burst before the first allowed launch at three of them. With
+`tests/faults/sleep_raw_pd.patch` applied, it reads 48 failures. The parameter file is not refitted in CI, so run `make model-args` and
 commit the file after a change to the blocks or the fit.
 
 Outside CI, `make model-prbs` sent 1000 bits of PRBS7 through the model fitted at typical on
@@ -357,8 +362,9 @@ and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
 | sweep | Every trim code at the search conditions | trim_code, trim_span, trim_step_max_pct, broken_codes |
 | mismatch | Ten ones, 20 fixed-seed mismatch samples at typical, trimmed | bad_cycles, cycle_ghz, half_error_max_pct |
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
+| entry | Ones on DATA, PD raised at ten phases of a one bit's period after the launch of the first burst of ten wakes, trimmed | cut_bursts, entry_bursts, entry_vpp_min_mv, entry_half_error_max_pct, sleep_delay_max_ns |
 | startup | Supply ramped from 0 V in 10 us with PD high, then released | settle_ns |
-| sleep | PD high with CLK and DATA running, at fast | idd_ua |
+| sleep | PD high with CLK and DATA running, and a second macro with CLK stopped three periods after PD rises, at fast | idd_ua (the worse of the two), idd_running_ua, idd_stopped_ua, stopped_sleep_ns |
 | model | The model fitted from block decks at the corner and run in Icarus, against the transistors' spectral peak at the searched code, and the model's carrier at every code | carrier_error_pct, model_carrier_ghz, model_swing_mv, model_wakeup_ns, model_trim_code |
 | logic | Reset test of `rtl/ctrl.sv`, and a self-checking testbench of ctrl inside the model in Icarus (`make logic`) | reset_unknowns, failures, checks, bits |
 | flow | The stock OpenROAD flow on ctrl for sky130hd, timed alone at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`make flow`) | violations, setup_slack_ns, hold_slack_ns |
@@ -367,10 +373,14 @@ Every bench feeds VDD through 1 ohm, drives CLK, DATA, PD and TRIM through 200 o
 edges, and loads ANT with 50 ohm and 0.1 pF. Cycles are counted at ANT by `benches/burst.tcl`:
 a one must give exactly three cycles in the high half of CLK after its launch, each half period
 within 50% to 150% of 125 ps, the low half after it must be quiet, and a zero gives nothing.
+The entry bench judges each clock period from the one in which PD rises until the next release
+by the same test, and a period whose high half holds neither a clean three-cycle burst nor
+nothing, or whose low half is not quiet, counts in cut_bursts (own row entry_cut, at most 0).
+The bench fails when SLEEP does not rise after an entry, because that entry would go untested.
 Block benches for each cell are in `benches/blocks` and run with
 `make block BENCH=NAME CORNER=tt|slow|fast`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy of
+Six planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy of
 the tree, whose first lines say that it is a deliberate test bug:
 
 | Fault | Slip | Row that must fail |
@@ -378,6 +388,7 @@ the tree, whose first lines say that it is a deliberate test bug:
 | `combiner_tap_late.patch` | The combiner pairs wired a tap late, in the schematic and the layout, so pulses answer a falling launch | falling_pulses (`signoff/edge_combiner.toml`) |
 | `startup_leg_dead.patch` | The reference's start-up leg never conducts | reference_startup |
 | `synchroniser_short.patch` | The controller's synchroniser one flop short | logic_bench |
+| `sleep_raw_pd.patch` | SLEEP taken from the PD pin as well as from its flip-flop, so entry clamps the bias and clears the launcher at once | entry_cut |
 | `mirror_width.patch` | The mirror bank's VSP unit diode drawn twice as wide, which halves the starving current; the trim hides it at typical, where code 7 still peaks at 4.1 GHz | model_trim_headroom |
 | `tap_long_way.patch` | Tap T3 routed the long way round the drawn delay line | tap_spread (`signoff/delay_line.toml`) |
 
