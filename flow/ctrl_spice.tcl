@@ -88,10 +88,15 @@ foreach line [split $text \n] {
     } elseif {$cell ne "" && [regexp {^\s*\.([A-Za-z0-9_]+)\((.*)\),?\s*$} $line -> pin net]} {
         dict set pins $pin [node $net]
     } elseif {$cell ne "" && [regexp {^\s*\);\s*$} $line]} {
-        if {![regexp {^_([0-9]+)_$} $name -> index]} {
+        # Name mapped cells by number and the RTL's own instances by name
+        if {[regexp {^_([0-9]+)_$} $name -> index]} {
+            set instance xcell$index
+        } elseif {[regexp {^\\?([A-Za-z][A-Za-z0-9_]*)$} $name -> base]} {
+            set instance x$base
+        } else {
             fail "instance name $name is not understood"
         }
-        lappend instances [list $cell xcell$index $pins]
+        lappend instances [list $cell $instance $pins]
         set cell ""
     }
 }

@@ -7,7 +7,7 @@ file mkdir [file dirname $netlist]
 
 # Read the kit's cells as black boxes and the RTL
 read_liberty -lib $liberty
-read_slang rtl/ctrl.sv
+read_slang -D SYNTHESIS rtl/ctrl.sv
 synth -top ctrl -flatten
 
 # Map the clock gate by hand

@@ -14,9 +14,11 @@ module ctrl (
     logic clock_gated;
     logic stage1;
     logic stage2;
+    logic sleep_q;
+    logic sleep_delayed;
 
     // Stop the clock on SLEEP
-    // SLEEP rises just after a falling edge, while CLK is low, so the gate cannot glitch.
+    // SLEEP rises in the low half of CLK, so the gate cannot glitch.
     assign clock_gated = CLK & ~SLEEP;
 
     // Synchronise release and entry on the falling edge
@@ -37,10 +39,29 @@ module ctrl (
     // Enter sleep one falling edge after EN drops, and leave it at once when PD falls
     always_ff @(negedge clock_gated or negedge PD) begin
         if (!PD)
-            SLEEP <= 1'b0;
+            sleep_q <= 1'b0;
         else
-            SLEEP <= ~stage2;
+            sleep_q <= ~stage2;
     end
+
+    // Delay the rise of SLEEP by about 2 ns
+    // The last burst's line resets on the same falling edge, and clamping the bias under that
+    // falling edge makes a pulse at ANT. Four kit delay cells hold SLEEP back until the edge
+    // has left the line, and SLEEP still rises before CLK does.
+`ifdef SYNTHESIS
+    logic [3:0] delay_chain;
+
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 sleep_delay0 (.A(sleep_q), .X(delay_chain[0]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 sleep_delay1 (.A(delay_chain[0]), .X(delay_chain[1]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 sleep_delay2 (.A(delay_chain[1]), .X(delay_chain[2]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 sleep_delay3 (.A(delay_chain[2]), .X(delay_chain[3]));
+
+    assign sleep_delayed = delay_chain[3];
+`else
+    assign #2.0 sleep_delayed = sleep_q;
+`endif
+
+    assign SLEEP = sleep_q & sleep_delayed;
 
     // Hold the trim code while awake
     // The latches open only in sleep, so a code written just after PD rises never reaches a

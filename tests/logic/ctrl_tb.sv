@@ -99,7 +99,8 @@ module ctrl_tb;
         if (power_down !== 1'b0) begin
             falling_edges = 0;
             entry_edges++;
-            #0.1;
+            // SLEEP rises about 2 ns after its edge, so both are judged late in the low half
+            #4.0;
             if (entered_awake) begin
                 check(enable === 1'b0, $sformatf("EN after falling edge %0d of entry", entry_edges));
                 check(sleep === (entry_edges >= 2), $sformatf("SLEEP after falling edge %0d of entry", entry_edges));

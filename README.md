@@ -326,8 +326,12 @@ flip-flop's reset and no clock gate, clock pin or latch gate, and that SLEEP alo
 latches. The stock flow in `flow/` places and routes this
 same netlist (`build/ctrl/ctrl_flow.v`, the same cells with TRIM and TRIM_Q kept as buses), so
 it skips its own synthesis, which had picked nor2b_1. Placement and routing add three clkbuf_8
-after the clock gate, one hold buffer after the first flip-flop and buffers on PD, TRIM, EN
-and TRIM_Q, never on CLK. The transistor benches simulate the netlist without those buffers.
+after the clock gate and a clkbuf_1 as load on one branch of the tree, two hold buffers (on
+SLEEP ahead of the synchroniser's reset inverter, and on EN ahead of the SLEEP flip-flop's D)
+and buffers on PD, TRIM, EN, SLEEP and TRIM_Q, never on CLK. The transistor benches simulate
+the netlist without those buffers. The SDC asks SLEEP to settle within 3 ns of the falling edge
+that launches it, because it gates the launcher's clock before the next rising edge, and that
+output path is the routed controller's worst setup path.
 
 The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
 models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
