@@ -262,8 +262,10 @@ falling edges send nothing. SLEEP falls at once when PD falls.
 
 Entry is synchronised in the same way, so that it never cuts a burst. EN drops at the first
 falling edge after PD rises, after the launcher has sampled it, so a one sampled at that edge
-still sends its whole burst. SLEEP rises at the next falling edge, just after it while CLK is
-low, so the clock gates cannot glitch. A PD edge within the setup time of a falling edge is
+still sends its whole burst. SLEEP rises in the low half after the next falling edge, so the
+clock gates cannot glitch. Its rise is delayed by about 2 ns, because the last burst's line
+resets on that same edge, and clamping the bias under the travelling edge makes a pulse at
+ANT. A PD edge within the setup time of a falling edge is
 taken one edge late, and SLEEP then comes at the third falling edge after PD rises. You must
 therefore keep CLK running for three periods after PD rises. Without them the bias stays on
 and the latches never take TRIM.
@@ -315,7 +317,10 @@ left unmapped or when the clock path is not the one described below.
 |---|---|---|
 | sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not SLEEP |
 | sky130_fd_sc_hd__dfrtn_1 | 3 | Falling-edge synchroniser of two stages, reset by SLEEP, and the SLEEP flip-flop, reset while PD is low |
-| sky130_fd_sc_hd__clkinv_1 | 3 | PD inverted for the first stage's D, SLEEP inverted for the synchroniser's RESET_B, EN inverted for the SLEEP flip-flop's D |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | 5 | Delay of the SLEEP flip-flop's rise, instantiated in the RTL |
+| sky130_fd_sc_hd__and2_0 | 1 | SLEEP, the flip-flop and its delayed copy |
+| sky130_fd_sc_hd__nand2_1 | 1 | SLEEP inverted for the synchroniser's RESET_B |
+| sky130_fd_sc_hd__clkinv_1 | 2 | PD inverted for the first stage's D, EN inverted for the SLEEP flip-flop's D |
 | sky130_fd_sc_hd__nor2b_1 | 1 | Second stage's D, the first stage and not PD |
 | sky130_fd_sc_hd__dlxtp_1 | 3 | TRIM latches, transparent while SLEEP is high |
 
@@ -336,25 +341,31 @@ output path is the routed controller's worst setup path.
 The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
 models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
 switches in 63 ps falling and 69 ps rising. The block bench `ctrl_power` runs the controller and
-the launcher on their own supplies, 20 clock periods awake with all ones and 20 asleep with CLK
-and DATA running, and counts the edges of the controller's gated clock, its flip-flop outputs
-and the launcher's gated clock from 1 ns after PD rises. Over the awake window the same count
-finds the gated clock's 40 edges.
+the launcher on their own supplies. PD is released at 20 ns, after the power-up reset, and
+raised again at 307 ns, 2 ns into the low half of CLK, with all ones on DATA and CLK and DATA
+running throughout. The bench counts the edges of the controller's gated clock, its flip-flop
+outputs (SLEEP's own included) and the launcher's gated clock from 1 ns after SLEEP rises, and
+over the awake window the same count finds the gated clock's 40 edges. The trim code is checked
+from 16 ns on, once SLEEP has opened the latches at power-up.
 
 | ctrl_power figure | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Controller awake (uA) | | 4.02 | 3.64 | 4.36 |
-| Launcher awake (uA) | | 5.27 | 4.94 | 5.98 |
-| Both awake (mA) | 0.03 at typical | 0.0093 | 0.0086 | 0.0103 |
-| Controller asleep (uA) | | 0.0019 | 0.0015 | 0.0040 |
-| Launcher asleep (uA) | | 0.0046 | 0.0025 | 0.134 |
-| Both asleep (uA) | 0.3 at fast | 0.0065 | 0.0040 | 0.138 |
+| Controller awake (uA) | | 5.28 | 4.89 | 5.91 |
+| Launcher awake (uA) | | 5.27 | 4.94 | 6.02 |
+| Both awake (mA) | 0.03 at typical | 0.0105 | 0.0098 | 0.0119 |
+| Controller asleep (uA) | | 0.0026 | 0.0019 | 0.0046 |
+| Launcher asleep (uA) | | 0.0049 | 0.0027 | 0.135 |
+| Both asleep (uA) | 0.3 at fast | 0.0075 | 0.0045 | 0.139 |
 | Edges asleep: gated clock, flip-flops, launcher clock | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Release to EN (ns) | | 13.4 | 13.6 | 13.3 |
+| Release to EN, at the falling edge at 35 ns (ns) | | 15.46 | 15.67 | 15.37 |
+| PD to EN low, at the falling edge at 315 ns (ns) | | 8.42 | 8.61 | 8.33 |
+| PD to SLEEP, after the falling edge at 325 ns (ns) | | 20.91 | 22.02 | 20.31 |
+| CLK when SLEEP rises (V) | | 0.000 | 0.000 | 0.000 |
 | TRIM_Q differing from TRIM[2:0] = 5 | 0 | 0 | 0 | 0 |
 
-The figures of both block benches come from `make block BENCH=ctrl_power CORNER=tt|slow|fast`
-and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
+The ctrl_power figures come from `make block BENCH=ctrl_power CORNER=tt|slow|fast` on the tree
+of commit 22d7bca, and the ctrl_inverter figures from `make block BENCH=ctrl_inverter CORNER=tt`
+on the tree of commit b68beab.
 
 ## Benches
 
