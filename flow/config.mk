@@ -24,6 +24,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# Keep the SLEEP delay chain through every repair
+export PRE_FLOORPLAN_TCL = $(CTRL_ROOT)/flow/dont_touch.tcl
+
 # Repair after the tree with the clock propagated
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(CTRL_ROOT)/flow/post_cts.tcl

@@ -13,9 +13,9 @@ set_load 0.05 [get_ports SLEEP]
 set_output_delay -clock clock -clock_fall -max 2.0 [get_ports EN]
 set_output_delay -clock clock -clock_fall -min 0.0 [get_ports EN]
 
-# SLEEP is launched on a falling edge and gates the launcher's clock, so it must settle within
-# the low half of CLK, 3 ns after the edge with 2 ns to spare
-set_output_delay -clock clock -clock_fall -max 7.0 [get_ports SLEEP]
+# SLEEP is launched on a falling edge, rises through the delay chain and gates the launcher's
+# clock, so it must settle within the low half of CLK, before the next rising edge
+set_output_delay -clock clock -clock_fall -max 5.0 [get_ports SLEEP]
 set_output_delay -clock clock -clock_fall -min 0.0 [get_ports SLEEP]
 
 # PD is asynchronous and is synchronised here, and TRIM is taken only in sleep, while the

@@ -43,6 +43,9 @@ select -assert-none {w:PD} {%co1:+[A_N,B]} {t:sky130_fd_sc_hd__and2b_1} {%i}
 select -assert-none {w:PD} {%co1:+[CLK_N]} {t:sky130_fd_sc_hd__dfrtn_1} {%i}
 select -assert-none {w:PD} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}
 
+# Check that the delay chain on the rise of SLEEP is whole
+select -assert-count 3 {t:sky130_fd_sc_hd__clkdlybuf4s50_1}
+
 # Check that SLEEP alone opens the trim latches
 select -assert-count 3 {w:SLEEP} {%co1:+[GATE]} {t:sky130_fd_sc_hd__dlxtp_1} {%i}
 

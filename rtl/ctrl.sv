@@ -44,23 +44,21 @@ module ctrl (
             sleep_q <= ~stage2;
     end
 
-    // Delay the rise of SLEEP by about 2 ns
+    // Delay the rise of SLEEP by about 1.5 ns
     // The last burst's line resets on the same falling edge, and clamping the bias under that
-    // falling edge makes a pulse at ANT. Five kit delay buffers hold SLEEP back until the edge
-    // has left the line, and SLEEP still rises before CLK does. dlygate4sd3_1 is not used,
-    // because its L = 0.5 um hvt pfet stops ngspice at ss (Pclm not positive).
+    // falling edge makes a pulse at ANT. Three kit delay buffers hold SLEEP back until the edge
+    // has left the line, and SLEEP still rises before CLK does at the flow's slow corner.
+    // dlygate4sd3_1 is not used, because its L = 0.5 um hvt pfet stops ngspice at ss.
 `ifdef SYNTHESIS
-    logic [4:0] delay_chain;
+    logic [2:0] delay_chain;
 
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_delay0 (.A(sleep_q), .X(delay_chain[0]));
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_delay1 (.A(delay_chain[0]), .X(delay_chain[1]));
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_delay2 (.A(delay_chain[1]), .X(delay_chain[2]));
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_delay3 (.A(delay_chain[2]), .X(delay_chain[3]));
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_delay4 (.A(delay_chain[3]), .X(delay_chain[4]));
 
-    assign sleep_delayed = delay_chain[4];
+    assign sleep_delayed = delay_chain[2];
 `else
-    assign #2.5 sleep_delayed = sleep_q;
+    assign #2.0 sleep_delayed = sleep_q;
 `endif
 
     assign SLEEP = sleep_q & sleep_delayed;
