@@ -112,8 +112,9 @@ let flop_edges = mean(asleep*((first[1,points-1] ne first[0,points-2]) + (second
 let launcher_clock_edges = mean(asleep*(launcher_clock[1,points-1] ne launcher_clock[0,points-2]))*(points-1)
 print gated_clock_edges_awake gated_clock_edges flop_edges launcher_clock_edges
 
-* The trim code must be held from 1 ns after SLEEP first rises at power-up
-let taken = time gt 16e-9
+* The trim code must be held from 1 ns after release, once SLEEP has opened the latches at
+* power-up
+let taken = time gt 21e-9
 let trim_held = vecmin(v(trim_q2) + (1 - taken)*vdd) gt half
 let trim_held = trim_held*(vecmax(v(trim_q1)*taken) lt half)*(vecmin(v(trim_q0) + (1 - taken)*vdd) gt half)
 let trim_errors = 1 - trim_held

@@ -263,9 +263,9 @@ falling edges send nothing. SLEEP falls at once when PD falls.
 Entry is synchronised in the same way, so that it never cuts a burst. EN drops at the first
 falling edge after PD rises, after the launcher has sampled it, so a one sampled at that edge
 still sends its whole burst. SLEEP rises in the low half after the next falling edge, so the
-clock gates cannot glitch. Its rise is delayed by about 2 ns, because the last burst's line
-resets on that same edge, and clamping the bias under the travelling edge makes a pulse at
-ANT. A PD edge within the setup time of a falling edge is
+clock gates cannot glitch. Its rise is delayed by three kit delay buffers, because the last
+burst's line resets on that same edge, and clamping the bias under the travelling edge makes a
+pulse at ANT. A PD edge within the setup time of a falling edge is
 taken one edge late, and SLEEP then comes at the third falling edge after PD rises. You must
 therefore keep CLK running for three periods after PD rises. Without them the bias stays on
 and the latches never take TRIM.
@@ -317,7 +317,7 @@ left unmapped or when the clock path is not the one described below.
 |---|---|---|
 | sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not SLEEP |
 | sky130_fd_sc_hd__dfrtn_1 | 3 | Falling-edge synchroniser of two stages, reset by SLEEP, and the SLEEP flip-flop, reset while PD is low |
-| sky130_fd_sc_hd__clkdlybuf4s50_1 | 5 | Delay of the SLEEP flip-flop's rise, instantiated in the RTL |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | 3 | Delay of the SLEEP flip-flop's rise, instantiated in the RTL |
 | sky130_fd_sc_hd__and2_0 | 1 | SLEEP, the flip-flop and its delayed copy |
 | sky130_fd_sc_hd__nand2_1 | 1 | SLEEP inverted for the synchroniser's RESET_B |
 | sky130_fd_sc_hd__clkinv_1 | 2 | PD inverted for the first stage's D, EN inverted for the SLEEP flip-flop's D |
@@ -327,16 +327,18 @@ left unmapped or when the clock path is not the one described below.
 The clock gate is mapped to and2b_1 by hand with SLEEP on A_N and CLK on B, the bottom of its
 NAND stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on
 every clock edge in sleep (`doc/failures.rst`). The build also checks that PD reaches the SLEEP
-flip-flop's reset and no clock gate, clock pin or latch gate, and that SLEEP alone opens the
-latches. The stock flow in `flow/` places and routes this
+flip-flop's reset and no clock gate, clock pin or latch gate, that the three delay buffers are
+there, and that SLEEP alone opens the latches. The flow marks the delay buffers dont_touch
+(`flow/dont_touch.tcl`), because its resizer removes them as plain buffers otherwise. The stock flow in `flow/` places and routes this
 same netlist (`build/ctrl/ctrl_flow.v`, the same cells with TRIM and TRIM_Q kept as buses), so
 it skips its own synthesis, which had picked nor2b_1. Placement and routing add three clkbuf_8
-after the clock gate and a clkbuf_1 as load on one branch of the tree, two hold buffers (on
-SLEEP ahead of the synchroniser's reset inverter, and on EN ahead of the SLEEP flip-flop's D)
-and buffers on PD, TRIM, EN, SLEEP and TRIM_Q, never on CLK. The transistor benches simulate
-the netlist without those buffers. The SDC asks SLEEP to settle within 3 ns of the falling edge
-that launches it, because it gates the launcher's clock before the next rising edge, and that
-output path is the routed controller's worst setup path.
+after the clock gate, hold buffers and buffers on PD, TRIM, EN, SLEEP and TRIM_Q, never on
+CLK. The transistor benches simulate
+the netlist without those buffers. The SDC asks SLEEP to settle within the low half of CLK
+after the falling edge that launches it, because it gates the launcher's clock, and that path
+through the delay buffers is the routed controller's worst setup path. `flow/run.sh` on the
+tree of commit 747e652 routed it with 0 violations, a setup slack of 0.150 ns at the slow corner
+on that path and a hold slack of 0.135 ns at the fast corner.
 
 The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
 models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
@@ -346,7 +348,7 @@ raised again at 307 ns, 2 ns into the low half of CLK, with all ones on DATA and
 running throughout. The bench counts the edges of the controller's gated clock, its flip-flop
 outputs (SLEEP's own included) and the launcher's gated clock from 1 ns after SLEEP rises, and
 over the awake window the same count finds the gated clock's 40 edges. The trim code is checked
-from 16 ns on, once SLEEP has opened the latches at power-up.
+from 21 ns on, 1 ns after release, once SLEEP has opened the latches at power-up.
 
 | ctrl_power figure | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
