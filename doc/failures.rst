@@ -564,15 +564,20 @@ Power-down entry cut a burst in flight
 
 Pulse at ANT as SLEEP rose at fast
    Cause: the line resets on every falling edge of CLK, and the last burst's falling edge was
-   still in the line when SLEEP rose 0.4 ns after that edge and began to clamp VSN and VSP. The
-   starving current died under the edge, T4 stayed high while T5 rose, and PULSE2 stayed on
-   for about 1 ns, which gave a 178 mV lobe at ANT in the low half of CLK. The entry bench at
-   fast counted one cut period at each of the ten entries (``signoff sim signoff/barzel.toml
-   entry --corner fast -j 1`` on commit 18827ce), while tt and slow read none. Fix: the
-   controller delays the rise of SLEEP by five clkdlybuf4s50_1, so that it rises 2.3, 2.9 and
-   4.0 ns after the falling edge at fast, tt and slow (``ctrl_power``), after the edge has left
-   the line and before CLK rises. A first chain of dlygate4sd3_1 stopped ngspice at ss with
-   "Pclm is not positive" in its L = 0.5 um hvt pfet.
+   still in the line when SLEEP rose 0.4 ns after that edge and began to clamp VSN and VSP.
+   The starving current died under the edge, T4 stayed high while T5 rose, and PULSE2 stayed
+   on for about 1 ns, which gave a 178 mV lobe at ANT in the low half of CLK. The entry bench
+   at fast counted one cut period at each of the ten entries (``signoff sim
+   signoff/barzel.toml entry --corner fast -j 1`` on commit 18827ce), while tt and slow read
+   none. Fix: the controller delays the rise of SLEEP by three clkdlybuf4s50_1, so that it
+   rises 1.6, 2.0 and 2.8 ns after the falling edge at fast, tt and slow (``ctrl_power`` on
+   commit 11fa0f4), after the edge has left the line and before CLK rises, and the entry bench
+   at fast reads no cut period and at most 0.1 mV at ANT after SLEEP rises (commit 747e652). A
+   first chain of dlygate4sd3_1 stopped ngspice at ss with "Pclm is not positive" in its L =
+   0.5 um hvt pfet. A chain of five clkdlybuf4s50_1 (2.3 ns at fast) also cleared the lobe,
+   but the flow's slow corner (ss, 100 C, 1.60 V) then put SLEEP 1.4 ns past the next rising
+   edge, so the chain was cut to three. The flow's resizer had first removed the chain as
+   plain buffers, so the flow now marks it dont_touch.
 
 Controller state at power-up came from the operating point
    Cause: with entry synchronised, PD no longer resets the flip-flops or opens the latches

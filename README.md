@@ -355,19 +355,20 @@ from 21 ns on, 1 ns after release, once SLEEP has opened the latches at power-up
 | Controller awake (uA) | | 5.28 | 4.89 | 5.91 |
 | Launcher awake (uA) | | 5.27 | 4.94 | 6.02 |
 | Both awake (mA) | 0.03 at typical | 0.0105 | 0.0098 | 0.0119 |
-| Controller asleep (uA) | | 0.0026 | 0.0019 | 0.0046 |
+| Controller asleep (uA) | | 0.0026 | 0.0022 | 0.0048 |
 | Launcher asleep (uA) | | 0.0049 | 0.0027 | 0.135 |
-| Both asleep (uA) | 0.3 at fast | 0.0075 | 0.0045 | 0.139 |
+| Both asleep (uA) | 0.3 at fast | 0.0075 | 0.0049 | 0.139 |
 | Edges asleep: gated clock, flip-flops, launcher clock | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | Release to EN, at the falling edge at 35 ns (ns) | | 15.46 | 15.67 | 15.37 |
 | PD to EN low, at the falling edge at 315 ns (ns) | | 8.42 | 8.61 | 8.33 |
-| PD to SLEEP, after the falling edge at 325 ns (ns) | | 20.91 | 22.02 | 20.31 |
+| PD to SLEEP, after the falling edge at 325 ns (ns) | | 20.01 | 20.81 | 19.60 |
 | CLK when SLEEP rises (V) | | 0.000 | 0.000 | 0.000 |
 | TRIM_Q differing from TRIM[2:0] = 5 | 0 | 0 | 0 | 0 |
 
-The ctrl_power figures come from `make block BENCH=ctrl_power CORNER=tt|slow|fast` on the tree
-of commit 22d7bca, and the ctrl_inverter figures from `make block BENCH=ctrl_inverter CORNER=tt`
-on the tree of commit b68beab.
+SLEEP therefore rises 2.0, 2.8 and 1.6 ns after the falling edge at typical, slow and fast. The
+ctrl_power figures come from `make block BENCH=ctrl_power CORNER=tt|slow|fast` on the tree of
+commit 11fa0f4, and the ctrl_inverter figures from `make block BENCH=ctrl_inverter CORNER=tt` on the
+tree of commit b68beab.
 
 ## Benches
 
