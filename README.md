@@ -85,6 +85,13 @@ The configuration adds rows of its own:
 | carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.8% (open) | 4.4% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
 | stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
+| entry_cut, clock periods after PD rises with a cut or stray burst | 0 | 0 | 0 | 0 | entry |
+
+The entry_cut figures are not from that CI run. They come from `signoff sim
+signoff/barzel.toml entry --corner tt,slow -j 2` and `--corner fast -j 1` on commit 747e652,
+which also read 24 clean bursts after the ten rises of PD at each corner, a least swing of
+318, 280 and 340 mV and a largest half-period error of 8.7, 10.1 and 13.9% among them, and
+SLEEP at most 22.0, 22.8 and 21.5 ns after PD at typical, slow and fast.
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
 and every miss lies at 1.71 V and 0 C. The two open rows stand in `signoff/pending` with their
