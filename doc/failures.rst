@@ -553,14 +553,16 @@ Routed controller still carried the nor2b_1 clock gate
 
 Power-down entry cut a burst in flight
    Cause: the raw PD pin cleared the launcher and applied the bias clamps at once, so PD
-   rising 0.3 ns after the edge that launched a one stopped the line under the travelling
-   edge, and the burst came out as two cycles with a 465 ps half period. Fix: the controller
-   synchronises entry. EN drops at the first falling edge after PD rises, and SLEEP, which
-   now applies the clamps, clears the launcher and stops the clock, rises one falling edge
-   later. The trim latches open only while SLEEP is high, so a code written just after PD
-   rises cannot reach a burst still to come. The entry bench raises PD at ten phases of a
-   one bit's period and the planted fault ``tests/faults/sleep_raw_pd.patch`` takes SLEEP
-   from the pin again.
+   rising just after the edge that launched a one stopped the line under the travelling edge.
+   Fix: the controller synchronises entry. EN drops at the first falling edge after PD rises,
+   and SLEEP, which now applies the clamps, clears the launcher and stops the clock, rises in
+   the low half after the next falling edge. The trim latches open only while SLEEP is high,
+   so a code written just after PD rises cannot reach a burst still to come. The entry bench
+   raises PD at ten phases of a one bit's period, and with the planted fault
+   ``tests/faults/sleep_raw_pd.patch``, which takes SLEEP from the pin again, it reads one cut
+   period at tt: PD rising 0.3 ns after the launching edge stalls the burst, whose half
+   periods read 115, 171, 134 and 2981 ps (``signoff sim signoff/barzel.toml entry --corner tt
+   -j 1`` on a copy of commit 747e652 with the patch applied and ``make ctrl`` run).
 
 Pulse at ANT as SLEEP rose at fast
    Cause: the line resets on every falling edge of CLK, and the last burst's falling edge was
