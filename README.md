@@ -402,6 +402,9 @@ The entry bench judges each clock period from the one in which PD rises until th
 by the same test, and a period whose high half holds neither a clean three-cycle burst nor
 nothing, or whose low half is not quiet, counts in cut_bursts (own row entry_cut, at most 0).
 The bench fails when SLEEP does not rise after an entry, because that entry would go untested.
+With the planted fault `tests/faults/sleep_raw_pd.patch` applied to a copy of commit 747e652,
+the entry bench at typical reads one cut period, where PD rose 0.3 ns after the launching edge
+(`signoff sim signoff/barzel.toml entry --corner tt -j 1`).
 Block benches for each cell are in `benches/blocks` and run with
 `make block BENCH=NAME CORNER=tt|slow|fast`.
 
