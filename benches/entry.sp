@@ -9,7 +9,7 @@ rdata data_source data 200
 * Ten wakes after the power-up reset
 * Each release falls 2 ns after a rising edge, so the first burst of the wake is launched
 * 28 ns later, and PD rises 0.3, 0.7, 1.2, 2.5, 4.0, 4.9, 5.1, 6.5, 8.0 and 9.7 ns after that
-* launching edge. SLEEP rises at the second falling edge after PD, or the third if PD is taken
+* launching edge. SLEEP rises after the second falling edge after PD, or the third if PD is taken
 * late, and the next release follows 6.5 ns or more after it. A wake is 50 ns long when PD
 * rises early enough for the falling edge just after it, 60 ns otherwise.
 vpd pd_source 0 pwl( 0 {vdd} 22n {vdd} 22.1n 0 50.3n 0 50.4n {vdd} 72n {vdd} 72.1n 0

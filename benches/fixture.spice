@@ -9,6 +9,6 @@ vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclock clock_source clk 200
 
 * Trim pins
-* TRIM is steady from t = 0 and every deck holds PD high past the second falling edge, at
-* 15 ns, where SLEEP rises and the controller's latches take the code.
+* TRIM is steady from t = 0 and every deck holds PD high until SLEEP has risen after the
+* second falling edge, at 15 ns, and the controller's latches have taken the code.
 .include benches/trim_pins.spice

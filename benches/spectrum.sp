@@ -3,8 +3,8 @@
 .include benches/fixture.spice
 
 * Power-down from power-up, released at 20 ns
-* PD is high before the first falling edge, so SLEEP rises at the second, at 15 ns, and the
-* controller's latches take the trim code before release.
+* PD is high before the first falling edge, so SLEEP rises just after the second, at 15 ns,
+* and the controller's latches take the trim code before release.
 vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pd_source pd 200
 

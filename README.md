@@ -153,7 +153,7 @@ allowed after release as well. Each burst, those sampled after PD rose included,
 mean half period of the first burst of its wake within 4%, so a new code that reached a burst
 still to come fails, and each new code must change the mean half period by the ratio of the
 fitted stage delays within 2%. The controller's own checks cover EN at release and entry, SLEEP
-at the second falling edge after PD rises, while CLK is low, and at once low when PD falls,
+after the second falling edge after PD rises, while CLK is low, and at once low when PD falls,
 TRIM_Q changing only while SLEEP is high, and no clocked toggle while SLEEP is high. On commit
 COMMIT_LOGIC (`signoff sim signoff/barzel.toml logic`) it made 2776 checks over 296 judged bits,
 9 of them ones sampled after PD rose (entry_ones), with no failure, and the reset test read no
@@ -282,8 +282,8 @@ while the macro is awake. A code written just after PD rises never reaches a bur
 come, and you must hold TRIM steady from the end of the three periods until release.
 
 At power-up the controller's flip-flops start in any state, and the running clock resets them.
-With PD high before the first falling edge, SLEEP rises at the second falling edge, and until
-then the bias may be on and a one on DATA may send a burst, so keep DATA low for the first
+With PD high before the first falling edge, SLEEP rises just after the second falling edge, and
+until then the bias may be on and a one on DATA may send a burst, so keep DATA low for the first
 three periods. Every whole-circuit bench holds PD high for at least the first 20 ns for this
 reset.
 
@@ -302,7 +302,7 @@ over supply and temperature. The benches do the same search at every corner with
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
 | launcher | `xschem/launcher.sch` | SLEEP clock gate, falling-edge flip-flop cleared by SLEEP, launch gate |
-| ctrl | `rtl/ctrl.sv` | Controller: clock gate on SLEEP, two-flop falling-edge synchroniser that drops EN at the first falling edge after PD rises and raises it at the second after release, SLEEP flip-flop set one falling edge after EN drops and cleared while PD is low, TRIM latches transparent while SLEEP is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
+| ctrl | `rtl/ctrl.sv` | Controller: clock gate on SLEEP, two-flop falling-edge synchroniser that drops EN at the first falling edge after PD rises and raises it at the second after release, SLEEP flip-flop set one falling edge after EN drops and cleared while PD is low, its rise delayed by three buffers, TRIM latches transparent while SLEEP is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
 | barzel_tx | `spice/barzel_tx.spice` | Top level |
 
 Each analog leaf cell is an xschem schematic whose devices carry the reason for their size.
