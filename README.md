@@ -287,6 +287,12 @@ until then the bias may be on and a one on DATA may send a burst, so keep DATA l
 three periods. Every whole-circuit bench holds PD high for at least the first 20 ns for this
 reset.
 
+The sleep bench runs a second macro that wakes at 20 ns, takes PD 0.1 ns before a falling edge
+and has CLK stopped low three periods later. At fast it draws 1.291 uA with the clock running
+and 1.291 uA with it stopped (1.2917 and 1.2906 uA), at typical 0.0124 and 0.0123 uA and at
+slow 0.0043 and 0.0035 uA, and the row takes the worse (`signoff sim signoff/barzel.toml sleep
+--corner tt|slow|fast -j 1` on commit f5af7f2).
+
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
 over supply and temperature. The benches do the same search at every corner with
