@@ -130,9 +130,12 @@ it with the transistors' peak.
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
 | Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from the CI run of commit 4cc0fff. The model also reads its own carrier at every
-code and picks the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above
-the transistors, because its carrier lies 2.1% low. The planted fault
+These come from the CI run of commit 4cc0fff. Once the spectrum bench's burst moved to bit 4 and
+the model followed SLEEP, `signoff sim signoff/barzel.toml model --corner tt -j 1` on the tree
+of commit a71abb8 read 4.05 GHz on the transistors, 3.98 GHz in the model, a carrier_error_pct
+of 1.73% and a model wake-up of 35.35 ns, with code 3 both ways. The model also reads its own
+carrier at every code and picks the code nearest 4.0 GHz as the search does. At slow it picks
+code 5, one above the transistors, because its carrier lies 2.1% low. The planted fault
 `tests/faults/mirror_width.patch` draws the mirror bank's VSP unit diode twice as wide, which
 halves the starving current. With it the transistors' search at typical moves to code 7, which
 still peaks at 4.13 GHz, and the model follows within 1.45% and picks code 7 too, so
@@ -155,7 +158,7 @@ still to come fails, and each new code must change the mean half period by the r
 fitted stage delays within 2%. The controller's own checks cover EN at release and entry, SLEEP
 after the second falling edge after PD rises, while CLK is low, and at once low when PD falls,
 TRIM_Q changing only while SLEEP is high, and no clocked toggle while SLEEP is high. On commit
-COMMIT_LOGIC (`signoff sim signoff/barzel.toml logic`) it made 2776 checks over 296 judged bits,
+31720a2 (`signoff sim signoff/barzel.toml logic`) it made 2770 checks over 296 judged bits,
 9 of them ones sampled after PD rose (entry_ones), with no failure, and the reset test read no
 unknown output over 20 samples taken after the three periods of the power-up reset. With the
 planted fault `tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench
