@@ -149,23 +149,23 @@ extracted blocks. It powers up with PD high for three clock periods, sends PRBS7
 in power-down too, releases PD at ten phases of CLK and raises it again at ten phases, writes a
 new TRIM code 0.2 ns after each rise of PD and changes TRIM at random while the macro is awake.
 Every half period of CLK is judged at ANT: a one sampled at the third falling edge after release
-or later, up to the first falling edge after PD rises, must give exactly three cycles in the high
-half that follows, each half period within 50% to 150% of the nominal half period of the held
-code, and every other half period must be quiet, in power-down and before the first launch
+or later, up to the first falling edge after PD rises, must give exactly three cycles in the
+high half that follows, each half period within 50% to 150% of the nominal half period of the
+held code, and every other half period must be quiet, in power-down and before the first launch
 allowed after release as well. Each burst, those sampled after PD rose included, must keep the
 mean half period of the first burst of its wake within 4%, so a new code that reached a burst
 still to come fails, and each new code must change the mean half period by the ratio of the
 fitted stage delays within 2%. The controller's own checks cover EN at release and entry, SLEEP
 after the second falling edge after PD rises, while CLK is low, and at once low when PD falls,
 TRIM_Q changing only while SLEEP is high, and no clocked toggle while SLEEP is high. On commit
-31720a2 (`signoff sim signoff/barzel.toml logic`) it made 2770 checks over 296 judged bits,
-9 of them ones sampled after PD rose (entry_ones), with no failure, and the reset test read no
+31720a2 (`signoff sim signoff/barzel.toml logic`) it made 2770 checks over 296 judged bits, 9 of
+them ones sampled after PD rose (entry_ones), with no failure, and the reset test read no
 unknown output over 20 samples taken after the three periods of the power-up reset. With the
 planted fault `tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench
-reads 13 failures: EN high after the first falling edge at each of the ten releases, and a
-burst before the first allowed launch at three of them. With
-`tests/faults/sleep_raw_pd.patch` applied, it reads 48 failures. The parameter file is not refitted in CI, so run `make model-args` and
-commit the file after a change to the blocks or the fit.
+reads 13 failures: EN high after the first falling edge at each of the ten releases, and a burst
+before the first allowed launch at three of them. With `tests/faults/sleep_raw_pd.patch`
+applied, it reads 48 failures. The parameter file is not refitted in CI, so run `make
+model-args` and commit the file after a change to the blocks or the fit.
 
 Outside CI, `make model-prbs` sent 1000 bits of PRBS7 through the model fitted at typical on
 commit b4cf587 with no bit error and a least swing of 316 mV (`doc/model_prbs.rst`). Its largest
@@ -275,10 +275,10 @@ falling edge after PD rises, after the launcher has sampled it, so a one sampled
 still sends its whole burst. SLEEP rises in the low half after the next falling edge, so the
 clock gates cannot glitch. Its rise is delayed by three kit delay buffers, because the last
 burst's line resets on that same edge, and clamping the bias under the travelling edge makes a
-pulse at ANT. A PD edge within the setup time of a falling edge is
-taken one edge late, and SLEEP then comes at the third falling edge after PD rises. You must
-therefore keep CLK running for three periods after PD rises. Without them the bias stays on
-and the latches never take TRIM.
+pulse at ANT. A PD edge within the setup time of a falling edge is taken one edge late, and
+SLEEP then comes at the third falling edge after PD rises. You must therefore keep CLK running
+for three periods after PD rises. Without them the bias stays on and the latches never take
+TRIM.
 
 TRIM passes through latches that are transparent only while SLEEP is high and hold the code
 while the macro is awake. A code written just after PD rises never reaches a burst still to
@@ -345,16 +345,16 @@ NAND stack. abc would choose nor2b_1, whose input inverter sits on CLK and would
 every clock edge in sleep (`doc/failures.rst`). The build also checks that PD reaches the SLEEP
 flip-flop's reset and no clock gate, clock pin or latch gate, that the three delay buffers are
 there, and that SLEEP alone opens the latches. The flow marks the delay buffers dont_touch
-(`flow/dont_touch.tcl`), because its resizer removes them as plain buffers otherwise. The stock flow in `flow/` places and routes this
-same netlist (`build/ctrl/ctrl_flow.v`, the same cells with TRIM and TRIM_Q kept as buses), so
-it skips its own synthesis, which had picked nor2b_1. Placement and routing add three clkbuf_8
-after the clock gate, hold buffers and buffers on PD, TRIM, EN, SLEEP and TRIM_Q, never on
-CLK. The transistor benches simulate
-the netlist without those buffers. The SDC asks SLEEP to settle within the low half of CLK
-after the falling edge that launches it, because it gates the launcher's clock, and that path
-through the delay buffers is the routed controller's worst setup path. `flow/run.sh` on the
-tree of commit 747e652 routed it with 0 violations, a setup slack of 0.150 ns at the slow corner
-on that path and a hold slack of 0.135 ns at the fast corner.
+(`flow/dont_touch.tcl`), because its resizer removes them as plain buffers otherwise. The stock
+flow in `flow/` places and routes this same netlist (`build/ctrl/ctrl_flow.v`, the same cells
+with TRIM and TRIM_Q kept as buses), so it skips its own synthesis, which had picked nor2b_1.
+Placement and routing add three clkbuf_8 after the clock gate, hold buffers and buffers on PD,
+TRIM, EN, SLEEP and TRIM_Q, never on CLK. The transistor benches simulate the netlist without
+those buffers. The SDC asks SLEEP to settle within the low half of CLK after the falling edge
+that launches it, because it gates the launcher's clock, and that path through the delay buffers
+is the routed controller's worst setup path. `flow/run.sh` on the tree of commit 747e652 routed
+it with 0 violations, a setup slack of 0.150 ns at the slow corner on that path and a hold slack
+of 0.135 ns at the fast corner.
 
 The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
 models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
@@ -383,8 +383,8 @@ from 21 ns on, 1 ns after release, once SLEEP has opened the latches at power-up
 
 SLEEP therefore rises 2.0, 2.8 and 1.6 ns after the falling edge at typical, slow and fast. The
 ctrl_power figures come from `make block BENCH=ctrl_power CORNER=tt|slow|fast` on the tree of
-commit 11fa0f4, and the ctrl_inverter figures from `make block BENCH=ctrl_inverter CORNER=tt` on the
-tree of commit b68beab.
+commit 11fa0f4, and the ctrl_inverter figures from `make block BENCH=ctrl_inverter CORNER=tt` on
+the tree of commit b68beab.
 
 ## Benches
 
