@@ -572,6 +572,53 @@ Routed controller still carried the nor2b_1 clock gate
    violations, setup slack 5.815 ns and hold slack 0.409 ns (``flow/run.sh`` on the tree of
    commit 4f01089 before its last edit, which changed only the script's cell-count line).
 
+Power-down entry cut a burst in flight
+   Cause: the raw PD pin cleared the launcher and applied the bias clamps at once, so PD
+   rising just after the edge that launched a one stopped the line under the travelling edge.
+   Fix: the controller synchronises entry. EN drops at the first falling edge after PD rises,
+   and SLEEP, which now applies the clamps, clears the launcher and stops the clock, rises in
+   the low half after the next falling edge. The trim latches open only while SLEEP is high,
+   so a code written just after PD rises cannot reach a burst still to come. The entry bench
+   raises PD at ten phases of a one bit's period, and with the planted fault
+   ``tests/faults/sleep_raw_pd.patch``, which takes SLEEP from the pin again, it reads one cut
+   period at tt: PD rising 0.3 ns after the launching edge stalls the burst, whose half
+   periods read 115, 171, 134 and 2981 ps (``signoff sim signoff/barzel.toml entry --corner tt
+   -j 1`` on a copy of commit 747e652 with the patch applied and ``make ctrl`` run).
+
+Pulse at ANT as SLEEP rose at fast
+   Cause: the line resets on every falling edge of CLK, and the last burst's falling edge was
+   still in the line when SLEEP rose 0.4 ns after that edge and began to clamp VSN and VSP.
+   The starving current died under the edge, T4 stayed high while T5 rose, and PULSE2 stayed
+   on for about 1 ns, which gave a 178 mV lobe at ANT in the low half of CLK. The entry bench
+   at fast counted one cut period at each of the ten entries (``signoff sim
+   signoff/barzel.toml entry --corner fast -j 1`` on commit 18827ce), while tt and slow read
+   none. Fix: the controller delays the rise of SLEEP by three clkdlybuf4s50_1, so that it
+   rises 1.6, 2.0 and 2.8 ns after the falling edge at fast, tt and slow (``ctrl_power`` on
+   commit 11fa0f4), after the edge has left the line and before CLK rises, and the entry bench
+   at fast reads no cut period and at most 0.1 mV at ANT after SLEEP rises (commit 747e652). A
+   first chain of dlygate4sd3_1 stopped ngspice at ss with "Pclm is not positive" in its L =
+   0.5 um hvt pfet. A chain of five clkdlybuf4s50_1 (2.3 ns at fast) also cleared the lobe,
+   but the flow's slow corner (ss, 100 C, 1.60 V) then put SLEEP 1.4 ns past the next rising
+   edge, so the chain was cut to three. The flow's resizer had first removed the chain as
+   plain buffers, so the flow now marks it dont_touch.
+
+Controller state at power-up came from the operating point
+   Cause: with entry synchronised, PD no longer resets the flip-flops or opens the latches
+   directly, so until the clock has run the controller holds whatever state the operating
+   point found. In the sleep bench at tt the second macro's operating point had SLEEP low, and
+   SLEEP rose at the second falling edge, 15.6 ns. The whole-circuit benches released PD at 2
+   ns, which would have left TRIM_Q and EN in that arbitrary state. Fix: every whole-circuit
+   bench holds PD high for at least the first 20 ns, the spectrum bench's burst moved from bit
+   2 to bit 4 (window 48 to 58 ns), and the wakeup bench's stale-launch pair wakes at 20 ns,
+   sleeps from 41 ns and is released around the falling edge at 65 ns. The stale count now
+   starts at the last bit sampled before release, because the bit sampled at the first falling
+   edge after PD rises is still sent.
+
+Sleep bench timed SLEEP from the power-up rise
+   Cause: the stopped-clock case measured the first rise of SLEEP, which at tt came at
+   15.6 ns from the power-up reset, and printed SLEEP 29.3 ns before PD. Fix: the
+   measurement starts at 44 ns, just before PD rises.
+
 Whole macro
 -----------
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Controller netlist to SPICE
 
-set ports {VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN TRIM_Q2 TRIM_Q1 TRIM_Q0}
+set ports {VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN SLEEP TRIM_Q2 TRIM_Q1 TRIM_Q0}
 set supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
 
 # Estimated wire load on every net that a cell drives, about 10 um of metal1 and metal2
@@ -88,10 +88,15 @@ foreach line [split $text \n] {
     } elseif {$cell ne "" && [regexp {^\s*\.([A-Za-z0-9_]+)\((.*)\),?\s*$} $line -> pin net]} {
         dict set pins $pin [node $net]
     } elseif {$cell ne "" && [regexp {^\s*\);\s*$} $line]} {
-        if {![regexp {^_([0-9]+)_$} $name -> index]} {
+        # Name mapped cells by number and the RTL's own instances by name
+        if {[regexp {^_([0-9]+)_$} $name -> index]} {
+            set instance xcell$index
+        } elseif {[regexp {^\\?([A-Za-z][A-Za-z0-9_]*)$} $name -> base]} {
+            set instance x$base
+        } else {
             fail "instance name $name is not understood"
         }
-        lappend instances [list $cell xcell$index $pins]
+        lappend instances [list $cell $instance $pins]
         set cell ""
     }
 }

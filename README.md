@@ -14,15 +14,15 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
                      TRIM[2:0]
                          |
                          v
- PD ---+------------->+------+  TRIM_Q[2:0]  +-------------+
-       |   CLK ------>| ctrl |-------------->| mirror_bank |<-----+
-       |              +------+               +-------------+      | VBN/VBP
-       |                 |                     | VSN/VSP    +----------+
-       +-----------------|---------------------|----------->| bias_ref |
-                         | EN                  |            +----------+
-                         v                     v
+ PD ----------------->+------+ TRIM_Q, SLEEP +-------------+
+           CLK ------>| ctrl |-------------->| mirror_bank |<-----+
+                      +------+               +-------------+      | VBN/VBP
+                       |    |                  | VSN/VSP    +----------+
+                       |    +-- SLEEP ---------|----------->| bias_ref |
+                       | EN, SLEEP             |            +----------+
+                       v                       v
  DATA -------------->  +----------+ LAUNCH +------------+ T0..T6 +---------------+ PULSE0..2 +--------+  ANT
- CLK, PD ----------->  | launcher |------->| delay_line |------->| edge_combiner |---------->| driver |------> 50 ohm
+ CLK --------------->  | launcher |------->| delay_line |------->| edge_combiner |---------->| driver |------> 50 ohm
                        +----------+        +------------+        +---------------+           +--------+
 ```
 
@@ -85,6 +85,13 @@ The configuration adds rows of its own:
 | carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.8% (open) | 4.4% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
 | stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
+| entry_cut, clock periods after PD rises with a cut or stray burst | 0 | 0 | 0 | 0 | entry |
+
+The entry_cut figures are not from that CI run. They come from `signoff sim
+signoff/barzel.toml entry --corner tt,slow -j 2` and `--corner fast -j 1` on commit 747e652,
+which also read 24 clean bursts after the ten rises of PD at each corner, a least swing of
+318, 280 and 340 mV and a largest half-period error of 8.7, 10.1 and 13.9% among them, and
+SLEEP at most 22.0, 22.8 and 21.5 ns after PD at typical, slow and fast.
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
 and every miss lies at 1.71 V and 0 C. The two open rows stand in `signoff/pending` with their
@@ -106,8 +113,9 @@ The real-number model in `model/` is timed SystemVerilog that runs in Icarus. Th
 line, edge combiner and driver take their parameters from block decks at the corner
 (`benches/model/*.sp` and the driver's swing bench), each stage delay as a charge over the
 starving current plus a fixed part. The controller's RTL (`rtl/ctrl.sv`) sits inside the model,
-so EN and the held trim code come from the real logic. The model's launcher samples DATA and EN
-on the falling edge of CLK, is cleared while PD is high, and passes the next high half of CLK.
+so EN, SLEEP and the held trim code come from the real logic. The model's launcher samples DATA
+and EN on the falling edge of CLK, is cleared while SLEEP is high, and passes the next high half
+of CLK, and the model's bias is off while SLEEP is high.
 The model bench (`benches/model.tcl`) fits the model at each corner, reads its spectral peak by
 the spectrum bench's method at the code that the transistors' trim search chose, and compares
 it with the transistors' peak.
@@ -122,9 +130,12 @@ it with the transistors' peak.
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
 | Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from the CI run of commit 4cc0fff. The model also reads its own carrier at every
-code and picks the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above
-the transistors, because its carrier lies 2.1% low. The planted fault
+These come from the CI run of commit 4cc0fff. Once the spectrum bench's burst moved to bit 4 and
+the model followed SLEEP, `signoff sim signoff/barzel.toml model --corner tt -j 1` on the tree
+of commit a71abb8 read 4.05 GHz on the transistors, 3.98 GHz in the model, a carrier_error_pct
+of 1.73% and a model wake-up of 35.35 ns, with code 3 both ways. The model also reads its own
+carrier at every code and picks the code nearest 4.0 GHz as the search does. At slow it picks
+code 5, one above the transistors, because its carrier lies 2.1% low. The planted fault
 `tests/faults/mirror_width.patch` draws the mirror bank's VSP unit diode twice as wide, which
 halves the starving current. With it the transistors' search at typical moves to code 7, which
 still peaks at 4.13 GHz, and the model follows within 1.45% and picks code 7 too, so
@@ -134,23 +145,27 @@ two corners and code 6 at the third, so the row failed and the fault was caught.
 
 The logic bench (`tests/logic/ctrl_tb.sv`, run by `tests/logic/run.sh`) drives the model with
 its typical parameters from `tests/cases/model_tt.args`, which `make model-args` writes from the
-extracted blocks. It sends PRBS7 data that runs in power-down too, releases PD at ten phases of
-CLK, writes a new TRIM code in each power-down and changes TRIM at random while the macro is
-awake. Every half period of CLK is judged at ANT: a one sampled at the third falling edge after
-release or later must give exactly three cycles in the high half that follows, each half period
-within 50% to 150% of the nominal half period of the held code, and every other half period must
-be quiet, in power-down and before the first launch allowed after release as well. Each burst
-must keep the mean half period of the first burst of its wake within 4%, and each new code must
-change the mean half period by the ratio of the fitted stage delays within 2%. The controller's
-own checks (EN timing, TRIM_Q transparency, no clocked toggle in power-down) are kept. On commit
-c3ef9e3 (`signoff sim signoff/barzel.toml logic`) it made 2270 checks over 282 judged bits with
-no failure, and the reset test read no unknown output, and the CI run of commit 4cc0fff read
-the same. With the planted fault
-`tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench reads 17
-failures: EN high after the first falling edge at each of the ten releases, and a burst before
-the first allowed launch at seven of them (at the other three the bit sampled at the second
-falling edge was a zero). The parameter file is not refitted in CI, so run `make model-args` and
-commit the file after a change to the blocks or the fit.
+extracted blocks. It powers up with PD high for three clock periods, sends PRBS7 data that runs
+in power-down too, releases PD at ten phases of CLK and raises it again at ten phases, writes a
+new TRIM code 0.2 ns after each rise of PD and changes TRIM at random while the macro is awake.
+Every half period of CLK is judged at ANT: a one sampled at the third falling edge after release
+or later, up to the first falling edge after PD rises, must give exactly three cycles in the
+high half that follows, each half period within 50% to 150% of the nominal half period of the
+held code, and every other half period must be quiet, in power-down and before the first launch
+allowed after release as well. Each burst, those sampled after PD rose included, must keep the
+mean half period of the first burst of its wake within 4%, so a new code that reached a burst
+still to come fails, and each new code must change the mean half period by the ratio of the
+fitted stage delays within 2%. The controller's own checks cover EN at release and entry, SLEEP
+after the second falling edge after PD rises, while CLK is low, and at once low when PD falls,
+TRIM_Q changing only while SLEEP is high, and no clocked toggle while SLEEP is high. On commit
+31720a2 (`signoff sim signoff/barzel.toml logic`) it made 2770 checks over 296 judged bits, 9 of
+them ones sampled after PD rose (entry_ones), with no failure, and the reset test read no
+unknown output over 20 samples taken after the three periods of the power-up reset. With the
+planted fault `tests/faults/synchroniser_short.patch` applied to a copy of that tree, the bench
+reads 13 failures: EN high after the first falling edge at each of the ten releases, and a burst
+before the first allowed launch at three of them. With `tests/faults/sleep_raw_pd.patch`
+applied, it reads 48 failures. The parameter file is not refitted in CI, so run `make
+model-args` and commit the file after a change to the blocks or the fit.
 
 Outside CI, `make model-prbs` sent 1000 bits of PRBS7 through the model fitted at typical on
 commit b4cf587 with no bit error and a least swing of 316 mV (`doc/model_prbs.rst`). Its largest
@@ -242,22 +257,46 @@ While any item stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 | VDDD, VSSD | supply | Driver supply and return, the same rail, bonded separately |
 | CLK | input | 100 MHz bit clock |
 | DATA | input | One bit per clock period, changing just after CLK rises |
-| PD | input | Power-down, high is asleep. Must be high at power-up and while TRIM changes |
+| PD | input | Power-down, high is asleep, sampled on the falling edge of CLK. Must be high at power-up and while TRIM changes, with CLK running for three periods after it rises. TRIM is taken only after those periods |
 | TRIM2, TRIM1, TRIM0 | input | Carrier trim code TRIM[2:0], binary, decoded to seven thermometer legs |
 | ANT | output | Burst after the coupling capacitor, into the 50 ohm antenna |
 
 The launcher samples DATA on the falling edge of CLK and passes the next high half of CLK to
-the delay line, so a one bit launches its burst on the rising edge half a period later. CLK is
-stopped at a static gate on PD before any flip-flop, both in the launcher and in the controller.
-The launcher's flip-flop is cleared while PD is high, so the first burst after release always
-comes from a bit sampled after release.
+the delay line, so a one bit launches its burst on the rising edge half a period later. The
+controller turns PD into SLEEP, which stops CLK at a static gate before any flip-flop, both in
+the launcher and in the controller, clamps the bias and clears the launcher's flip-flop. The
+first burst after release therefore always comes from a bit sampled after release.
 
 The controller raises EN at the second falling CLK edge after release, and the launcher samples
 it at the third, so the first burst leaves on the rising edge after the third falling edge: 25 ns
 after release at the earliest phase and 35 ns at the latest. Bits sampled at the first two
-falling edges send nothing. TRIM passes through latches that are transparent while PD is high
-and hold the code while the macro is awake, so you must set TRIM with PD high and keep PD high
-until the latches have taken it.
+falling edges send nothing. SLEEP falls at once when PD falls.
+
+Entry is synchronised in the same way, so that it never cuts a burst. EN drops at the first
+falling edge after PD rises, after the launcher has sampled it, so a one sampled at that edge
+still sends its whole burst. SLEEP rises in the low half after the next falling edge, so the
+clock gates cannot glitch. Its rise is delayed by three kit delay buffers, because the last
+burst's line resets on that same edge, and clamping the bias under the travelling edge makes a
+pulse at ANT. A PD edge within the setup time of a falling edge is taken one edge late, and
+SLEEP then comes at the third falling edge after PD rises. You must therefore keep CLK running
+for three periods after PD rises. Without them the bias stays on and the latches never take
+TRIM.
+
+TRIM passes through latches that are transparent only while SLEEP is high and hold the code
+while the macro is awake. A code written just after PD rises never reaches a burst still to
+come, and you must hold TRIM steady from the end of the three periods until release.
+
+At power-up the controller's flip-flops start in any state, and the running clock resets them.
+With PD high before the first falling edge, SLEEP rises just after the second falling edge, and
+until then the bias may be on and a one on DATA may send a burst, so keep DATA low for the first
+three periods. Every whole-circuit bench holds PD high for at least the first 20 ns for this
+reset.
+
+The sleep bench runs a second macro that wakes at 20 ns, takes PD 0.1 ns before a falling edge
+and has CLK stopped low three periods later. At fast it draws 1.291 uA with the clock running
+and 1.291 uA with it stopped (1.2917 and 1.2906 uA), at typical 0.0124 and 0.0123 uA and at
+slow 0.0043 and 0.0035 uA, and the row takes the worse (`signoff sim signoff/barzel.toml sleep
+--corner tt|slow|fast -j 1` on commit f5af7f2).
 
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
@@ -274,8 +313,8 @@ takes two or three simulations at the corners.
 | delay_line | `xschem/delay_line.sch` | Input buffer, eight separate starved stages with buffered taps T0 to T7, a dummy stage after T7, and 11 rows of pfet MOS decoupling between VDD and VSS |
 | edge_combiner | `xschem/edge_combiner.sch` | Three NAND2 on tap pairs, each with its own output inverter (PULSE0, PULSE1, PULSE2), and a dummy NAND2 on T6 |
 | driver | `xschem/driver.sch` | Three lvt output nfets, one on each PULSE input, sharing the output node against a 150 ohm poly pull-up, 0.25 pF cap_mim_m3_1 coupling, 1 pF MIM decoupling |
-| launcher | `xschem/launcher.sch` | PD clock gate, falling-edge flip-flop cleared by PD, launch gate |
-| ctrl | `rtl/ctrl.sv` | Controller: clock gate on PD, two-flop falling-edge synchroniser raising EN at the second falling edge after release, TRIM latches transparent while PD is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
+| launcher | `xschem/launcher.sch` | SLEEP clock gate, falling-edge flip-flop cleared by SLEEP, launch gate |
+| ctrl | `rtl/ctrl.sv` | Controller: clock gate on SLEEP, two-flop falling-edge synchroniser that drops EN at the first falling edge after PD rises and raises it at the second after release, SLEEP flip-flop set one falling edge after EN drops and cleared while PD is low, its rise delayed by three buffers, TRIM latches transparent while SLEEP is high. Synthesised onto sky130_fd_sc_hd cells by `make ctrl` |
 | barzel_tx | `spice/barzel_tx.spice` | Top level |
 
 Each analog leaf cell is an xschem schematic whose devices carry the reason for their size.
@@ -287,7 +326,7 @@ during the build, once for simulation and, for the three drawn blocks, once more
 The controller is simulated as gates. `make ctrl` synthesises `rtl/ctrl.sv` with Yosys onto
 the kit's sky130_fd_sc_hd cells (typical Liberty) into `build/ctrl/ctrl.v`, and
 `flow/ctrl_spice.tcl` turns that netlist into `build/ctrl/ctrl.spice`, the subcircuit
-`ctrl VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN TRIM_Q2 TRIM_Q1 TRIM_Q0` followed by the kit's own
+`ctrl VDD VSS CLK PD TRIM2 TRIM1 TRIM0 EN SLEEP TRIM_Q2 TRIM_Q1 TRIM_Q0` followed by the kit's own
 transistor netlists of the cells used. The kit's cell netlists carry no junction areas, so the
 converter adds them to every MOS by the formulas of the kit's xschem MOS symbols, and it puts an
 estimated wire load of 2 fF on every net a cell drives. The build stops when a generic cell is
@@ -295,42 +334,60 @@ left unmapped or when the clock path is not the one described below.
 
 | Cell | Count | Use |
 |---|---|---|
-| sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not PD |
-| sky130_fd_sc_hd__clkinv_1 | 1 | PD inverted for the flip-flops' RESET_B |
-| sky130_fd_sc_hd__dfrtn_1 | 2 | Falling-edge synchroniser, reset by PD |
-| sky130_fd_sc_hd__dlxtp_1 | 3 | TRIM latches, transparent while PD is high |
-| sky130_fd_sc_hd__conb_1 | 1 | Tie-high for the first flip-flop's D |
+| sky130_fd_sc_hd__and2b_1 | 1 | Clock gate, CLK and not SLEEP |
+| sky130_fd_sc_hd__dfrtn_1 | 3 | Falling-edge synchroniser of two stages, reset by SLEEP, and the SLEEP flip-flop, reset while PD is low |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | 3 | Delay of the SLEEP flip-flop's rise, instantiated in the RTL |
+| sky130_fd_sc_hd__and2_0 | 1 | SLEEP, the flip-flop and its delayed copy |
+| sky130_fd_sc_hd__nand2_1 | 1 | SLEEP inverted for the synchroniser's RESET_B |
+| sky130_fd_sc_hd__clkinv_1 | 2 | PD inverted for the first stage's D, EN inverted for the SLEEP flip-flop's D |
+| sky130_fd_sc_hd__nor2b_1 | 1 | Second stage's D, the first stage and not PD |
+| sky130_fd_sc_hd__dlxtp_1 | 3 | TRIM latches, transparent while SLEEP is high |
 
-The clock gate is mapped to and2b_1 by hand with PD on A_N and CLK on B, the bottom of its NAND
-stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on every
-clock edge in power-down (`doc/failures.rst`). The stock flow in `flow/` places and routes this
-same netlist (`build/ctrl/ctrl_flow.v`, the same cells with TRIM and TRIM_Q kept as buses), so
-it skips its own synthesis, which had picked nor2b_1. Placement and routing add three clkbuf_8
-after the clock gate, one hold buffer after the first flip-flop and buffers on PD, TRIM, EN
-and TRIM_Q, never on CLK. The transistor benches simulate the netlist without those buffers.
+The clock gate is mapped to and2b_1 by hand with SLEEP on A_N and CLK on B, the bottom of its
+NAND stack. abc would choose nor2b_1, whose input inverter sits on CLK and would draw current on
+every clock edge in sleep (`doc/failures.rst`). The build also checks that PD reaches the SLEEP
+flip-flop's reset and no clock gate, clock pin or latch gate, that the three delay buffers are
+there, and that SLEEP alone opens the latches. The flow marks the delay buffers dont_touch
+(`flow/dont_touch.tcl`), because its resizer removes them as plain buffers otherwise. The stock
+flow in `flow/` places and routes this same netlist (`build/ctrl/ctrl_flow.v`, the same cells
+with TRIM and TRIM_Q kept as buses), so it skips its own synthesis, which had picked nor2b_1.
+Placement and routing add three clkbuf_8 after the clock gate, hold buffers and buffers on PD,
+TRIM, EN, SLEEP and TRIM_Q, never on CLK. The transistor benches simulate the netlist without
+those buffers. The SDC asks SLEEP to settle within the low half of CLK after the falling edge
+that launches it, because it gates the launcher's clock, and that path through the delay buffers
+is the routed controller's worst setup path. `flow/run.sh` on the tree of commit 747e652 routed
+it with 0 violations, a setup slack of 0.150 ns at the slow corner on that path and a hold slack
+of 0.135 ns at the fast corner.
 
 The block bench `ctrl_inverter` checks that the kit's cell netlists read right under the device
 models, whose scale of 1u turns w=650000u into 0.65 um. At tt a clkinv_1 with a fan-out of four
 switches in 63 ps falling and 69 ps rising. The block bench `ctrl_power` runs the controller and
-the launcher on their own supplies, 20 clock periods awake with all ones and 20 asleep with CLK
-and DATA running, and counts the edges of the controller's gated clock, its flip-flop outputs
-and the launcher's gated clock from 1 ns after PD rises. Over the awake window the same count
-finds the gated clock's 40 edges.
+the launcher on their own supplies. PD is released at 20 ns, after the power-up reset, and
+raised again at 307 ns, 2 ns into the low half of CLK, with all ones on DATA and CLK and DATA
+running throughout. The bench counts the edges of the controller's gated clock, its flip-flop
+outputs (SLEEP's own included) and the launcher's gated clock from 1 ns after SLEEP rises, and
+over the awake window the same count finds the gated clock's 40 edges. The trim code is checked
+from 21 ns on, 1 ns after release, once SLEEP has opened the latches at power-up.
 
 | ctrl_power figure | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Controller awake (uA) | | 4.02 | 3.64 | 4.36 |
-| Launcher awake (uA) | | 5.27 | 4.94 | 5.98 |
-| Both awake (mA) | 0.03 at typical | 0.0093 | 0.0086 | 0.0103 |
-| Controller asleep (uA) | | 0.0019 | 0.0015 | 0.0040 |
-| Launcher asleep (uA) | | 0.0046 | 0.0025 | 0.134 |
-| Both asleep (uA) | 0.3 at fast | 0.0065 | 0.0040 | 0.138 |
+| Controller awake (uA) | | 5.28 | 4.89 | 5.91 |
+| Launcher awake (uA) | | 5.27 | 4.94 | 6.02 |
+| Both awake (mA) | 0.03 at typical | 0.0105 | 0.0098 | 0.0119 |
+| Controller asleep (uA) | | 0.0026 | 0.0022 | 0.0048 |
+| Launcher asleep (uA) | | 0.0049 | 0.0027 | 0.135 |
+| Both asleep (uA) | 0.3 at fast | 0.0075 | 0.0049 | 0.139 |
 | Edges asleep: gated clock, flip-flops, launcher clock | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Release to EN (ns) | | 13.4 | 13.6 | 13.3 |
+| Release to EN, at the falling edge at 35 ns (ns) | | 15.46 | 15.67 | 15.37 |
+| PD to EN low, at the falling edge at 315 ns (ns) | | 8.42 | 8.61 | 8.33 |
+| PD to SLEEP, after the falling edge at 325 ns (ns) | | 20.01 | 20.81 | 19.60 |
+| CLK when SLEEP rises (V) | | 0.000 | 0.000 | 0.000 |
 | TRIM_Q differing from TRIM[2:0] = 5 | 0 | 0 | 0 | 0 |
 
-The figures of both block benches come from `make block BENCH=ctrl_power CORNER=tt|slow|fast`
-and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
+SLEEP therefore rises 2.0, 2.8 and 1.6 ns after the falling edge at typical, slow and fast. The
+ctrl_power figures come from `make block BENCH=ctrl_power CORNER=tt|slow|fast` on the tree of
+commit 11fa0f4, and the ctrl_inverter figures from `make block BENCH=ctrl_inverter CORNER=tt` on
+the tree of commit b68beab.
 
 ## Benches
 
@@ -342,8 +399,9 @@ and `make block BENCH=ctrl_inverter CORNER=tt` on the tree of commit b68beab.
 | sweep | Every trim code at the search conditions | trim_code, trim_span, trim_step_max_pct, broken_codes |
 | mismatch | Ten ones, 20 fixed-seed mismatch samples at typical, trimmed | bad_cycles, cycle_ghz, half_error_max_pct |
 | wakeup | Release just before and just after a falling CLK edge; DATA high before sleep with a zero first after release | first_pulse_ns, wake_bit_errors, stale_bit_errors |
+| entry | Ones on DATA, PD raised at ten phases of a one bit's period after the launch of the first burst of ten wakes, trimmed | cut_bursts, entry_bursts, entry_vpp_min_mv, entry_half_error_max_pct, sleep_delay_max_ns |
 | startup | Supply ramped from 0 V in 10 us with PD high, then released | settle_ns |
-| sleep | PD high with CLK and DATA running, at fast | idd_ua |
+| sleep | PD high with CLK and DATA running, and a second macro with CLK stopped three periods after PD rises, at fast | idd_ua (the worse of the two), idd_running_ua, idd_stopped_ua, stopped_sleep_ns |
 | rail | 100 consecutive ones, trimmed, with every supply pin fed through 1 ohm and 1 nH | bad_cycles, rail_droop_pct |
 | model | The model fitted from block decks at the corner and run in Icarus, against the transistors' spectral peak at the searched code, and the model's carrier at every code | carrier_error_pct, model_carrier_ghz, model_swing_mv, model_wakeup_ns, model_trim_code |
 | logic | Reset test of `rtl/ctrl.sv`, and a self-checking testbench of ctrl inside the model in Icarus (`make logic`) | reset_unknowns, failures, checks, bits |
@@ -354,10 +412,17 @@ to every supply pin), drives CLK, DATA, PD and TRIM through 200 ohm with 100 ps
 edges, and loads ANT with 50 ohm and 0.1 pF. Cycles are counted at ANT by `benches/burst.tcl`:
 a one must give exactly three cycles in the high half of CLK after its launch, each half period
 within 50% to 150% of 125 ps, the low half after it must be quiet, and a zero gives nothing.
+The entry bench judges each clock period from the one in which PD rises until the next release
+by the same test, and a period whose high half holds neither a clean three-cycle burst nor
+nothing, or whose low half is not quiet, counts in cut_bursts (own row entry_cut, at most 0).
+The bench fails when SLEEP does not rise after an entry, because that entry would go untested.
+With the planted fault `tests/faults/sleep_raw_pd.patch` applied to a copy of commit 747e652,
+the entry bench at typical reads one cut period, where PD rose 0.3 ns after the launching edge
+(`signoff sim signoff/barzel.toml entry --corner tt -j 1`).
 Block benches for each cell are in `benches/blocks` and run with
 `make block BENCH=NAME CORNER=tt|slow|fast`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy of
+Six planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy of
 the tree, whose first lines say that it is a deliberate test bug:
 
 | Fault | Slip | Row that must fail |
@@ -365,6 +430,7 @@ the tree, whose first lines say that it is a deliberate test bug:
 | `combiner_tap_late.patch` | The combiner pairs wired a tap late, in the schematic and the layout, so pulses answer a falling launch | falling_pulses (`signoff/edge_combiner.toml`) |
 | `startup_leg_dead.patch` | The reference's start-up leg never conducts | reference_startup |
 | `synchroniser_short.patch` | The controller's synchroniser one flop short | logic_bench |
+| `sleep_raw_pd.patch` | SLEEP taken from the PD pin as well as from its flip-flop, so entry clamps the bias and clears the launcher at once | entry_cut |
 | `mirror_width.patch` | The mirror bank's VSP unit diode drawn twice as wide, which halves the starving current; the trim hides it at typical, where code 7 still peaks at 4.1 GHz | model_trim_headroom |
 | `tap_long_way.patch` | Tap T3 routed the long way round the drawn delay line | tap_spread (`signoff/delay_line.toml`) |
 
