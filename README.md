@@ -288,7 +288,10 @@ At power-up the controller's flip-flops start in any state, and the running cloc
 With PD high before the first falling edge, SLEEP rises just after the second falling edge, and
 until then the bias may be on and a one on DATA may send a burst, so keep DATA low for the first
 three periods. Every whole-circuit bench holds PD high for at least the first 20 ns for this
-reset.
+reset. With this timing the pattern bench at typical read no bit error over 105 judged bits, a
+least swing of 318 mV and a largest half-period error of 8.3%, and the spectrum bench at typical
+a peak of 4.05 GHz and a -10 dB bandwidth of 2056 MHz (`signoff sim signoff/barzel.toml pattern
+--corner tt -j 1` and `spectrum --corner tt -j 1` on commits f97aaa2 and f5af7f2).
 
 The sleep bench runs a second macro that wakes at 20 ns, takes PD 0.1 ns before a falling edge
 and has CLK stopped low three periods later. At fast it draws 1.291 uA with the clock running
