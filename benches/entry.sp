@@ -21,7 +21,7 @@ vpd pd_source 0 pwl( 0 {vdd} 22n {vdd} 22.1n 0 50.3n 0 50.4n {vdd} 72n {vdd} 72.
 rpd pd_source pd 200
 
 * Macro and antenna
-xdut vdd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
+xdut vdd 0 vddd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 

@@ -19,6 +19,7 @@ cpad ant 0 0.1p
 * PD rises 0.1 ns before the falling edge at 45 ns, so it may be taken one edge late.
 vsupply_stopped supply_stopped 0 {vdd}
 rsupply_stopped supply_stopped vdd_stopped 1
+rsupply_stopped_driver supply_stopped vddd_stopped 1
 vclock_stopped clock_stopped_source 0 pwl( 0 0 0.1n {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd}
 + 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0
 + 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd}
@@ -26,7 +27,7 @@ vclock_stopped clock_stopped_source 0 pwl( 0 0 0.1n {vdd} 5n {vdd} 5.1n 0 10n 0 
 rclock_stopped clock_stopped_source clk_stopped 200
 vpd_stopped pd_stopped_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 44.8n 0 44.9n {vdd})
 rpd_stopped pd_stopped_source pd_stopped 200
-xstopped vdd_stopped 0 clk_stopped data pd_stopped trim2 trim1 trim0 ant_stopped barzel_tx
+xstopped vdd_stopped 0 vddd_stopped 0 clk_stopped data pd_stopped trim2 trim1 trim0 ant_stopped barzel_tx
 rantenna_stopped ant_stopped 0 50
 cpad_stopped ant_stopped 0 0.1p
 
