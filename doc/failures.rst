@@ -395,6 +395,86 @@ Driver bench inputs 13 ps wider than the source pulse
    ``driver_swing``, which give 120 to 124 ps at the inputs at every corner, and 103, 110 and
    122 ps on ``driver_width``, which give 111, 120 and 135 ps at tt and slow.
 
+Balanced combiner and driver
+----------------------------
+
+A balanced combiner (DN(j) from a NAND2 of T(2j) and T(2j+1) and an inverter, UP(j) from a
+NOR2 of T(2j+1) and T(2j+2) and an inverter) and a tapered push-pull driver of six parts on
+VDDD and VSSD, each with a 5 by 5 um cap_mim_m3_1 into ANT, were designed, drawn and signed
+off as blocks (falling_pulses 0 at every corner, the driver's swing from ideal pulses 281, 213
+and 352 mV at tt, slow and fast, 19.6 nA at rest at fast). On the whole macro with the eight-tap
+line they met the energy goal (6.45 pJ a pulse at tt) but missed the swing row at slow
+(143.8 mV) and broke codes 5 to 7 at tt, so the macro keeps the first release's combiner and
+driver, and these blocks are not in the tree. The notes below come from their block benches
+and from the whole-macro benches run with them, on the schematics unless named extracted.
+
+Half B's pull-ups leaked 1.46 uA at fast
+   Cause: the six pull-ups of half B sit off across the rail at rest, and 12 um pfet_01v8 at L
+   = 0.15 um leak about 20 nA/um at ff, 70 C. Fix: pfet_01v8 at L = 0.17 um, 5 um wide, which
+   leaves the whole driver at 19.6 nA at fast on the extracted block. pfet_01v8_hvt gave 12.7
+   nA but needed 14 um for the same edge, which the UP inverters could not drive.
+
+UP pulses 33 ps wide into strong parts
+   Cause: parts with 3 to 4 um pull-downs and 12 to 14 um pull-ups put about 150 fF of pfet
+   gate on each UP input, counting the dummies, and the UP inverter could not swing it within
+   a stage. Such parts also drove the 50 fF couplings hard, so ANT showed only spikes at each
+   level change. Fix: weak parts, a 1.6 um lvt pull-down and a 5 um pull-up, whose resistance
+   with the coupling sets the high-pass corner. ANT still shows the derivative of the six
+   levels, seven lobes whose end lobes stand at 14 to 18% of the peak, under the cycle test's
+   25% threshold, so the test counts three cycles.
+
+DN 50 ps wider than UP with the first combiner sizes
+   Cause: at every falling odd tap the NAND's single pull-up and the NOR's series pull-ups
+   rise slower than the pull-downs fall at the even taps, so DN ended and UP started late. At
+   tt with a 128 ps stage, DN started 58 ps and ended 112 ps after its taps, UP 102 and 130
+   ps. Fix: NOR pull-ups of 6 um, and the second stage skewed as in the next note.
+
+Tap intervals alternate by 50% at slow
+   Cause: under the combiner's load of about 12 um of gate a tap, the delay line's rising taps
+   come later than its falling ones, so on the extracted line at slow the even intervals
+   (T(2j) rising to T(2j+1) falling) last 126 ps and the odd ones 192 ps. Every DN spans an
+   even interval and every UP an odd one. Fix, in the combiner: each inverter is skewed toward
+   the edge that follows a rising tap (DN inverter 4 um pfet over 2 um nfet, UP inverter 12 um
+   pfet over 8 um nfet), which gave DN and UP widths of 118 to 126 ps from a 128 ps stage at
+   slow, with the schematic combiner and the extracted line and driver. Open: the balance
+   belongs in the line's tap buffers, because the skew is right at one stage delay and process
+   only.
+
+DN narrowed to 66 ps at slow by the drawn driver
+   Cause: each DN and UP track runs the width of the drawn driver and carries about 10 fF of
+   wire, as much as its five or six gates. Shown by the ``driver_swing`` row on the extracted
+   block (135.7 mV at slow against 150 mV, DN 66 ps wide). Fix: the DN inverter's pfet from
+   1.5 to 4 um.
+
+Burst lost at slow below a 128 ps stage with the drawn combiner
+   Cause: the drawn combiner adds 2.1 to 2.9 fF on each tap and bar node and 2.2 to 8.9 fF on
+   the outputs, the left ones longest on their way to the right edge. The ``edge_combiner``
+   bench on the extracted blocks at slow gives three cycles down to a 154 ps stage and two at
+   127 ps, and at tt three cycles down to a 118 ps stage and none at 99 ps. Open.
+
+Codes 5 to 7 broken at tt and codes 4 to 7 at slow, and the carrier at the band's edge
+   Cause: the NOR's series pull-ups and the weak parts cannot carry stages much under 105 ps
+   at tt and 130 ps at slow. The sweep bench at tt sends a clean burst at codes 0 to 4 (3.14
+   to 4.39 GHz) and two or one cycles at codes 5 to 7 (sweep bench at tt). On the whole macro
+   with the three blocks extracted, the trim search at slow found code 4 broken (two cycles,
+   4.13 GHz) and chose code 3, which peaks at 3.78 GHz at the search point and at 3.50 GHz at
+   0 C and 1.71 V, the lower edge of the band (spectrum bench at slow). At tt the parts swing
+   only part of the rail within a stage (A1 between 0.92 and 1.44 V in a copy of the tt row
+   with the DN inverter at 4 um over 3 um and the UP inverter at 10 um over 10 um), and
+   whatever a part is left short of its rest after the last pulse returns through its keeper
+   over one to two nanoseconds, which shows at ANT as a slow tail. Attempt: NOR pull-ups of 9
+   um, the UP inverter at 15 um over 12 um and the DN inverter at 5 um over 2.5 um. The search
+   at slow then chose code 4 (4.06 GHz), but the row at 0 C and 1.71 V broke (two bad cycles,
+   peak 0.23 GHz) and 70 C, 1.71 V lost one cycle, so the change was reverted. Open: the parts
+   need a stronger drive without more load on the UP inverters.
+
+Power-down current up from 1.29 to 1.68 uA at fast
+   Cause: at rest the taps hold every NAND output high and every NOR output low, so each DN
+   inverter's 4 um pfet and each NOR's 6 um early pfet sit off across the rail at L = 0.15 um.
+   The driver itself leaks 19.6 nA. Shown by the sleep bench at fast, within the 2 uA row.
+   Open: L = 0.16 um on those pfets would cut their share about four times, at about 8% of
+   their drive, and was not tried.
+
 Bias reference and mirror bank
 ------------------------------
 
