@@ -944,16 +944,17 @@ Every one sent a fourth cycle at fast in the rail bench
    decoupling through 1 nH each, and that supply rings at about 3.5 GHz after each burst.
    The 150 ohm pull-up passes the ring to the output node, so ANT carries about 55 mV of it
    for another 1.5 ns, above the cycle count's threshold of a quarter of the burst's peak.
-   ``signoff sim signoff/barzel.toml rail --corner fast -j 1`` on commit 8943c30 counted 100
-   bad cycles in 100 ones (code 2, largest half-period error 37.8%, VDD at the line within
-   0.62% of its mean), against none at tt and slow. The same deck cut to ten ones at fast
+   ``signoff sim signoff/barzel.toml rail --corner fast -j 1`` on commits 8943c30 and a696cc9
+   counted 100 bad cycles in 100 ones (code 2, largest half-period error 37.8%, VDD at the
+   line within 0.62% of its mean), against none at tt and slow. The same deck cut to ten ones at fast
    counted ten bad cycles, and none (13.1% half-period error) with the driver's two pins fed
    through 1 ohm alone while the line's pins kept their 1 nH. Open: the balanced driver
    brings its own decoupling between VDDD and VSSD, sized and damped against the bond wire.
 
 Rail bench three to four times dearer than the pulses bench
-   Cause: the rail row took 24 to 26 CPU minutes a corner (``signoff sim`` at tt, slow and
-   fast, search included). On the deck cut to ten ones at tt, ngspice took 13442 time points
+   Cause: the rail row took 21 to 27 CPU minutes a corner on commit a696cc9 (``signoff sim``
+   at tt, slow and fast, one at a time beside other runs, search included: 27.4 at tt,
+   21.3 at slow and 25.3 at fast). On the deck cut to ten ones at tt, ngspice took 13442 time points
    with 1 nH on every pin, 6189 with the driver's pins fed through 1 ohm alone, and 5824 with
    no inductance, so nearly all of the extra cost is the driver's supply ring above, and the
    line's own rail with its decoupling adds about 6%. Gear integration took 18566 time points
