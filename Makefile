@@ -10,7 +10,7 @@ DRAWN    := delay_line edge_combiner driver
 
 export PDK_ROOT
 
-.PHONY: all pattern netlists ctrl lvs-netlists layout layout-png extracted test unit logic flow signoff datasheet block crossings samples model-args model-prbs model-sweep clean
+.PHONY: all pattern rail netlists ctrl lvs-netlists layout layout-png extracted test unit logic flow signoff datasheet block crossings samples model-args model-prbs model-sweep clean
 .SECONDARY:
 
 all: pattern
@@ -80,6 +80,13 @@ pattern: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
 	SIGNOFF_DIR=$(BUILD)/pattern tclsh benches/trimmed.tcl benches/pattern.sp bits=100
 	gnuplot -e "data='$(BUILD)/pattern/row/bits.dat'; output='$(BUILD)/burst_tt.png'" doc/burst.gp
 	@echo "burst plot: $(BUILD)/burst_tt.png"
+
+# Send 100 ones through the macro at typical with every supply pin behind 1 ohm and 1 nH
+# The bench takes about 25 CPU minutes a corner with the present driver, so it runs outside CI.
+rail: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
+	rm -rf $(BUILD)/rail
+	SIGNOFF_HEADER=$(BUILD)/tt/header.spice SIGNOFF_NETLIST=$(BUILD)/tt/cells.spice \
+	SIGNOFF_DIR=$(BUILD)/rail tclsh benches/trimmed.tcl benches/rail.sp bits=100
 
 # Run one block bench at one corner
 # Block benches include models.spice and corner.spice from their run folder.

@@ -2,13 +2,17 @@
 
 Barzel is an impulse-radio UWB transmitter macro on SKY130 for a high-channel-count neural
 recording implant. It sends on-off-keyed data at 100 Mb/s. Each one bit launches a single
-rising edge down a six-stage current-starved delay line, and an edge combiner turns each pair
-of taps into a pulse one stage delay wide, the three pulses two stage delays apart. The driver
-has one output nfet for each pulse, and the three pull a shared node against a poly resistor,
-so the pulses merge only at the output and each passes two gates after it is formed. An on-chip
-MIM capacitor couples that node into the 50 ohm antenna as a three-cycle burst near 4 GHz.
-There is no oscillator, so the macro draws only bias current between bursts and leakage in
-power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
+rising edge down a current-starved delay line, and an edge combiner turns each pair of its
+first seven taps into a pulse one stage delay wide, the three pulses two stage delays apart.
+The driver has one output nfet for each pulse, and the three pull a shared node against a poly
+resistor, so the pulses merge only at the output and each passes two gates after it is formed.
+An on-chip MIM capacitor couples that node into the 50 ohm antenna as a three-cycle burst near
+4 GHz. The driver runs from its own supply pins (VDDD, VSSD), and the line carries MOS
+decoupling between VDD and VSS. The line's eighth tap (T7) and the dummy stage after it are in
+place for the balanced, tapered driver of the plan, which is not in the macro yet. There is no
+oscillator, so the macro draws only bias current between bursts and leakage in power-down. It
+runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C. Power-down entry and release
+are both counted in clock edges by the controller, so entry never cuts a burst.
 
 ```
                      TRIM[2:0]
@@ -24,6 +28,7 @@ power-down. It runs from the implant's 1.71 to 1.89 V LDO rail over 0 to 70 C.
  DATA -------------->  +----------+ LAUNCH +------------+ T0..T6 +---------------+ PULSE0..2 +--------+  ANT
  CLK --------------->  | launcher |------->| delay_line |------->| edge_combiner |---------->| driver |------> 50 ohm
                        +----------+        +------------+        +---------------+           +--------+
+                                                                                          VDDD, VSSD
 ```
 
 ## Results
