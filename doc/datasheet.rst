@@ -4,11 +4,11 @@ Barzel datasheet
 Barzel is an impulse-radio UWB transmitter macro on SKY130 for a high-channel-count neural
 recording implant. It sends on-off-keyed data at 100 Mb/s. Each one bit becomes a burst of
 three cycles near 4 GHz at the antenna pin, and a zero bit sends nothing. The burst is made by
-feedforward edge combining: one clock edge runs down a six-stage current-starved delay line,
-each pair of taps forms a pulse one stage delay wide, and the three pulses, two stage delays
-apart, pull a resistor-loaded node whose MIM capacitor couples into the 50 ohm antenna. There
-is no oscillator, so between bursts the macro draws only its bias current, and in power-down
-only leakage.
+feedforward edge combining: one clock edge runs down a current-starved delay line, each pair
+of its first seven taps forms a pulse one stage delay wide, and the three pulses, two stage
+delays apart, pull a resistor-loaded node whose MIM capacitor couples into the 50 ohm antenna.
+The driver has its own supply pins. There is no oscillator, so between bursts the macro draws
+only its bias current, and in power-down only leakage.
 
 Pins
 ----
@@ -25,6 +25,9 @@ Pins
    * - VSS
      - ground
      -
+   * - VDDD, VSSD
+     - supply
+     - Driver supply and return, the same rail as VDD and VSS, bonded separately
    * - CLK
      - input
      - 100 MHz bit clock

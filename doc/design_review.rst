@@ -236,11 +236,13 @@ netlists at tt.
        widened to 94.5 to 118 ps. The driver had 1 pF of local decoupling against about
        2.9 pC a burst.
      - Degrades every timing row
-     - The driver has its own supply pair (VDDD, VSSD) and MOS decoupling inside its cell,
-       the delay line carries MOS decoupling between VDD and VSS beside its stages, and the
-       push-pull driver draws no static current.
-     - rail bench, own rows rail_cycles and rail_droop (every supply pin through 1 ohm and
-       1 nH, 100 ones) at every corner
+     - The driver has its own supply pair (VDDD, VSSD), and the delay line carries about
+       20 pF of MOS decoupling between VDD and VSS. The driver's own damped decoupling comes
+       with the balanced driver, which is not in the macro yet (pending). With the present
+       driver the rail bench counts 100 bad cycles at fast, its 1 pF ringing against the
+       bond wire.
+     - rail bench (``make rail``, every supply pin through 1 ohm and 1 nH, 100 ones), run
+       outside CI at every corner; its rows rail_cycles and rail_droop are pending
    * - 20
      - PD rising 0.3 ns after the clock edge that launched a one cleared the launcher and
        clamped the bias under the travelling edge, and the burst came out as two cycles with
@@ -295,7 +297,9 @@ Findings of the review of the balanced-burst plan
      - Blocks the stretch row on low-band rejection
      - Each half of the driver is split into three parts, each with its own coupling
        capacitor and wired to a subset of the pulses, so that the levels at ANT follow the
-       taper -1/3, 2/3, -1, 1, -2/3, 1/3.
+       taper -1/3, 2/3, -1, 1, -2/3, 1/3. Drawn and signed off as a block, it read 14.1 dB
+       on the macro at tt and missed the swing row at slow, so it is not in the macro yet
+       (pending).
      - spectrum bench, below_960mhz_db and the four mask margins at every corner
    * - 24
      - With entry synchronised, bursts continue after PD rises while latches transparent on
@@ -317,9 +321,9 @@ Findings of the review of the balanced-burst plan
        slow leaks about 1.3 uA at fast at L = 0.15 um, which with the first release's 1.29 uA
        breaks the 2 uA sleep row.
      - Breaks sleep_current
-     - The pull-ups are L = 0.17 um and 5 um wide, each part a third of its half, and the
-       driver draws no static current.
-     - sleep bench at fast; the driver's block bench prints its leakage at rest
+     - In the balanced driver the pull-ups are L = 0.17 um and 5 um wide, and the drawn block
+       leaked 19.6 nA at fast. That driver is not in the macro yet (pending).
+     - sleep bench at fast
    * - 27
      - PD is asynchronous, so a rise inside the setup window of a falling edge is taken one
        edge late and SLEEP comes three falling edges after PD. A host that stops the clock

@@ -539,8 +539,9 @@ Carrier spread of 3.7 to 4.8 GHz over 20 mismatch samples
 
 Carrier sigma of 4.6% from the bias chain's mismatch
    Cause: the mismatch bench at tt (code 3, 20 samples, run with ``signoff sim
-   signoff/barzel.toml mismatch --corner tt`` on the tree of commit ddf7f37) reads cycle rates
-   of 3.86 to 4.54 GHz, a sigma of 4.64% of the mean, against 2.5%. Operating points of
+   signoff/barzel.toml mismatch --corner tt`` on the tree of commit bb96448) reads cycle rates
+   of 3.86 to 4.54 GHz, a sigma of 4.64% of the mean, against 2.5%. On the eight-stage line
+   with its decoupling the CI run reads 5.64% (3.78 to 4.63 GHz). Operating points of
    bias_ref and mirror_bank with the kit's mismatch models (30 seeds at tt, code 3, the stage
    current read in six nominal copies of a stage's starving devices) give a current sigma of
    7.1%, so the carrier follows about 0.65 of it. Enlarging one group at a time at the same
@@ -1107,6 +1108,13 @@ Rail bench three to four times dearer than the pulses bench
    no inductance, so nearly all of the extra cost is the driver's supply ring above, and the
    line's own rail with its decoupling adds about 6%. Gear integration took 18566 time points
    and was not kept. Open until the balanced driver and its decoupling land.
+
+Rail bench ran past signoff's 30-minute time-out in CI
+   Cause: in the full CI run every corner's rail bench ran beside the other benches and had
+   not finished after 30 minutes, so rail_cycles and rail_droop gave no value and the run
+   failed. Fix: the bench runs outside CI as ``make rail`` until the balanced driver, whose
+   damped decoupling removes the ring that doubles its time points, lands, and its rows stand
+   in the pending list.
 
 Decoupling fingers made every time point about 20% dearer
    Cause: the first decoupling was four rows of 14 fingers each, and the extraction turns

@@ -35,7 +35,7 @@ are both counted in clock edges by the controller, so entry never cuts a burst.
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source, and
 describes the pins, the power-down sequence and the trim procedure. The figures below come from
-the CI run of commit 4cc0fff on 2026-12-21 (`make test` on a clean clone with an empty HOME),
+the CI run of commit CI_COMMIT on 2026-12-21 (`make test` on a clean clone with an empty HOME),
 which ran `signoff run` on every configuration. Every whole-circuit bench simulates the delay
 line, edge combiner and driver from their extracted layouts (capacitance only), the bias
 reference, mirror bank and launcher from their schematics, and the controller as its
@@ -54,63 +54,78 @@ The plot shows the first one bit of the pattern at ANT at each corner, drawn by
 |---|---|---|---|---|---|
 | Bit errors in the 100-bit pattern | 0 | 0 | 0 | 0 | pattern |
 | Trim code chosen | | 3 | 4 | 2 | every trimmed bench |
-| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.04 GHz | 3.79 GHz | 4.12 GHz | spectrum |
-| -10 dB bandwidth | at least 500 MHz | 2055 MHz | 1930 MHz | 2085 MHz | spectrum |
-| Least peak-to-peak swing of 100 pulses | at least 150 mV | 319 mV | 280 mV | 340 mV | pulses |
+| Spectral peak at ANT | 3.5 to 4.5 GHz | 4.02 GHz | 3.77 GHz | 4.08 GHz | spectrum |
+| -10 dB bandwidth | at least 500 MHz | 2040 MHz | 1920 MHz | 2060 MHz | spectrum |
+| Least peak-to-peak swing of 100 pulses | at least 150 mV | 320 mV | 282 mV | 342 mV | pulses |
 | Missing or merged cycles in 100 pulses | 0 | 0 | 0 | 0 | pulses |
-| Largest half-period error (aim 35%, gates nothing) | | 8.6% | 10.1% | 13.9% | pulses |
-| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.86 to 4.54 GHz, half-period error up to 18.5%) | | | mismatch |
+| Largest half-period error (aim 35%, gates nothing) | | 7.9% | 10.6% | 12.9% | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.78 to 4.63 GHz, half-period error up to 17.4%) | | | mismatch |
 | Power-down release to the first good burst | at most 40 ns | 35.4 ns | 35.6 ns | 35.3 ns | wakeup |
-| Reference settling after a supply ramp and release | at most 40 ns | 11.0 ns | 9.7 ns | 9.1 ns | startup |
-| Power-down current, clock and data running | at most 2 uA at fast | | | 1.29 uA | sleep |
-| Average supply current, all ones | at most 1.6 mA at typical | 0.52 mA | 0.44 mA | 0.61 mA | pulses |
-| Energy per pulse (stretch) | at most 8 pJ at typical | 9.45 pJ (missed) | 7.53 pJ | 11.49 pJ | pulses |
-| Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.6 dB | 9.2 dB | spectrum |
-| Model carrier against the transistors | within 3% | 1.49% | 2.11% | 0.73% | model |
-| Controller testbench around the model | 0 failures | 0 failures in 2270 checks | | | logic |
+| Reference settling after a supply ramp and release | at most 40 ns | 10.9 ns | 11.2 ns | 7.3 ns | startup |
+| Power-down current, clock running and clock stopped | at most 2 uA at fast | | | 1.434 and 1.435 uA | sleep |
+| Average supply current, all ones | at most 1.6 mA at typical | 0.55 mA | 0.46 mA | 0.64 mA | pulses |
+| Energy per pulse (stretch) | at most 8 pJ at typical | 9.84 pJ (missed) | 7.87 pJ | 12.06 pJ | pulses |
+| Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.7 dB | 9.3 dB | spectrum |
+| Model carrier against the transistors | within 3% | 1.49% | 2.12% | 0.74% | model |
+| Controller testbench around the model | 0 failures | 0 failures in 2770 checks over 296 bits | | | logic |
 | Controller outputs unknown after reset | 0 | 0 | | | logic |
-| Routed controller | no violation, no negative slack | 0 violations, setup slack 5.82 ns, hold slack 0.41 ns | | | flow |
+| Routed controller | no violation, no negative slack | 0 violations, setup slack 0.150 ns, hold slack 0.135 ns | | | flow |
 
 Supply current and energy are rows at typical only, and the slow and fast figures are the
 pulses bench's own at those corners. The wakeup bench releases PD just before and just after a
 falling edge of CLK. The first good burst comes 26.5 to 26.8 ns after the early release and
 35.3 to 35.6 ns after the late one, where the plan expects 25 and 35 ns plus the flight through
-the line. Its wake_bit_errors reads 4 at every corner: at each phase the ones sampled at the
-first two falling edges after release send nothing while EN is still low, as intended.
+the line. The sleep bench's second macro has its clock stopped three periods after PD rises.
+
+The spectrum bench also prints the margin under the indoor UWB mask's shape placed at the
+peak. These figures gate nothing, and every band below 3.1 GHz is missed by the unipolar
+burst of the present driver:
+
+| Band | Mask under the peak | Typical | Slow | Fast |
+|---|---|---|---|---|
+| 0.96 to 1.61 GHz | 34 dB | -23.2 dB | -21.6 dB | -23.3 dB |
+| 1.61 to 1.99 GHz | 12 dB | -3.4 dB | -3.0 dB | -3.2 dB |
+| 1.99 to 3.1 GHz | 10 dB | -1.7 dB | -5.5 dB | -1.9 dB |
+| above 10.6 GHz | 10 dB | +5.8 dB | +5.2 dB | +7.4 dB |
 
 The configuration adds rows of its own:
 
 | Own row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| trim_span, peak of code 7 over code 0 | at least 1.7 | 1.76 | 1.70 | 1.82 | sweep |
-| trim_step, largest step between codes | at most 9% | 8.8% | 8.4% | 9.4% (open) | sweep |
+| trim_span, peak of code 7 over code 0 | at least 1.7 | 1.78 | 1.72 | 1.84 | sweep |
+| trim_step, largest step between codes | at most 9% | 8.9% | 8.6% | 9.5% (open) | sweep |
 | trim_codes, codes without a clean burst or a rising peak | 0 | 0 | 0 | 0 | sweep |
 | trim_headroom, code chosen, one code of room at each end | 1 to 6 | 3 | 4 | 2 | sweep |
 | model_trim_headroom, the model's own choice of code | 1 to 6 | 3 | 5 | 2 | model |
-| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.8% (open) | 4.4% | spectrum |
+| carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.8% (open) | 4.2% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
-| stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
+| carrier_sigma, sigma over mean of the cycle rate over the 20 mismatch samples | at most 2.5% | 5.64% (open) | | | mismatch |
 | entry_cut, clock periods after PD rises with a cut or stray burst | 0 | 0 | 0 | 0 | entry |
+| stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
 
-The entry_cut figures are not from that CI run. They come from `signoff sim
-signoff/barzel.toml entry --corner tt,slow -j 2` and `--corner fast -j 1` on commit 747e652,
-which also read 24 clean bursts after the ten rises of PD at each corner, a least swing of
-318, 280 and 340 mV and a largest half-period error of 8.7, 10.1 and 13.9% among them, and
-SLEEP at most 22.0, 22.8 and 21.5 ns after PD at typical, slow and fast.
+The entry bench read 24 clean bursts after the ten rises of PD at each corner, with a least
+swing of 319, 281 and 342 mV, a largest half-period error of 8.2, 10.5 and 12.8% among them,
+and SLEEP at most 22.0, 22.8 and 21.5 ns after PD at typical, slow and fast.
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
-and every miss lies at 1.71 V and 0 C. The two open rows stand in `signoff/pending` with their
+and every miss lies at 1.71 V and 0 C. The open rows stand in `signoff/pending` with their
 best figures and reasons, and their attempts are recorded in `doc/failures.rst`, so the verdict
 of `signoff/barzel.toml` is SIGNOFF OPEN. The delay line, edge combiner and driver
-configurations end SIGNOFF PASS. All five planted faults were caught.
+configurations end SIGNOFF PASS. FAULTS_SENTENCE
+
+The rail bench (`make rail`, every supply pin through 1 ohm and 1 nH, 100 ones) runs outside
+CI, because with the present driver it takes 21 to 27 CPU minutes a corner. By `signoff sim`
+on commit a696cc9 it read no bad cycle at tt and slow and 100 at fast, where the driver's 1 pF
+of decoupling rings against the bond wire after each burst and the pull-up passes the ring to
+ANT as a fourth cycle, and a droop of VDD at the line of 0.57, 0.48 and 0.63% of its mean.
+Its rows wait for the balanced driver (`signoff/pending`).
 
 Outside CI, `make crossings` ran every block bench and the trimmed spectrum and pulses benches
-at all 14 crossings (`doc/crossings.rst`): every case passes except the carrier drift at
-1.71 V and 0 C at tt and ss, the carrier_drift row above. `make samples` ran 200 mismatch
-samples at tt with none failing, cycle rate 3.63 to 4.78 GHz (`doc/mismatch.rst`). Both ran on
-the extracted blocks of commit 2980f7e, whose layouts and circuits the final tree keeps, before
-the controller's gates replaced the PD inverter, so they were not run with the controller in
-place.
+at the crossings (`doc/crossings.rst`), and `make samples` ran 200 mismatch samples at tt with
+none failing, cycle rate 3.63 to 4.78 GHz (`doc/mismatch.rst`). Both ran on the extracted
+blocks of commit 2980f7e, before the controller's gates, the eight-stage line and synchronised
+entry, and were not rerun on this tree. The crossings target now adds sf and fs at 27 C and
+1.8 V and prints the low-band level and the mask margins.
 
 ## Model
 
@@ -128,19 +143,18 @@ it with the transistors' peak.
 | Model bench figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Trim code of the transistors' search | 3 | 4 | 2 |
-| Model carrier at that code | 3.98 GHz | 3.71 GHz | 4.09 GHz |
-| Transistors' carrier | 4.04 GHz | 3.79 GHz | 4.12 GHz |
-| carrier_error_pct (row model_carrier, at most 3%) | 1.49% | 2.11% | 0.73% |
-| Model swing | 318 mV | 278 mV | 342 mV |
+| Model carrier at that code | 3.96 GHz | 3.69 GHz | 4.05 GHz |
+| Transistors' carrier | 4.02 GHz | 3.77 GHz | 4.08 GHz |
+| carrier_error_pct (row model_carrier, at most 3%) | 1.49% | 2.12% | 0.74% |
+| Model swing | 319 mV | 278 mV | 343 mV |
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
 | Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from the CI run of commit 4cc0fff. Once the spectrum bench's burst moved to bit 4 and
-the model followed SLEEP, `signoff sim signoff/barzel.toml model --corner tt -j 1` on the tree
-of commit a71abb8 read 4.05 GHz on the transistors, 3.98 GHz in the model, a carrier_error_pct
-of 1.73% and a model wake-up of 35.35 ns, with code 3 both ways. The model also reads its own
-carrier at every code and picks the code nearest 4.0 GHz as the search does. At slow it picks
-code 5, one above the transistors, because its carrier lies 2.1% low. The planted fault
+These come from the CI run of commit CI_COMMIT. Both carriers are read by the spectrum deck's
+own ngspice lines: the model's ANT window is played back as a PWL source through
+`benches/spectrum_measure.spice`. The model also reads its own carrier at every code and picks
+the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above the
+transistors, because its carrier lies 2.1% low. The planted fault
 `tests/faults/mirror_width.patch` draws the mirror bank's VSP unit diode twice as wide, which
 halves the starving current. With it the transistors' search at typical moves to code 7, which
 still peaks at 4.13 GHz, and the model follows within 1.45% and picks code 7 too, so
@@ -234,7 +248,8 @@ for the logic bench in `tests/cases/`:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | Every block bench and the trimmed spectrum and pulses benches at each process with the four supply and temperature extremes, and at ss with low and ff with high passives | `doc/crossings.rst` |
+| `make crossings` | Every block bench and the trimmed spectrum and pulses benches at each process with the four supply and temperature extremes, at ss with low and ff with high passives, and at sf and fs, 27 C and 1.8 V | `doc/crossings.rst` |
+| `make rail` | The rail bench at typical: 100 ones with every supply pin through 1 ohm and 1 nH | printed |
 | `make samples` | 200 mismatch samples of the ten-pulse bench at typical (`COUNT=N` for fewer) | `doc/mismatch.rst` |
 | `make layout-png` | The picture of the drawn blocks | `doc/layout.png` |
 | `make datasheet` | The datasheet's tables and curves from the last `make signoff` in `build/signoff`, named by `RUN="..."` | `doc/datasheet.rst`, `doc/bursts.png`, `doc/spectrum.png`, `doc/trim.png` |
