@@ -328,8 +328,9 @@ proc datasheet::spectrum_data {signoff folder} {
     set spectra [dict create]
     foreach corner $corners {
         set table [burst::read_table [file join $signoff barzel spec spectrum $corner row spectrum.dat]]
-        if {[dict get $table names] ne {frequency level}} {
-            error "the spectrum at $corner has columns '[dict get $table names]', not frequency and level"
+        set names [dict get $table names]
+        if {[llength $names] != 2 || [lindex $names 0] ne "frequency" || [lindex $names 1] ne "level"} {
+            error "the spectrum at $corner has columns '[string trim $names]', not frequency and level"
         }
         dict set spectra $corner $table
     }
