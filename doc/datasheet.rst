@@ -143,20 +143,29 @@ bench. The band is shaded and the dashed line marks the 4.0 GHz aim of the trim 
 .. image:: layout.png
    :alt: Drawn core: delay line, edge combiner and driver
 
-The drawn core: the delay line, the edge combiner and the driver, 0.0032 mm2 together (the
-areas of the drawn blocks' own signoff runs of commit 83007b0).
+The drawn core: the delay line with its MOS decoupling, the edge combiner and the driver,
+0.0081 mm2 together (the areas of the drawn blocks' own signoff runs in the CI run of commit
+389cd1e).
 
 Known limitations
 -----------------
 
-Two rows of the specification are missed and stand open:
+Three rows of the specification are missed and stand open:
 
 - The carrier moves by up to 7.8% from its trim point at slow and 6.2% at typical, both at
   1.71 V and 0 C, against 6%. The starving current rises with the supply at low temperature.
-  At the other ten supply and temperature extremes it moves 1.0 to 5.4%.
-- The largest step between adjacent trim codes is 9.4% at fast against 9%. The steps are
+  At the other ten supply and temperature extremes it moves 1.0 to 5.1%.
+- The largest step between adjacent trim codes is 9.5% at fast against 9%. The steps are
   smallest at ss and largest at ff, and legs wide enough for the span at slow leave the fast
   steps slightly too large.
+- Mismatch moves the untrimmed carrier of a die with a sigma of 5.6% of the mean against 2.5%,
+  mostly through the small devices of the bias reference and the mirror legs. The trim of each
+  die takes it out.
+
+Both stretch goals are missed (9.84 pJ a pulse at typical and 9.1 dB below 960 MHz), because
+the driver is still the unipolar, resistor-loaded one. With 1 nH in every supply lead the
+driver's own decoupling rings after each burst, and at fast the ring reaches ANT as a fourth
+cycle, so bond the driver's supply with low inductance until the balanced driver is in place.
 
 The real-number model follows the transistors' carrier within 3% at the held trim code of every
 corner, but it is not valid at code 7 with 1.89 V and 70 C, where its burst collapses while the

@@ -35,7 +35,7 @@ are both counted in clock edges by the controller, so entry never cuts a burst.
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source, and
 describes the pins, the power-down sequence and the trim procedure. The figures below come from
-the CI run of commit CI_COMMIT on 2026-12-21 (`make test` on a clean clone with an empty HOME),
+the CI run of commit ec2f067 on 2026-12-21 (`make test` on a clean clone with an empty HOME),
 which ran `signoff run` on every configuration. Every whole-circuit bench simulates the delay
 line, edge combiner and driver from their extracted layouts (capacitance only), the bias
 reference, mirror bank and launcher from their schematics, and the controller as its
@@ -111,7 +111,7 @@ carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at e
 and every miss lies at 1.71 V and 0 C. The open rows stand in `signoff/pending` with their
 best figures and reasons, and their attempts are recorded in `doc/failures.rst`, so the verdict
 of `signoff/barzel.toml` is SIGNOFF OPEN. The delay line, edge combiner and driver
-configurations end SIGNOFF PASS. FAULTS_SENTENCE
+configurations end SIGNOFF PASS. All six planted faults were caught.
 
 The rail bench (`make rail`, every supply pin through 1 ohm and 1 nH, 100 ones) runs outside
 CI, because with the present driver it takes 21 to 27 CPU minutes a corner. By `signoff sim`
@@ -150,7 +150,7 @@ it with the transistors' peak.
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
 | Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from the CI run of commit CI_COMMIT. Both carriers are read by the spectrum deck's
+These come from the CI run of commit ec2f067. Both carriers are read by the spectrum deck's
 own ngspice lines: the model's ANT window is played back as a PWL source through
 `benches/spectrum_measure.spice`. The model also reads its own carrier at every code and picks
 the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above the
@@ -207,17 +207,19 @@ row on the extracted netlist (capacitance only) at tt, slow and fast:
 
 | Block | Own row | Limit | Typical | Slow | Fast | Area |
 |---|---|---|---|---|---|---|
-| delay_line | tap_spread, spread of the two-stage tap intervals | at most 3% | 0.68% | 0.54% | 1.34% | 1461 um2 |
+| delay_line | tap_spread, spread of the two-stage tap intervals | at most 3% | 1.57% | 1.80% | 1.32% | 6401 um2 |
 | edge_combiner | falling_pulses, pulses after a falling launch | 0 | 0 | 0 | 0 | 315 um2 |
 | driver | swing into 50 ohm and 0.1 pF from three 125 ps pulses | at least 150 mV | 307 mV | 266 mV | 334 mV | 1414 um2 |
 
-The three blocks take 0.0032 mm2 together. The figures are from the signoff runs of commit
-83007b0 on 2026-12-21, and the CI run of commit 4cc0fff read the same. The delay line's row takes the intervals over two stages, because each
-single interval alternates between a rising and a falling edge. A dummy stage after stage 7
-gives the last tap the same load as the others, and the row covers every two-stage interval
-from T0 to T7. The planted fault
+The three blocks take 0.0081 mm2 together, most of it the line's 20 pF of MOS decoupling. The
+areas come from the CI run of commit ec2f067, the delay line's row from `signoff run
+signoff/delay_line.toml` on commit a696cc9, and the combiner's and driver's rows, whose blocks
+did not change, from the signoff runs of commit 83007b0. The delay line's row takes the
+intervals over two stages, because each single interval alternates between a rising and a
+falling edge. A dummy stage after stage 7 gives the last tap the same load as the others, and
+the row covers every two-stage interval from T0 to T7. The planted fault
 `tests/faults/tap_long_way.patch` routes T3 round the block and fails tap_spread at every
-corner (17.4 to 17.6%).
+corner (24.4 to 24.7%).
 
 ![Drawn core](doc/layout.png)
 
@@ -239,9 +241,10 @@ and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs 
 of the project's measurement code, draws the layouts, synthesises the controller, runs
 `signoff run` on every configuration in `signoff/` and writes the datasheet's tables and curves
 from that run into `build/datasheet/`, which is what CI runs. On a clean clone of commit
-4cc0fff with an empty HOME, `.ci/run` took 25.9 minutes and 167 CPU minutes (user time) on
-8 cores. The controller's transistors make every whole-circuit time point about 70% dearer,
-so the margin to the 30 minutes allowed is small (`doc/failures.rst`).
+389cd1e with an empty HOME, `.ci/run` took 41.8 minutes and 257 CPU minutes (user time) on
+8 cores, over the 30 minutes and 150 CPU minutes aimed at (`signoff/pending`). Its sign-off
+part ended as described above, and its last step failed on a bug of the datasheet script
+that commit ec2f067 mends. CI_THREE
 
 Longer runs are make targets whose results are recorded in `doc/`, and the model's parameters
 for the logic bench in `tests/cases/`:
