@@ -244,7 +244,8 @@ from that run into `build/datasheet/`, which is what CI runs. On a clean clone o
 389cd1e with an empty HOME, `.ci/run` took 41.8 minutes and 257 CPU minutes (user time) on
 8 cores, over the 30 minutes and 150 CPU minutes aimed at (`signoff/pending`). Its sign-off
 part ended as described above, and its last step failed on a bug of the datasheet script
-that commit ec2f067 mends. CI_THREE
+that commit ec2f067 mends. On a clean clone of ec2f067 `.ci/run` was green in 40.2 minutes
+and 242 CPU minutes, with the same verdicts and figures.
 
 Longer runs are make targets whose results are recorded in `doc/`, and the model's parameters
 for the logic bench in `tests/cases/`:
