@@ -8,7 +8,9 @@ namespace eval trimmed {
     variable search_deck benches/spectrum.sp
     variable target_ghz 4.0
     variable codes {0 1 2 3 4 5 6 7}
-    variable start_code 3
+    # First code of the walk at each process, where its search landed, and 3 elsewhere
+    variable start_codes {tt 3 ss 4 ff 2}
+    variable start_default 3
     # Conditions of the search: the corner's process, 27 C, 1.8 V, mismatch off
     variable search_lines {{.temp 27} {.param vdd=1.8} {.param mc_mm_switch=0}}
     variable vpp_least 0.150
@@ -165,18 +167,23 @@ proc trimmed::probe {work code} {
 
 # Pick the code whose spectral peak is nearest the target. The peak rises with the code, so a
 # walk from the start code toward the target, until the peak passes it, has simulated both
-# codes beside the target when it ends. The corners land near the start code, so the walk
-# takes two or three simulations where a binary search over eight codes takes three or four.
+# codes beside the target when it ends, and the start code changes only the number of
+# simulations. Starting where the process landed takes two, where a binary search over eight
+# codes takes three or four.
 # A broken code steers as infinitely fast and so turns the walk down. When every code
 # simulated sends a broken burst, the one nearest the target is taken all the same, so that
 # the row deck runs and its own figures fail instead of the bench.
 proc trimmed::search {work} {
     variable codes
-    variable start_code
+    variable start_codes
+    variable start_default
     variable target_ghz
     set peaks [dict create]
     set measured [dict create]
-    set code $start_code
+    set code $start_default
+    if {[info exists ::env(SIGNOFF_PROCESS)] && [dict exists $start_codes $::env(SIGNOFF_PROCESS)]} {
+        set code [dict get $start_codes $::env(SIGNOFF_PROCESS)]
+    }
     set direction 0
     while {$code >= [lindex $codes 0] && $code <= [lindex $codes end]} {
         lassign [trimmed::peak $work $code] steer peak

@@ -412,6 +412,30 @@ test search-nearest-code {the search finds the nearest code, walking from code 3
     set misses
 } -result {}
 
+test search-start-code {each process starts where it landed, and the start never changes the code} -body {
+    set peaks {0 3.00 1 3.25 2 3.40 3 3.70 4 3.95 5 4.30 6 4.50 7 4.90}
+    set firsts {}
+    set misses {}
+    foreach process {tt ss ff sf} {
+        set ::env(SIGNOFF_PROCESS) $process
+        foreach target {2.5 3.3 3.8 4.0 4.45 5.5} {
+            set trimmed::target_ghz $target
+            set code [dict get [fake_search $peaks] trim_code]
+            unset ::env(SIGNOFF_PROCESS)
+            set plain [dict get [fake_search $peaks] trim_code]
+            set ::env(SIGNOFF_PROCESS) $process
+            if {$code != $plain} {
+                lappend misses "$process $target: code $code against $plain"
+            }
+        }
+        set trimmed::target_ghz 4.0
+        fake_search $peaks
+        lappend firsts $process [lindex $::asked 0]
+        unset ::env(SIGNOFF_PROCESS)
+    }
+    list $firsts $misses
+} -result {{tt 3 ss 4 ff 2 sf 3} {}}
+
 test search-skips-broken-codes {broken high codes send the search down to the nearest clean code} -body {
     set results {}
     foreach peaks {{0 3.40 1 3.70 2 4.00 3 Inf 4 Inf 5 Inf 6 Inf 7 Inf}
