@@ -17,10 +17,11 @@ xdut vdd 0 vddd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-* A 50 ps maximum step with trtol=1 reads at least as close to a 5 ps run as a 25 ps
-* maximum did alone, in less time. Without trtol=1, 50 ps lost the first lobe at slow.
+* The truncation error with trtol=1 sets the step through each burst, and without trtol=1 a
+* 50 ps maximum step lost the first lobe at slow. Between bursts a 200 ps maximum step gives
+* the same verdicts as 50 ps with about a fifth fewer iterations.
 .option trtol=1
-.tran 5p 161n 0 50p
+.tran 5p 161n 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -718,6 +718,47 @@ CI took 31.2 minutes once the controller's gates were in every whole-circuit ben
    burst 35.41, 35.56 and 35.32 ns, no stale bit; `signoff sim` of the wakeup bench at every
    corner). CI then took 25.9 minutes and 167 CPU minutes (commit 4cc0fff).
 
+Every simulation ran on the Sparse 1.3 solver
+   Cause: this ngspice is built with KLU but prints "Using SPARSE 1.3 as Direct Linear
+   Solver" unless a deck asks for KLU. Over the eight spectrum decks of the sweep bench at tt,
+   factor and solve took 0.30 of the device load time with Sparse and 0.20 with KLU, which
+   makes a Newton iteration about 8% cheaper. Fix: the macro's configuration passes ``klu``
+   to every simulation. The pulses bench at tt read the same swing and within 0.05 points the
+   same half-period error (``signoff sim signoff/barzel.toml pulses --corner tt -j 1`` on
+   commit 2288950, then the same row deck with KLU). The sweep bench read the same
+   span, largest step and code at every corner. One code's peak moved by one 10 MHz bin at tt
+   (code 1, 3.41 to 3.42 GHz) and at slow (code 1, 3.24 to 3.23 GHz). A maximum step of 200
+   or 500 ps in the spectrum deck moved code 5 or 7 at tt by a bin, which lifts trim_step at
+   tt from 8.86% to 9.09%, so the spectrum deck keeps its 100 ps. The ``bypass=1`` option cut
+   the load time of one spectrum deck at tt by a third but moved its peak by a bin, and was
+   not kept.
+
+Maximum step of 50 ps between bursts
+   Cause: the 50 ps cap kept the step small through the 8 ns between bursts, where nothing
+   moves. Over 1061 ns the cap alone forces 21,000 time points, and the pulses row at tt
+   accepted 36,000 and rejected 9,300 (ngspice's acct figures with KLU). Fix: the pulses,
+   pattern and mismatch decks cap the step at 200 ps, and trtol=1 still sets the step through
+   each burst. The pattern bench at slow read no bit error, 280.8 mV and 10.56%. The
+   pulses row at tt took 129,400 Newton iterations against 161,500, with a least swing of
+   319.6 against 320.0 mV, a largest half-period error of 8.08 against 7.93% and the same
+   supply current and energy to 0.01%. At slow it read 280.8 against 282.3 mV and 10.52
+   against 10.60%, and at fast 342.2 mV and 12.87% against 342.5 mV and 12.9% in the CI run
+   of commit ec2f067, with no bad cycle at any corner. The ten-pulse deck at slow took 25%
+   fewer iterations at 200 ps and 29% at 400 ps, where the half-period error fell steadily
+   with the step (10.60, 10.38 and 10.24%), so the cap stays at 200 ps. The row decks are
+   those of ``signoff sim signoff/barzel.toml pulses --corner tt|slow -j 1`` on commits
+   2288950 and 6ef6645, rerun with each cap by ``tclsh benches/trimmed.tcl DECK --code N
+   bits=100`` (or ``bits=10``) on the same header and cells.
+
+Trim search walked three codes at fast
+   Cause: the walk started at code 3 at every process, and fast lands at code 2, so each search
+   at fast simulated codes 3, 2 and 1, about 25 s each, in every trimmed bench and at every
+   supply and temperature point of the spectrum bench. Fix: the walk starts where each
+   process landed (code 3 at tt, 4 at ss, 2 at ff), so it takes two codes at each. The walk
+   still ends only after it has simulated both codes beside the target, so the start changes
+   the number of simulations and never the code (unit test ``search-start-code``). The sweep
+   bench with KLU chose codes 3, 4 and 2 as before.
+
 Spectral peak moved 0.8% with the step capped at 50 ps
    Cause: at 50 ps the burst is interpolated too coarsely onto the 12.2 ps fft grid (spectrum
    deck at code 3 and tt on the first-cut netlists: 3.79
