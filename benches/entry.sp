@@ -25,10 +25,10 @@ xdut vdd 0 vddd 0 clk data pd trim2 trim1 trim0 ant barzel_tx
 rantenna ant 0 50
 cpad ant 0 0.1p
 
-* A 100 ps maximum step with trtol=1 gave the same verdicts as 50 ps at tt, with the largest
-* half-period error 8.72% against 8.85% and the least swing 318 mV, in 84% of the time.
+* A 200 ps maximum step with trtol=1 gives the same verdicts as 100 ps, with the least swing
+* within 0.3 mV and about a tenth fewer iterations at tt. 100 ps read as 50 ps before.
 .option trtol=1
-.tran 5p 571n 0 100p
+.tran 5p 571n 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

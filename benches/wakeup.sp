@@ -32,10 +32,11 @@ cpad_stale_early ant_stale_early 0 0.1p
 rantenna_stale_late ant_stale_late 0 50
 cpad_stale_late ant_stale_late 0 0.1p
 
-* A 50 ps maximum step with trtol=1 reads at least as close to a 5 ps run as a 25 ps
-* maximum did alone, in less time. Without trtol=1, 50 ps lost the first lobe at slow.
+* The truncation error with trtol=1 sets the step through each burst, and without trtol=1 a
+* 50 ps maximum step lost the first lobe at slow. A 200 ps maximum step gives the same first
+* bursts as 50 ps within 1 ps, with about a fifth fewer iterations.
 .option trtol=1
-.tran 5p 82n 0 50p
+.tran 5p 82n 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
