@@ -82,7 +82,6 @@ pattern: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
 	@echo "burst plot: $(BUILD)/burst_tt.png"
 
 # Send 100 ones through the macro at typical with every supply pin behind 1 ohm and 1 nH
-# The bench takes about 25 CPU minutes a corner with the present driver, so it runs outside CI.
 rail: $(BUILD)/tt/header.spice $(BUILD)/tt/cells.spice
 	rm -rf $(BUILD)/rail
 	SIGNOFF_HEADER=$(BUILD)/tt/header.spice SIGNOFF_NETLIST=$(BUILD)/tt/cells.spice \

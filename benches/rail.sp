@@ -17,8 +17,10 @@ vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclock clock_source clk 200
 .include benches/trim_pins.spice
 
-* Power-down released at 2 ns
-vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* Power-down from power-up, released at 20 ns
+* PD is high before the first falling edge, so SLEEP rises just after the second, at 15 ns,
+* and the controller's latches take the trim code before release.
+vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pd_source pd 200
 
 * Ones in bits 4 to 103
@@ -32,7 +34,7 @@ cpad ant 0 0.1p
 
 * Same step control as the pulses bench
 .option trtol=1
-.tran 5p 1061n 0 50p
+.tran 5p 1061n 0 200p
 .control
 set wr_singlescale
 set wr_vecnames

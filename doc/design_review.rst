@@ -241,8 +241,8 @@ netlists at tt.
        with the balanced driver, which is not in the macro yet (pending). With the present
        driver the rail bench counts 100 bad cycles at fast, its 1 pF ringing against the
        bond wire.
-     - rail bench (``make rail``, every supply pin through 1 ohm and 1 nH, 100 ones), run
-       outside CI at every corner; its rows rail_cycles and rail_droop are pending
+     - rail bench (every supply pin through 1 ohm and 1 nH, 100 ones) in CI at every
+       corner, rows rail_cycles and rail_droop; rail_cycles is pending at fast
    * - 20
      - PD rising 0.3 ns after the clock edge that launched a one cleared the launcher and
        clamped the bias under the travelling edge, and the burst came out as two cycles with

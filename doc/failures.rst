@@ -1171,3 +1171,23 @@ Decoupling fingers made every time point about 20% dearer
    two VDD rails, 11 rows and 11 devices for 2640 um2 of gate against 2688 um2. The same
    pair of runs then took 92.6 s against 88.7 s, and the rail excursion read 0.119% with
    either layout.
+
+Rail bench skipped the power-up reset
+   Cause: the rail bench still released PD at 2 ns, before the first falling edge of CLK, as
+   every whole-circuit bench did before the power-up reset was added, so the reset never
+   raised SLEEP and the trim latches could hold a code from the operating point instead of
+   TRIM. Fix: the bench holds PD high until 20 ns and releases it as the pulses bench does.
+
+Rail rows gated nothing while the bench ran outside CI
+   Cause: the rail bench took 21 to 27 CPU minutes a corner and had run past signoff's
+   30-minute time-out, so it ran only as ``make rail`` and its rows stood in the pending list.
+   Fix: with KLU and a 200 ps cap between bursts (under the whole macro above) the bench took
+   20.3, 17.6 and 17.2 CPU minutes at tt, slow and fast, search included, and it runs in CI
+   again with its rows rail_cycles and rail_droop at every corner and a time-out of 45
+   minutes. It read no bad cycle at tt and slow, 100 at fast from the ring described above
+   (largest half-period error 37.0%), and a droop of 0.56, 0.47 and 0.61% (``signoff sim
+   signoff/barzel.toml rail --corner tt|slow|fast -j 1``, tt and slow on the tree of commit
+   f296aad and fast on that of commit 42fec20, each with the rail bench restored). The
+   rail_cycles row stands in the pending list at fast. Most of the bench's cost is still the
+   ring of the driver's supply, so it stays about three times dearer than the pulses bench
+   until the balanced driver's damped decoupling lands.
