@@ -113,12 +113,12 @@ best figures and reasons, and their attempts are recorded in `doc/failures.rst`,
 of `signoff/barzel.toml` is SIGNOFF OPEN. The delay line, edge combiner and driver
 configurations end SIGNOFF PASS. All six planted faults were caught.
 
-The rail bench (`make rail`, every supply pin through 1 ohm and 1 nH, 100 ones) runs outside
-CI, because with the present driver it takes 21 to 27 CPU minutes a corner. By `signoff sim`
-on commit a696cc9 it read no bad cycle at tt and slow and 100 at fast, where the driver's 1 pF
-of decoupling rings against the bond wire after each burst and the pull-up passes the ring to
-ANT as a fourth cycle, and a droop of VDD at the line of 0.57, 0.48 and 0.63% of its mean.
-Its rows wait for the balanced driver (`signoff/pending`).
+The rail bench (every supply pin through 1 ohm and 1 nH, 100 ones) runs in CI with its rows
+rail_cycles and rail_droop, and takes 17 to 20 CPU minutes a corner with the present driver.
+By `signoff sim` on commits f296aad and 42fec20 it read no bad cycle at tt and slow and 100 at
+fast, where the driver's 1 pF of decoupling rings against the bond wire after each burst and
+the pull-up passes the ring to ANT as a fourth cycle, and a droop of VDD at the line of 0.56,
+0.47 and 0.61% of its mean. rail_cycles waits for the balanced driver (`signoff/pending`).
 
 Outside CI, `make crossings` ran every block bench and the trimmed spectrum and pulses benches
 at the crossings (`doc/crossings.rst`), and `make samples` ran 200 mismatch samples at tt with
@@ -328,8 +328,8 @@ slow 0.0043 and 0.0035 uA, and the row takes the worse (`signoff sim signoff/bar
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
 over supply and temperature. The benches do the same search at every corner with
-`benches/trimmed.tcl`, walking from code 3 toward 4.0 GHz until the peak passes it, which
-takes two or three simulations at the corners.
+`benches/trimmed.tcl`, walking toward 4.0 GHz from the code where each process landed (3 at
+tt, 4 at ss, 2 at ff) until the peak passes it, which takes two simulations at the corners.
 
 ## Blocks
 
