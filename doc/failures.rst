@@ -738,8 +738,9 @@ Maximum step of 50 ps between bursts
    moves. Over 1061 ns the cap alone forces 21,000 time points, and the pulses row at tt
    accepted 36,000 and rejected 9,300 (ngspice's acct figures with KLU). Fix: the pulses,
    pattern, mismatch, wakeup and entry decks cap the step at 200 ps, and trtol=1 still sets
-   the step through each burst. The pattern bench at slow read no bit error, 280.8 mV and 10.56%. The
-   pulses row at tt took 129,400 Newton iterations against 161,500, with a least swing of
+   the step through each burst. The pattern bench read no bit error at tt, slow and fast, with
+   a least swing of 319.4, 280.8 and 342.0 mV and a largest half-period error of 8.49, 10.56
+   and 13.09%. The pulses row at tt took 129,400 Newton iterations against 161,500, with a least swing of
    319.6 against 320.0 mV, a largest half-period error of 8.08 against 7.93% and the same
    supply current and energy to 0.01%. At slow it read 280.8 against 282.3 mV and 10.52
    against 10.60%, and at fast 342.2 mV and 12.87% against 342.5 mV and 12.9% in the CI run
@@ -752,8 +753,8 @@ Maximum step of 50 ps between bursts
    as well, took 23% fewer iterations at 200 ps and read its first good burst after 35.41,
    35.57 and 35.31 ns at tt, slow and fast (35.41, 35.57 and 35.32 ns in the CI run), with no
    stale bit. The entry deck took 11% fewer iterations at 200 ps than at its 100 ps and read
-   no cut period and 24 clean bursts at tt and fast, with a least swing of 319.1 and 342.0 mV
-   against 319.3 mV at 100 ps and 342 mV in the CI run.
+   no cut period and 24 clean bursts at every corner, with a least swing of 319.1, 282.0 and
+   342.0 mV against 319.3 mV at 100 ps at tt and 281 and 342 mV in the CI run.
 
 Trim search walked three codes at fast
    Cause: the walk started at code 3 at every process, and fast lands at code 2, so each search
