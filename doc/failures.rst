@@ -737,24 +737,24 @@ Maximum step of 50 ps between bursts
    Cause: the 50 ps cap kept the step small through the 8 ns between bursts, where nothing
    moves. Over 1061 ns the cap alone forces 21,000 time points, and the pulses row at tt
    accepted 36,000 and rejected 9,300 (ngspice's acct figures with KLU). Fix: the pulses,
-   pattern, mismatch, wakeup and entry decks cap the step at 200 ps, and trtol=1 still sets
-   the step through each burst. The pattern bench read no bit error at tt, slow and fast, with
-   a least swing of 319.4, 280.8 and 342.0 mV and a largest half-period error of 8.49, 10.56
-   and 13.09%. The pulses row at tt took 129,400 Newton iterations against 161,500, with a least swing of
-   319.6 against 320.0 mV, a largest half-period error of 8.08 against 7.93% and the same
-   supply current and energy to 0.01%. At slow it read 280.8 against 282.3 mV and 10.52
-   against 10.60%, and at fast 342.2 mV and 12.87% against 342.5 mV and 12.9% in the CI run
-   of commit ec2f067, with no bad cycle at any corner. The ten-pulse deck at slow took 25%
-   fewer iterations at 200 ps and 29% at 400 ps, where the half-period error fell steadily
-   with the step (10.60, 10.38 and 10.24%), so the cap stays at 200 ps. The row decks are
-   those of ``signoff sim signoff/barzel.toml pulses --corner tt|slow -j 1`` on commits
-   2288950 and 6ef6645, rerun with each cap by ``tclsh benches/trimmed.tcl DECK --code N
-   bits=100`` (or ``bits=10``) on the same header and cells. The wakeup deck, capped at 50 ps
-   as well, took 23% fewer iterations at 200 ps and read its first good burst after 35.41,
-   35.57 and 35.31 ns at tt, slow and fast (35.41, 35.57 and 35.32 ns in the CI run), with no
-   stale bit. The entry deck took 11% fewer iterations at 200 ps than at its 100 ps and read
-   no cut period and 24 clean bursts at every corner, with a least swing of 319.1, 282.0 and
-   342.0 mV against 319.3 mV at 100 ps at tt and 281 and 342 mV in the CI run.
+   pattern, mismatch, wakeup and entry decks cap the step at 200 ps, and trtol=1 still sets the
+   step through each burst. The pattern bench read no bit error at tt, slow and fast, with a
+   least swing of 319.4, 280.8 and 342.0 mV and a largest half-period error of 8.49, 10.56 and
+   13.09%. The pulses row at tt took 129,400 Newton iterations against 161,500, with a least
+   swing of 319.6 against 320.0 mV, a largest half-period error of 8.08 against 7.93% and the
+   same supply current and energy to 0.01%. At slow it read 280.8 against 282.3 mV and 10.52
+   against 10.60%, and at fast 342.2 mV and 12.87% against 342.5 mV and 12.9% in the CI run of
+   commit ec2f067, with no bad cycle at any corner. The ten-pulse deck at slow took 25% fewer
+   iterations at 200 ps and 29% at 400 ps, where the half-period error fell steadily with the
+   step (10.60, 10.38 and 10.24%), so the cap stays at 200 ps. The row decks are those of
+   ``signoff sim signoff/barzel.toml pulses --corner tt|slow -j 1`` on commits 2288950 and
+   6ef6645, rerun with each cap by ``tclsh benches/trimmed.tcl DECK --code N bits=100`` (or
+   ``bits=10``) on the same header and cells. The wakeup deck, capped at 50 ps as well, took
+   23% fewer iterations at 200 ps and read its first good burst after 35.41, 35.57 and 35.31 ns
+   at tt, slow and fast (35.41, 35.57 and 35.32 ns in the CI run), with no stale bit. The entry
+   deck took 11% fewer iterations at 200 ps than at its 100 ps and read no cut period and 24
+   clean bursts at every corner, with a least swing of 319.1, 282.0 and 342.0 mV against 319.3
+   mV at 100 ps at tt and 281 and 342 mV in the CI run.
 
 Trim search walked three codes at fast
    Cause: the walk started at code 3 at every process, and fast lands at code 2, so each search
