@@ -475,6 +475,107 @@ Power-down current up from 1.29 to 1.68 uA at fast
    Open: L = 0.16 um on those pfets would cut their share about four times, at about 8% of
    their drive, and was not tried.
 
+Tapered pulse generators
+------------------------
+
+The balanced combiner was redrawn with small gates on the taps and tapered chains after them.
+DN(j) is a NAND of T(2j) and T(2j+1) followed by five inverters. UP(j) is a NAND of the
+inverted T(2j+1) and T(2j+2) followed by four inverters, and every tap drives one tap inverter
+and one DN NAND input, about 4.6 um of gate. Both chains pass three nfet and three pfet edges
+on the way to a leading edge. The driver keeps six parts with a 2 um lvt pull-down, an 8 um
+pull-up at L = 0.17 um and a 3.6 by 3.6 um coupling capacitor each. The notes below come from
+the edge_combiner block bench and its one-point copy that prints every chain node, on the
+extracted line, combiner and driver unless named schematic. These blocks stay on branch
+balance, because on the macro they break the trim rows (below).
+
+UP pulses lost below a 110 ps stage with a NOR and three inverters
+   Cause: the NOR's two series pfets of 1.4 um rose too slowly into the first inverter, so
+   UP came out 50 ps wide from a 106 ps stage and vanished at 89 ps (schematic, tt). Wider
+   pfets put more gate on the taps. Fix: UP from a NAND of the inverted taps, so both
+   generators start with a NAND whose leading edge is the nfet stack.
+
+Four-gate chains lost every pulse under about 105 ps at tt
+   Cause: with fan-outs near 3 each stage took 45 to 50 ps, and a pulse one stage wide lost
+   20 to 30 ps of width in the stages whose leading edge came from a pfet, down to a runt at
+   the part. Fix: six lighter gates in each chain, and each stage's pfet and nfet sized
+   against each other from the per-stage delays, so the pulse keeps its width.
+
+Parts of half B reached only 1.0 to 1.2 V with 7.5 um pull-ups
+   Cause: at ss and 0 C a pfet_01v8 at L = 0.17 um gives 110 uA/um against about 440 uA/um for
+   the lvt nfet, so the pull-ups could not charge the part within the UP pulse. Fix: pull-ups
+   four times the pull-downs (8 um against 2 um) and smaller coupling capacitors (about
+   28 fF), which keep the UP load at six 8 um gates.
+
+Chain pfets off at rest would leak about 1.1 uA at fast at L = 0.15 um
+   Cause: at rest every stage whose output is low has its pfet off across the rail, about
+   165 um of pfet in the chains, and pfet_01v8 leaks 26.6 nA/um at L = 0.15 um, 6.5 nA/um at
+   0.16 um and 1.9 nA/um at 0.17 um at ff, 70 C and 1.89 V (one-device operating points).
+   Fix: every pfet in the chains at L = 0.16 um, the off ones for their leakage and the others
+   so that the pfets of the leading and trailing edges track over process. The sleep bench at
+   fast then read 1.517 uA against the 2 uA row (``signoff sim`` on commit ad15a54), and the
+   driver's bench 34.6 nA for the driver at rest.
+
+Chain nodes on two alternating tracks shorted a gate to the next drain
+   Cause: in the combiner layout a stage's gate contact and the next stage's drain via sat
+   0.3 um apart on the same m2 track (met2.2). Fix: the chain nodes take three tracks in turn.
+
+NAND stacks open in LVS with 0.42 um nfets
+   Cause: the m1 bridge between the series nfets ran 1 um below the gap, under the 0.42 um
+   devices. Fix: the bridge runs at the middle of the nfets' diffusion.
+
+Even tap intervals 111 ps against odd ones of 152 ps at slow
+   Cause: under 4.6 um of gate a tap the line's rising taps come about 20 ps after the falling
+   ones at ss, 0 C and 1.71 V, so every DN, which spans an even interval, gets the short one.
+   With a 130 ps stage DN1 was lost while DN0, on a 117 ps interval, came through. Attempt:
+   NAND nfets as wide as its pfets, which start DN early on the rising tap and end it late on
+   the falling one. At slow DN then came out 230 ps wide and UP 165 ps from intervals of 118
+   and 152 ps (ANT 271 mV), and at tt 185 and 95 ps from a 100 ps stage. A NAND pfet of 1.4 um
+   narrowed DN to 145 ps at slow but lost DN1 again (ANT 100 mV). Open: no single sizing kept
+   DN within its interval at both tt and slow, and the overlap of DN with the next UP costs
+   swing and balance.
+
+Rising taps late at slow from the tap outputs' hvt pull-ups
+   Cause: every tap leaves the line through a tap buffer and an output inverter, and the
+   output inverter's pull-up is pfet_01v8_hvt, which at ss and 0 C is much weaker than the
+   standard pfet that drives the other edge. The line's stage delays from the model's line
+   fit deck (``benches/model/line.sp`` of branch model, schematic blocks of commit ad15a54,
+   20 uA) read
+   123 ps for the falling and 155 ps for the rising stages at slow, 127 and 136 ps at tt,
+   and 138 and 139 ps at fast. Attempt: those pull-ups as pfet_01v8 at L = 0.16 um, like the
+   tap buffer's (branch line2, commit 81d3ed5). The same deck then read 132 and 146 ps at
+   slow, 133 and 130 ps at tt, and 147 and 130 ps at fast, and delay_line still signs off
+   (tap_spread 1.54, 1.72 and 1.34%). With the combiner of commit 21cc884, whose DN is
+   widened for the old line, codes 5 to 7 broke at tt (``signoff sim signoff/barzel.toml
+   sweep --corner tt -j 1``), so the combiner's skew must be taken out with this change.
+   Open: the rest of the spread follows the stage's own switch thresholds.
+
+Codes 6 and 7 broken at tt, 5 and 6 at slow and 7 at fast
+   Cause: the six-gate chains carry a pulse down to a stage of about 100 ps at tt on the
+   extracted blocks, and at slow the line's even tap intervals run about 35 ps shorter than
+   its odd ones, so the short codes lose DN or UP. The sweep bench sent clean bursts at codes
+   0 to 5 at tt (3.08 to 4.79 GHz), 0 to 4 at slow (2.91 to 4.07 GHz) and 0 to 6 at fast (3.32
+   to 5.76 GHz). On the whole macro with the three blocks extracted the chosen codes worked:
+   the pulses bench read no bad cycle in 100 ones and a least swing of 306, 272 and 323 mV at
+   tt, slow and fast (143.8 mV at slow before), the pattern bench no bit error at tt, and the
+   spectrum bench peaks of 3.97, 3.71 and 4.04 GHz (``signoff sim`` on commit ad15a54). A
+   chain of two gates (a NAND and an inverter for DN,
+   a tap inverter and a NAND for UP, 12 to 17 um of gate a tap) kept the leading edges of DN
+   and UP within 1 ps of each other at tt, but under that load the even tap intervals fell to
+   75 ps from a 99 ps stage at tt and every DN was lost. Open.
+
+Energy per pulse of 10.67 pJ at tt
+   Cause: six gates in each of seven chains and driver gates of 2 um and 8 um, against the
+   first release's NAND3 and inverter, shown by the pulses bench at tt (9.34 pJ at slow and
+   12.47 pJ at fast). The driver alone draws 1.86 pJ a burst from ideal pulses (driver bench
+   at tt). Open.
+
+Output below 960 MHz 21.6 dB under the peak at tt
+   Cause: at tt and slow DN comes out 30 to 80 ps wider than its tap interval and overlaps the
+   next UP, where the part's pull-up fights its pull-down, and the lobes at ANT alternate in
+   width with the tap intervals. The spectrum bench read 21.6, 22.6 and 24.3 dB at tt, slow and
+   fast, and 10.7 dB at slow, 70 C and 1.71 V (``signoff sim`` on commit ad15a54). The driver
+   alone, fed with pulses of 120 to 126 ps, gives 27.4 dB at tt and 22.3 dB at slow. Open.
+
 Bias reference and mirror bank
 ------------------------------
 
@@ -629,6 +730,97 @@ Carrier steps shrank from 10% to 3.4% over the codes
    reads steps of 9.2, 8.7, 7.5 and 8.4% over codes 0 to 4 at tt, 8.1, 7.8, 7.5 and 8.7% at
    slow, and 10.6, 7.6 and 7.7% over codes 0 to 3 at fast, so the first step at fast is
    still open.
+
+Carrier sigma split by device group
+   The mismatch of the bias chain was split by operating points rather than by the
+   macro bench, because one sample of the mismatch bench takes about 2.5 minutes. Ten
+   seeds of four copies of bias_ref and mirror_bank at tt and code 3 were drawn with the
+   kit's mismatch models, each copy loading its VSP and VSN with eight copies of a stage's
+   starving pair, and the figure is the sigma of the mean of the logarithms of the summed
+   pull-up and pull-down currents over the 40 copies. On commit 2288950 it read 8.9%, where
+   the CI run read a carrier sigma of 5.64%. Removing the mismatch of one group at a time
+   (its ``mult`` raised, which scales only the mismatch term of the kit's models) gave these
+   shares of the variance: MP1 and MP2 about 55%, MN1 about 35% (MN2 under 1%), the legs
+   11%, the VSP and VSN diodes and the copy 3%, the resistor 3%. The line's own starving
+   devices add nothing, because each stage draws its own.
+
+Reference at four times the area and L = 4 um settled in 113 ns
+   Cause: MN1 and the legs at L = 4 um, MN2 sixteen times MN1 and MP1 and MP2 at 12/4 um
+   cut the current sigma of the study above to 3.4%, but at 12.9 uA the loop's slow mode
+   then took about 40 ns, and the startup bench read 113 ns at tt and 93 ns at slow, with
+   the reference still 70% low 25 ns after release. With MN2 at 64/1 um on the old diode
+   (K of 16) and MP1 and MP2 at 8/2 um it read 20.4 ns at tt and 4.9%, still mostly MN1.
+   The next attempt ran the reference at about four times the current (below), so that the
+   transconductance grows with the gate area.
+
+VSN diode twice as wide moved the pull-down current by 10%
+   Cause: a 2/0.5 um diode has a lower threshold than the 1/0.5 um one that the line's
+   starving devices were ratioed against, so at twice the current VSN sat 17 mV lower and
+   the pull-down current fell about 10% against the pull-up. Fix: the VSP and VSN diodes and the VSN
+   copy are each two separate fingers of the old size, which also gives each finger its
+   own mismatch draw.
+
+Output diodes at L = 1 um pulled the two rails apart
+   Cause: the VSP and VSN diodes and the copy at twice W and L = 1 um (four times the area)
+   mirror into starving devices at L = 0.5 um, and at tt the pull-up current rose 16% and
+   the pull-down current fell 26%. Not adopted.
+
+Reference as four parallel copies at L = 1 um
+   Cause: ten VBN fingers at twice the current each, MN2 at 32/1 um, MP1 and MP2 at 32/2 um
+   and the start-up devices four times as wide settled in 7.6 ns at tt, but the study above
+   still read 5.1%, about half of it from MN1 and half from the VSP and VSN diodes and the
+   copy. Not adopted.
+
+Longer VBN diode and legs broke the carrier at 1.71 V and 0 C
+   The first sizing kept the reference at about 50 uA with ten VBN fingers of 0.8/2 um,
+   every leg at L = 2 um, MN2 at 64/1 um (sixteen times the W/L of MN1), MP1 and MP2 at
+   32/2 um, R1 at 2.82 by 35 um, the start-up devices four times as wide, and the VSP and
+   VSN diodes and the copy as two fingers each. The study above read 3.6%, and the mismatch
+   bench at tt (``signoff sim signoff/barzel.toml mismatch --corner tt -j 1`` on commit
+   d1fcb1a) read a carrier sigma of 1.85%, cycle rates of 3.98 to 4.21 GHz and no bad cycle
+   in 20 samples. The codes moved (first step 10.1% at tt and 11.4% at fast, fast on code 1),
+   and with the legs refitted (base 0.92 um, leg 1 0.75 um, legs 6 and 7 2.35 and 3.75 um,
+   R1 34.4 um, commit 22cd30e) the sweep bench read spans of 1.742, 1.705 and 1.727 and
+   largest steps of 8.7, 9.0 and 10.1% at tt, slow and fast, and the startup bench 21.1,
+   11.1 and 33.3 ns. The start-up was slow because VBP and VBN carried about 130 and 100 um2
+   of gate and the loop's slow mode took about 9 ns. The spectrum bench on 22cd30e then
+   read 3.40 GHz at slow, 1.71 V and 0 C (carrier_peak missed, drift 13.7%) and a drift of
+   8.0% at tt, 1.71 V and 0 C, against 7.8% and 6.2% before. Cause: each finger carried
+   twice its old current at twice the length, so VBN sat 0.15 V higher, and the legs, whose
+   drains sit at VSP (0.29 V at ss, 0 C, 1.71 V), most likely left saturation at the low
+   supply. This was not examined further. Not adopted.
+
+Reference and mirror bank scaled at the old current density
+   Attempt: every device that sets the starving current keeps its old current density, and the
+   area grows by parallel fingers. The reference is four copies of the old one: twenty VBN
+   fingers of 0.8/1 um, MN2 at 64/1 um, R1 at 5.64 by 28 um (about 52 uA in each branch),
+   and the start-up follower, the VBP pull-down and their switches four times as wide. MP1
+   and MP2 are 32/2 um, eight times the old W/L over twice the length, which cuts their
+   mismatch most. In the mirror bank every leg, the base fingers included, is two separate
+   instances of its old size, and the VSP and VSN diodes and the copy are two fingers each,
+   so the unit current doubles and the line's starving currents stay. Operating points of
+   the bias chain with eight starving pairs read the same VBN, VSP, VSN and starving
+   currents as before within 0.3% at tt, at ss, 0 C, 1.71 V and at ff, 70 C, 1.89 V, so the
+   codes and the drift are expected to stay as they were. On commit 38e77e8 the sweep bench
+   (``signoff sim signoff/barzel.toml sweep --corner CORNER -j 1``) chooses code 3 at tt
+   (4.05 GHz, span 1.770, largest step 9.03%), code 4 at slow (4.12 GHz, 1.714, 8.37%) and
+   code 2 at fast (4.06 GHz, 1.841, 9.41%) with every code clean, and the spectrum bench at
+   slow reads 3.80 to 4.32 GHz at the four extremes (drift 7.77% at 1.71 V and 0 C) with no
+   bad cycle. The wakeup bench at fast reads the first good burst 35.3 ns after release and
+   no stale launch. The study above reads 3.5%. The
+   startup bench (``signoff sim signoff/barzel.toml startup --corner CORNER -j 1`` on commit
+   38e77e8) reads 19.6 ns at tt, 21.8 ns at slow and 12.5 ns at fast, against 10.9, 11.2
+   and 7.3 ns before, and the sleep bench at fast reads 1.437 uA on the same commit. The
+   bias chain draws 220 uA at tt by operating point, against 87 uA before. The mismatch
+   bench at tt (``signoff sim signoff/barzel.toml mismatch --corner tt -j 2`` on commit
+   38e77e8) reads a carrier sigma of 2.56%, cycle rates of 3.95 to 4.36 GHz and no bad
+   cycle in 20 samples, against 5.64% before and the 2.5% row. The carrier follows 0.74
+   of the study's current sigma here and 0.52 with the longer legs. Not adopted: the row
+   still misses, and the chain's extra 133 uA costs about 2.4 pJ a pulse at 1.8 V, which
+   puts the bias chain at 3.7 times its 0.06 mA share of the supply budget and moves the
+   energy goal further off. The sizing stays on branch bias. Open: matching area at the old
+   current, which needs a start-up that charges the larger gates within the budget; the
+   study of the first sizing points at the VSP diode fingers and MN1 for what is left.
 
 Controller
 ----------
@@ -875,6 +1067,19 @@ Model half periods split 90 and 143 ps at typical
    pulses bench reads 8.7% at the same corner and code. The spectral peak still agrees
    within 1.73%, and every half period lies within 50% to 150% of nominal. Open, with the
    widening above.
+
+Model of the balanced burst
+   The model was rewritten for the balanced combiner and driver on branch model (commit
+   7a6c14a): eight taps, DN and UP edges each fitted as a charge over the starving current
+   plus a fixed part, so the widening follows the current, and six coupled parts whose
+   pull-down, pull-up, keeper, coupling and node capacitance are read from the driver's
+   impedance at ANT (``benches/model/driver.sp`` there). On the balanced blocks of commit
+   331fe05 the model bench read a carrier error of 0.98% at tt and 0% at fast, and at fast
+   (ff, 1.89 V, 70 C) code 7 peaked at 7.29 GHz with three cycles (``signoff sim
+   signoff/barzel.toml model --corner tt -j 1`` and ``--corner fast``), and the logic bench
+   read no failure in 2703 checks on a parameter file refitted on that tree. The model's
+   amplitude is the ideal parts' (396 mV against 245 mV on the transistors at tt). It lands
+   with the balanced blocks, so the two notes above stay open on the first release.
 
 Layout
 ------
