@@ -35,7 +35,7 @@ are both counted in clock edges by the controller, so entry never cuts a burst.
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with its source, and
 describes the pins, the power-down sequence and the trim procedure. The figures below come from
-the CI run of commit ec2f067 on 2026-12-21 (`make test` on a clean clone with an empty HOME),
+the CI run of commit 47b8a44 on 2026-12-21 (`make test` on a clean clone with an empty HOME),
 which ran `signoff run` on every configuration. Every whole-circuit bench simulates the delay
 line, edge combiner and driver from their extracted layouts (capacitance only), the bias
 reference, mirror bank and launcher from their schematics, and the controller as its
@@ -56,13 +56,13 @@ The plot shows the first one bit of the pattern at ANT at each corner, drawn by
 | Trim code chosen | | 3 | 4 | 2 | every trimmed bench |
 | Spectral peak at ANT | 3.5 to 4.5 GHz | 4.02 GHz | 3.77 GHz | 4.08 GHz | spectrum |
 | -10 dB bandwidth | at least 500 MHz | 2040 MHz | 1920 MHz | 2060 MHz | spectrum |
-| Least peak-to-peak swing of 100 pulses | at least 150 mV | 320 mV | 282 mV | 342 mV | pulses |
+| Least peak-to-peak swing of 100 pulses | at least 150 mV | 320 mV | 281 mV | 342 mV | pulses |
 | Missing or merged cycles in 100 pulses | 0 | 0 | 0 | 0 | pulses |
-| Largest half-period error (aim 35%, gates nothing) | | 7.9% | 10.6% | 12.9% | pulses |
-| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.78 to 4.63 GHz, half-period error up to 17.4%) | | | mismatch |
+| Largest half-period error (aim 35%, gates nothing) | | 8.1% | 10.5% | 12.9% | pulses |
+| Missing or merged cycles in ten pulses, 20 mismatch samples | 0 in every sample | 0 in all 20 (cycle rate 3.78 to 4.63 GHz, half-period error up to 17.3%) | | | mismatch |
 | Power-down release to the first good burst | at most 40 ns | 35.4 ns | 35.6 ns | 35.3 ns | wakeup |
 | Reference settling after a supply ramp and release | at most 40 ns | 10.9 ns | 11.2 ns | 7.3 ns | startup |
-| Power-down current, clock running and clock stopped | at most 2 uA at fast | | | 1.434 and 1.435 uA | sleep |
+| Power-down current, clock running and clock stopped | at most 2 uA at fast | | | 1.436 and 1.435 uA | sleep |
 | Average supply current, all ones | at most 1.6 mA at typical | 0.55 mA | 0.46 mA | 0.64 mA | pulses |
 | Energy per pulse (stretch) | at most 8 pJ at typical | 9.84 pJ (missed) | 7.87 pJ | 12.06 pJ | pulses |
 | Output below 960 MHz under the peak (stretch) | at least 25 dB | 9.1 dB (missed) | 9.7 dB | 9.3 dB | spectrum |
@@ -86,7 +86,7 @@ burst of the present driver:
 | 0.96 to 1.61 GHz | 34 dB | -23.2 dB | -21.6 dB | -23.3 dB |
 | 1.61 to 1.99 GHz | 12 dB | -3.4 dB | -3.0 dB | -3.2 dB |
 | 1.99 to 3.1 GHz | 10 dB | -1.7 dB | -5.5 dB | -1.9 dB |
-| above 10.6 GHz | 10 dB | +5.8 dB | +5.2 dB | +7.4 dB |
+| above 10.6 GHz | 10 dB | +5.9 dB | +5.3 dB | +7.3 dB |
 
 The configuration adds rows of its own:
 
@@ -99,12 +99,12 @@ The configuration adds rows of its own:
 | model_trim_headroom, the model's own choice of code | 1 to 6 | 3 | 5 | 2 | model |
 | carrier_drift, peak at each supply and temperature extreme against the trim point | at most 6% | 6.2% (open) | 7.8% (open) | 4.2% | spectrum |
 | crossing_cycles, bad cycles of one burst at each extreme | 0 | 0 | 0 | 0 | spectrum |
-| carrier_sigma, sigma over mean of the cycle rate over the 20 mismatch samples | at most 2.5% | 5.64% (open) | | | mismatch |
+| carrier_sigma, sigma over mean of the cycle rate over the 20 mismatch samples | at most 2.5% | 5.65% (open) | | | mismatch |
 | entry_cut, clock periods after PD rises with a cut or stray burst | 0 | 0 | 0 | 0 | entry |
 | stale_launch, bursts for a zero after release | 0 | 0 | 0 | 0 | wakeup |
 
 The entry bench read 24 clean bursts after the ten rises of PD at each corner, with a least
-swing of 319, 281 and 342 mV, a largest half-period error of 8.2, 10.5 and 12.8% among them,
+swing of 319, 282 and 342 mV, a largest half-period error of 8.3, 10.6 and 12.8% among them,
 and SLEEP at most 22.0, 22.8 and 21.5 ns after PD at typical, slow and fast.
 
 carrier_drift is the worst of the four extremes (1.71 or 1.89 V, 0 or 70 C) at each process,
@@ -115,10 +115,10 @@ configurations end SIGNOFF PASS. All six planted faults were caught.
 
 The rail bench (every supply pin through 1 ohm and 1 nH, 100 ones) runs in CI with its rows
 rail_cycles and rail_droop, and takes 17 to 20 CPU minutes a corner with the present driver.
-By `signoff sim` on commits f296aad and 42fec20 it read no bad cycle at tt and slow and 100 at
-fast, where the driver's 1 pF of decoupling rings against the bond wire after each burst and
-the pull-up passes the ring to ANT as a fourth cycle, and a droop of VDD at the line of 0.56,
-0.47 and 0.61% of its mean. rail_cycles waits for the balanced driver (`signoff/pending`).
+In the CI run of commit 47b8a44 it read no bad cycle at tt and slow and 100 at fast, where the
+driver's 1 pF of decoupling rings against the bond wire after each burst and the pull-up passes
+the ring to ANT as a fourth cycle, and a droop of VDD at the line of 0.56, 0.47 and 0.61% of
+its mean. rail_cycles waits for the balanced driver (`signoff/pending`).
 
 Outside CI, `make crossings` ran every block bench and the trimmed spectrum and pulses benches
 at the crossings (`doc/crossings.rst`), and `make samples` ran 200 mismatch samples at tt with
@@ -150,7 +150,7 @@ it with the transistors' peak.
 | Model wake-up, later release phase | 35.3 ns | 35.4 ns | 35.3 ns |
 | Model's own choice of code (row model_trim_headroom) | 3 | 5 | 2 |
 
-These come from the CI run of commit ec2f067. Both carriers are read by the spectrum deck's
+These come from the CI run of commit 47b8a44. Both carriers are read by the spectrum deck's
 own ngspice lines: the model's ANT window is played back as a PWL source through
 `benches/spectrum_measure.spice`. The model also reads its own carrier at every code and picks
 the code nearest 4.0 GHz as the search does. At slow it picks code 5, one above the
@@ -241,11 +241,11 @@ and writes a plot of one burst at ANT to `build/burst_tt.png`. `make test` runs 
 of the project's measurement code, draws the layouts, synthesises the controller, runs
 `signoff run` on every configuration in `signoff/` and writes the datasheet's tables and curves
 from that run into `build/datasheet/`, which is what CI runs. On a clean clone of commit
-389cd1e with an empty HOME, `.ci/run` took 41.8 minutes and 257 CPU minutes (user time) on
-8 cores, over the 30 minutes and 150 CPU minutes aimed at (`signoff/pending`). Its sign-off
-part ended as described above, and its last step failed on a bug of the datasheet script
-that commit ec2f067 mends. On a clean clone of ec2f067 `.ci/run` was green in 40.2 minutes
-and 242 CPU minutes, with the same verdicts and figures.
+47b8a44 with an empty HOME, `.ci/run` was green in 37.5 minutes and 175 CPU minutes (user
+time) on 8 cores, the rail bench at every corner included, over the 30 minutes and 150 CPU
+minutes aimed at (`signoff/pending`). The run of commit ec2f067, without the rail bench, had
+taken 40.2 minutes and 242 CPU minutes. The saving comes from the KLU solver, a 200 ps
+maximum step between bursts and a trim search that starts at each process's usual code.
 
 Longer runs are make targets whose results are recorded in `doc/`, and the model's parameters
 for the logic bench in `tests/cases/`:
