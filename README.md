@@ -114,7 +114,8 @@ of `signoff/barzel.toml` is SIGNOFF OPEN. The delay line, edge combiner and driv
 configurations end SIGNOFF PASS. All six planted faults were caught.
 
 The rail bench (every supply pin through 1 ohm and 1 nH, 100 ones) runs in CI with its rows
-rail_cycles and rail_droop, and takes 17 to 20 CPU minutes a corner with the present driver.
+rail_cycles and rail_droop, and took 18 minutes a corner, each on one core, with the present
+driver in the CI run of commit d1fd2ec, whose circuits and decks are those of 47b8a44.
 In the CI run of commit 47b8a44 it read no bad cycle at tt and slow and 100 at fast, where the
 driver's 1 pF of decoupling rings against the bond wire after each burst and the pull-up passes
 the ring to ANT as a fourth cycle, and a droop of VDD at the line of 0.56, 0.47 and 0.61% of
