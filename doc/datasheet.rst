@@ -64,6 +64,10 @@ Operating conditions
      - 50 ohm with 0.1 pF of pad capacitance
    * - Input drive used for the figures
      - 200 ohm source, 100 ps edges, on CLK, DATA, PD and TRIM
+   * - Supply source used for the figures
+     - 1 ohm on VDD and on VDDD from one source, no series inductance, with VSS and VSSD at
+       the source's return. The two rail rows feed every supply pin, returns too, through
+       1 ohm and 1 nH, and say so
 
 The figures below are given at three corners. Typical is tt at 1.8 V and 27 C. Slow is ss at
 1.71 V and 0 C with high resistors and capacitors. Fast is ff at 1.89 V and 70 C with low
@@ -163,9 +167,16 @@ Three rows of the specification are missed and stand open:
   die takes it out.
 
 Both stretch goals are missed (9.84 pJ a pulse at typical and 9.1 dB below 960 MHz), because
-the driver is still the unipolar, resistor-loaded one. With 1 nH in every supply lead the
-driver's own decoupling rings after each burst, and at fast the ring reaches ANT as a fourth
-cycle, so bond the driver's supply with low inductance until the balanced driver is in place.
+the driver is still the unipolar, resistor-loaded one.
+
+The figures hold with VDDD and VSSD fed without series inductance. With 1 nH in each supply
+lead, the driver's supply rings above the supply range after every burst at every corner, and
+at fast the ring reaches ANT as a fourth cycle: the rail bench of the run named under
+Electrical characteristics, which measures ANT and the delay line's rail but not the driver's,
+counted a bad cycle in each of its 100 ones at fast and none at typical and slow. With VDDD and
+VSSD fed through 1 ohm alone and 1 nH left on VDD and VSS, the rail deck cut to ten ones read
+no bad cycle at fast (on the tree of commit 8943c30, in the project's Design failures, Supply
+and return).
 
 The real-number model follows the transistors' carrier within 3% at the held trim code of every
 corner, but it is not valid at code 7 with 1.89 V and 70 C, where its burst collapses while the

@@ -321,10 +321,8 @@ a peak of 4.05 GHz and a -10 dB bandwidth of 2056 MHz (`signoff sim signoff/barz
 --corner tt -j 1` and `spectrum --corner tt -j 1` on commits f97aaa2 and f5af7f2).
 
 The sleep bench runs a second macro that wakes at 20 ns, takes PD 0.1 ns before a falling edge
-and has CLK stopped low three periods later. At fast it draws 1.291 uA with the clock running
-and 1.291 uA with it stopped (1.2917 and 1.2906 uA), at typical 0.0124 and 0.0123 uA and at
-slow 0.0043 and 0.0035 uA, and the row takes the worse (`signoff sim signoff/barzel.toml sleep
---corner tt|slow|fast -j 1` on commit f5af7f2).
+and has CLK stopped low three periods later. At fast it draws 1.436 uA with the clock running
+and 1.435 uA with it stopped, and the row takes the worse (the CI run of commit 47b8a44).
 
 The trim code is chosen once for each die at 27 C and 1.8 V as the code whose spectral peak at
 ANT is nearest 4.0 GHz among the codes that send a clean three-cycle burst, and it is then held
